@@ -1,0 +1,102 @@
+WAKELOCK-CAPTRIM whole-circuit trim search and sensing
+.include $ROOT/netlist/ind_diff.spice
+.include $ROOT/netlist/ilo_pair.spice
+.include $ROOT/netlist/sar_trim_cosim.spice
+.include $ROOT/netlist/captrim.spice
+
+.param csb=0
+.param vinj=0.1
+.param tpre=50n
+.param trst={tpre+2n}
+.param tdone=490n
+.param tplus=530n
+.param tminus=570n
+.param tstop=610n
+.param inoise=2u
+
+* Supply with its package
+Vsup vsup 0 PWL(0 0 2n {vdd})
+Rsup vsup vpkg 0.5
+Lsup vpkg VDD 1n
+Cdec VDD vdec 1n
+Rdec vdec 0 0.1
+
+* Injection tone, off until the prefix has measured the detector
+Vinjp sinjp 0 SIN(0 0 8.2e9 0 0 0)
+Vinjn sinjn 0 SIN(0 0 8.2e9 0 0 180)
+Vinjqp sinjqp 0 SIN(0 0 8.2e9 0 0 90)
+Vinjqn sinjqn 0 SIN(0 0 8.2e9 0 0 270)
+Rinjp sinjp INJ_P 50
+Rinjn sinjn INJ_N 50
+Rinjqp sinjqp INJQ_P 50
+Rinjqn sinjqn INJQ_N 50
+
+* Search clock and reset through 50 ohm
+Vclk sclk 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+Rclk sclk CLK 50
+* Icarus misses a reset already low at time zero, so it falls at 0.3 ns
+Vrst srst 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 {trst} 0 {trst+100p} {vdd})
+Rrst srst RST_N 50
+
+* Sensing capacitor: baseline plus steps in aF on node step
+Vstep step 0 PWL(0 0 {tplus} 0 {tplus+1n} 500 {tminus} 500 {tminus+1n} {csb > 0 ? -500 : 500})
+Ecopy scopy 0 CS_P CS_N 1
+Caux scopy ssense 1p
+Vsense ssense 0 0
+Bsense CS_P CS_N I = ({csb} + 1e-18*v(step)) / 1p * i(Vsense)
+
+* Start-up kicks, seeded
+Ikickd CS_P CS_N dc 0 trrandom(2 10p 0 {inoise})
+Ikickr xdut.xcore.trp xdut.xcore.trn dc 0 trrandom(2 10p 0 {inoise})
+
+* Off-chip load
+Cphp VPH_P 0 2p
+Rphp VPH_P 0 1meg
+Cphn VPH_N 0 2p
+Rphn VPH_N 0 1meg
+
+Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N CLK RST_N VPH_P VPH_N
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE captrim
+
+.csparam vdd={vdd}
+.csparam csb={csb}
+.csparam vinj={vinj}
+.csparam tpre={tpre}
+.csparam tdone={tdone}
+.csparam tplus={tplus}
+.csparam tminus={tminus}
+.csparam tstop={tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+
+* Free-running prefix in sense mode at code 32
+stop when time = $&tpre
+tran 1p $&tstop 0 2p
+let tfrom = tpre - 6n
+meas tran tfirst when v(CS_P,CS_N)=0 rise=1 from=$&tfrom to=$&tpre
+meas tran tlast when v(CS_P,CS_N)=0 rise=31 from=$&tfrom to=$&tpre
+let finj = 30 / (tlast - tfirst)
+let tsettle = 25n
+echo "vdd = $&vdd" > params.txt
+echo "csb = $&csb" >> params.txt
+echo "f_inj = $&finj" >> params.txt
+echo "tpre = $&tpre" >> params.txt
+echo "tdone = $&tdone" >> params.txt
+echo "tplus = $&tplus" >> params.txt
+echo "tminus = $&tminus" >> params.txt
+echo "tstop = $&tstop" >> params.txt
+echo "tsettle = $&tsettle" >> params.txt
+
+* Injection at the detector's frequency, then the search
+alter vinjp sin = [ 0 $&vinj $&finj $&tpre 0 0 ]
+alter vinjn sin = [ 0 $&vinj $&finj $&tpre 0 180 ]
+alter vinjqp sin = [ 0 $&vinj $&finj $&tpre 0 90 ]
+alter vinjqn sin = [ 0 $&vinj $&finj $&tpre 0 270 ]
+resume
+wrdata waves.txt v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+.endc
+.end

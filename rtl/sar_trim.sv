@@ -1,0 +1,173 @@
+// Trim search logic
+`timescale 1ns / 1ps
+
+module sar_trim #(
+    parameter int LOCK_CYCLES   = 6,  // acquisition lock before the first trial
+    parameter int COARSE_SETTLE = 2,  // coarse trial settle, then one strobe cycle
+    parameter int RELOCK_CYCLES = 3,  // sense-mode relock after acquisition
+    parameter int FINE_SETTLE   = 4,  // fine trial settle, then one strobe cycle
+    parameter int HALF_SETTLE   = 4   // half cell to its after-search state
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [5:0] code,
+    output logic       half,
+    output logic       acq,
+    output logic       strobe,
+    output logic       done
+);
+
+    // Wait counter width
+    localparam int MAX_A    = (LOCK_CYCLES > RELOCK_CYCLES) ? LOCK_CYCLES : RELOCK_CYCLES;
+    localparam int MAX_B    = (COARSE_SETTLE > FINE_SETTLE) ? COARSE_SETTLE : FINE_SETTLE;
+    localparam int MAX_C    = (MAX_A > MAX_B) ? MAX_A : MAX_B;
+    localparam int MAX_WAIT = (MAX_C > HALF_SETTLE) ? MAX_C : HALF_SETTLE;
+    localparam int WAIT_BITS = (MAX_WAIT > 1) ? $clog2(MAX_WAIT) : 1;
+
+    // Every wait at least one cycle
+    if (LOCK_CYCLES < 1 || COARSE_SETTLE < 1 || RELOCK_CYCLES < 1 || FINE_SETTLE < 1
+        || HALF_SETTLE < 1)
+        $error("sar_trim: every wait must be at least one cycle");
+
+    typedef enum logic [2:0] {
+        IDLE,    // reset released, waiting for the synchroniser
+        LOCK,    // acquisition mode, first trial (code 32) applied
+        SETTLE,  // trial code applied, tanks and filter settling
+        STROBE,  // comparator evaluating
+        RELOCK,  // sense mode, first fine trial applied
+        FINISH,  // half cell in its after-search state
+        HOLD     // code held until reset
+    } state_t;
+
+    state_t               state;
+    logic [WAIT_BITS-1:0] wait_count;
+    logic [2:0]           bit_index;   // bit under trial: 5..2 coarse, 2..0 fine offset
+    logic                 fine;
+    logic [1:0]           release_sync;
+
+    // Reset release synchroniser
+    // RST_N comes from a pad, asynchronous to CLK: assertion acts at once, release after two edges.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    // Trial arithmetic
+    // The bits below the one under trial are 0 in the coarse search and in the fine offset,
+    // so clearing the trial bit is a subtraction and the next trial bit an addition.
+    logic [5:0] step;
+    logic [5:0] kept;
+    logic [5:0] coarse;
+    logic [5:0] window_start;
+
+    assign step   = 6'd1 << bit_index;
+    assign kept   = cmp ? code : code - step;
+    assign coarse = kept;                      // after bit 2, low bits 0
+
+    // Fine window start, min(max(coarse - 2, 0), 56)
+    always_comb begin
+        if (coarse < 6'd2)
+            window_start = 6'd0;
+        else if (coarse > 6'd58)
+            window_start = 6'd56;
+        else
+            window_start = coarse - 6'd2;
+    end
+
+    // Search sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            wait_count <= '0;
+            bit_index  <= 3'd5;
+            fine       <= 1'b0;
+            code       <= 6'd32;
+            half       <= 1'b1;
+            acq        <= 1'b0;
+            strobe     <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (release_sync[1]) begin
+                        state      <= LOCK;
+                        wait_count <= WAIT_BITS'(LOCK_CYCLES - 1);
+                        acq        <= 1'b1;
+                        half       <= 1'b0;
+                    end
+                end
+
+                LOCK: begin
+                    if (wait_count == 0) begin
+                        state      <= SETTLE;
+                        wait_count <= WAIT_BITS'(COARSE_SETTLE - 1);
+                    end else begin
+                        wait_count <= wait_count - 1'b1;
+                    end
+                end
+
+                SETTLE: begin
+                    if (wait_count == 0) begin
+                        state  <= STROBE;
+                        strobe <= 1'b1;
+                    end else begin
+                        wait_count <= wait_count - 1'b1;
+                    end
+                end
+
+                // cmp is read at the edge that ends the strobe cycle: the comparator's
+                // SR latch holds its decision from then on.
+                STROBE: begin
+                    strobe <= 1'b0;
+                    if (!fine && bit_index == 3'd2) begin
+                        // Coarse done: sense mode, first fine trial at offset 4
+                        state      <= RELOCK;
+                        wait_count <= WAIT_BITS'(RELOCK_CYCLES - 1);
+                        acq        <= 1'b0;
+                        fine       <= 1'b1;
+                        code       <= window_start + 6'd4;
+                    end else if (fine && bit_index == 3'd0) begin
+                        // Fine done: truncation becomes rounding with the half cell
+                        state      <= FINISH;
+                        wait_count <= WAIT_BITS'(HALF_SETTLE - 1);
+                        code       <= kept;
+                        half       <= 1'b1;
+                    end else begin
+                        // Next trial bit
+                        state      <= SETTLE;
+                        wait_count <= fine ? WAIT_BITS'(FINE_SETTLE - 1)
+                                           : WAIT_BITS'(COARSE_SETTLE - 1);
+                        bit_index  <= bit_index - 3'd1;
+                        code       <= kept + (step >> 1);
+                    end
+                end
+
+                RELOCK: begin
+                    if (wait_count == 0) begin
+                        state      <= SETTLE;
+                        wait_count <= WAIT_BITS'(FINE_SETTLE - 1);
+                    end else begin
+                        wait_count <= wait_count - 1'b1;
+                    end
+                end
+
+                FINISH: begin
+                    if (wait_count == 0) begin
+                        state <= HOLD;
+                        done  <= 1'b1;
+                    end else begin
+                        wait_count <= wait_count - 1'b1;
+                    end
+                end
+
+                HOLD: ;
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

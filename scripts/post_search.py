@@ -1,0 +1,94 @@
+"""Search bench figures"""
+
+import os
+
+import numpy as np
+
+import wavemeas as wm
+
+
+def mean_in(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise wm.MeasureError(f"fewer than 10 points in {start:.4g}..{stop:.4g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def level_at(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    params = wm.read_params(os.path.join(folder, "params.txt"))
+    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    time = waves["time"]
+    detector = wm.differential(waves, "v(cs_p)", "v(cs_n)")
+    reference = wm.differential(waves, "v(xdut.xcore.trp)", "v(xdut.xcore.trn)")
+    vph = wm.differential(waves, "v(vph_p)", "v(vph_n)")
+    vdd = wm.need(params, "vdd")
+    f_inj = wm.need(params, "f_inj")
+    t_pre = wm.need(params, "tpre")
+    t_done_window = wm.need(params, "tdone")
+    t_plus = wm.need(params, "tplus")
+    t_minus = wm.need(params, "tminus")
+    t_stop = wm.need(params, "tstop")
+    csb = wm.need(params, "csb")
+    settle = wm.need(params, "tsettle")
+
+    # Free-running offset before trim
+    f_det = wm.frequency(time, detector, t_pre - 10e-9, t_pre, what="detector prefix")
+    f_ref = wm.frequency(time, reference, t_pre - 10e-9, t_pre, what="reference prefix")
+    print(f"f_det_mhz = {f_det / 1e6:.4f}")
+    print(f"f_ref_mhz = {f_ref / 1e6:.4f}")
+    print(f"offset_pre_ppm = {(f_ref - f_det) / f_det * 1e6:.1f}")
+
+    # Search result
+    done = waves["v(done)"]
+    high = np.nonzero(done > vdd / 2)[0]
+    if high.size == 0 or time[high[0]] > t_done_window:
+        raise wm.MeasureError("DONE did not rise before the sensing window")
+    t_done = time[high[0]]
+    code = 0
+    for bit in range(6):
+        if level_at(time, waves[f"v(code{bit})"], t_done_window) > vdd / 2:
+            code |= 1 << bit
+    print(f"t_done_ns = {t_done * 1e9:.2f}")
+    print(f"code = {code}")
+
+    # Phase and output in each window
+    windows = [("zero", t_done_window, t_plus)]
+    windows.append(("plus", t_plus + settle, t_minus))
+    if csb > 0:
+        windows.append(("minus", t_minus + settle, t_stop))
+    residual = {}
+    output = {}
+    for name, start, stop in windows:
+        start = max(start, stop - 5e-9)
+        residual[name] = wm.residual_deg(time, detector, reference, f_inj, start, stop)
+        output[name] = mean_in(time, vph, start, stop)
+        print(f"residual_{name}_deg = {residual[name]:.3f}")
+        print(f"vph_{name}_mv = {output[name] * 1e3:.3f}")
+    print(f"residual_deg = {residual['zero']:.3f}")
+    if csb > 0:
+        span_af = 1000.0
+        phase_span = residual["plus"] - residual["minus"]
+        output_span = output["plus"] - output["minus"]
+    else:
+        span_af = 500.0
+        phase_span = residual["plus"] - residual["zero"]
+        output_span = output["plus"] - output["zero"]
+    print(f"sens_deg_per_af = {phase_span / span_af:.5f}")
+    print(f"vout_uv_per_af = {output_span / span_af * 1e6:.3f}")
+
+    # Supply current, search and sensing
+    supply = -waves["i(vsup)"]
+    search_ma = mean_in(time, supply, t_pre, t_done) * 1e3
+    sense_ma = mean_in(time, supply, t_done_window, t_stop) * 1e3
+    print(f"idd_search_ma = {search_ma:.3f}")
+    print(f"idd_sense_ma = {sense_ma:.3f}")
+    print(f"idd_ma = {max(search_ma, sense_ma):.3f}")
+
+
+if __name__ == "__main__":
+    wm.run(main)

@@ -1,0 +1,51 @@
+"""Sense bench figures"""
+
+import os
+
+import wavemeas as wm
+
+WINDOW = 5e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    params = wm.read_params(os.path.join(folder, "params.txt"))
+    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    time = waves["time"]
+    detector = wm.differential(waves, "v(cs_p)", "v(cs_n)")
+    reference = wm.differential(waves, "v(xdut.trp)", "v(xdut.trn)")
+    f_inj = wm.need(params, "f_inj")
+    print(f"f_lsb_mhz = {wm.need(params, 'f_lsb') / 1e6:.4f}")
+    print(f"null_code = {wm.need(params, 'null'):.3f}")
+
+    def residual(stop):
+        return wm.residual_deg(time, detector, reference, f_inj, stop - WINDOW, stop)
+
+    # Codes around the null at zero step
+    tried = {}
+    for index in range(3):
+        code = int(wm.need(params, f"code_{index}"))
+        tried[code] = residual(wm.need(params, f"zero_{index}"))
+        print(f"residual_code{code}_deg = {tried[code]:.3f}")
+    best = int(wm.need(params, "best"))
+    if best not in tried:
+        raise wm.MeasureError(f"the deck's best code {best} was not among those tried")
+    smallest = min(tried, key=lambda code: abs(tried[code]))
+    if abs(tried[smallest]) < abs(tried[best]) - 1.0:
+        raise wm.MeasureError(
+            f"the deck chose code {best} ({tried[best]:.2f} deg) over code {smallest} ({tried[smallest]:.2f} deg)")
+    print(f"code = {best}")
+
+    # Steps at the best code
+    zero = residual(wm.need(params, "zero_3"))
+    plus = residual(wm.need(params, "plus"))
+    minus = residual(wm.need(params, "minus"))
+    print(f"residual_zero_deg = {zero:.3f}")
+    print(f"residual_plus_deg = {plus:.3f}")
+    print(f"residual_minus_deg = {minus:.3f}")
+    print(f"sens_deg_per_af = {(plus - minus) / 1000.0:.5f}")
+    print(f"sens_asym_pct = {100.0 * ((plus - zero) - (zero - minus)) / (plus - minus):.2f}")
+
+
+if __name__ == "__main__":
+    wm.run(main)

@@ -1,0 +1,145 @@
+"""Tank waveform measurement tests"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import wavemeas  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+F_INJ = 8.23e9
+STEP = 0.25e-12
+
+
+def tone(delay=0.0, lead_deg=0.0, amplitude=0.5, cycles=40, frequency=F_INJ):
+    time = np.arange(0.0, cycles / frequency, STEP)
+    phase = 2 * math.pi * frequency * (time - delay) + math.radians(lead_deg)
+    return time, amplitude * np.sin(phase)
+
+
+def test_reference_ahead_by_quarter_reads_zero():
+    time, detector = tone()
+    _, reference = tone(lead_deg=90.0)
+    value = wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, time[-1])
+    assert abs(value) < 0.02
+
+
+def test_detector_delayed_one_ps_reads_plus_2p96():
+    time, detector = tone(delay=1e-12)
+    _, reference = tone(lead_deg=90.0)
+    value = wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, time[-1])
+    assert value == pytest.approx(2.963, abs=0.02)
+
+
+def test_detector_ahead_reads_negative():
+    time, detector = tone(lead_deg=10.0)
+    _, reference = tone(lead_deg=90.0)
+    value = wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, time[-1])
+    assert value == pytest.approx(-10.0, abs=0.02)
+
+
+def test_residual_uses_rising_edges():
+    # The reference rises a quarter period ahead; both fall together.
+    time = np.arange(0.0, 40 / F_INJ, STEP)
+    cycle = (time * F_INJ) % 1.0
+    detector = np.where(cycle < 0.25, 1.0, -1.0)
+    reference = np.where((cycle < 0.25) | (cycle >= 0.75), 1.0, -1.0)
+    value = wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, time[-1])
+    assert abs(value) < 0.5
+
+
+def test_residual_wraps_to_half_circle():
+    time, detector = tone(lead_deg=-200.0)
+    _, reference = tone(lead_deg=90.0)
+    value = wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, time[-1])
+    assert value == pytest.approx(-160.0, abs=0.05)
+
+
+def test_frequency_known_tone():
+    time, value = tone(frequency=8.0e9)
+    assert wavemeas.frequency(time, value, 0.0, time[-1]) == pytest.approx(8.0e9, rel=1e-5)
+
+
+def test_swing_known_amplitude():
+    time, value = tone(amplitude=0.6)
+    assert wavemeas.swing_pp(time, value, 0.0, time[-1]) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_too_few_crossings_fail():
+    time, detector = tone(cycles=15)
+    _, reference = tone(cycles=15, lead_deg=90.0)
+    with pytest.raises(wavemeas.MeasureError, match="need 20"):
+        wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, time[-1])
+    with pytest.raises(wavemeas.MeasureError):
+        wavemeas.frequency(time, detector, 0.0, time[-1])
+
+
+def test_window_limits_crossings():
+    time, detector = tone(cycles=40)
+    _, reference = tone(cycles=40, lead_deg=90.0)
+    with pytest.raises(wavemeas.MeasureError):
+        wavemeas.residual_deg(time, detector, reference, F_INJ, 0.0, 10 / F_INJ)
+
+
+def test_worst_magnitude_either_order():
+    assert wavemeas.worst_magnitude([3.0, -5.0]) == -5.0
+    assert wavemeas.worst_magnitude([-5.0, 3.0]) == -5.0
+    assert wavemeas.worst_magnitude([6.0, -5.0]) == 6.0
+
+
+def test_smallest_either_order():
+    assert wavemeas.smallest([0.4, 0.3]) == 0.3
+    assert wavemeas.smallest([0.3, 0.4]) == 0.3
+
+
+def test_pick_from_nothing_fails():
+    with pytest.raises(wavemeas.MeasureError):
+        wavemeas.worst_magnitude([])
+    with pytest.raises(wavemeas.MeasureError):
+        wavemeas.smallest([])
+
+
+def test_read_wrdata_case():
+    waves = wavemeas.read_wrdata(os.path.join(CASES, "wrdata_tones.txt"))
+    assert set(waves) == {"time", "v(a)", "v(b)"}
+    assert waves["time"].size == 201
+    assert waves["v(b)"][0] == pytest.approx(1.0)
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(wavemeas.MeasureError, match="cannot read"):
+        wavemeas.read_wrdata(str(tmp_path / "absent.txt"))
+
+
+def test_read_wrdata_garbled_fails():
+    with pytest.raises(wavemeas.MeasureError, match="not a number"):
+        wavemeas.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"))
+
+
+def test_read_wrdata_ragged_fails():
+    with pytest.raises(wavemeas.MeasureError, match="fields"):
+        wavemeas.read_wrdata(os.path.join(CASES, "wrdata_ragged.txt"))
+
+
+def test_read_wrdata_empty_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(wavemeas.MeasureError, match="no data"):
+        wavemeas.read_wrdata(str(path))
+
+
+def test_read_params_garbled_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("f_inj = 8.2e9\nt_lock = soon\n")
+    with pytest.raises(wavemeas.MeasureError, match="not a number"):
+        wavemeas.read_params(str(path))
+
+
+def test_read_params_known_values(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("f_inj = 8.2e9\n\nt_lock = 5.0e-08\n")
+    assert wavemeas.read_params(str(path)) == {"f_inj": 8.2e9, "t_lock": 5.0e-08}
