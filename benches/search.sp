@@ -3,15 +3,14 @@ WAKELOCK-CAPTRIM whole-circuit trim search and sensing
 .include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/netlist/sar_trim_cosim.spice
 .include $ROOT/netlist/captrim.spice
+.include $ROOT/benches/injection.inc
 
 .param csb=0
-.param vinj=0.1
 .param tpre=50n
 .param trst={tpre+2n}
 .param tdone=490n
-.param tplus=530n
-.param tminus=570n
-.param tstop=610n
+.param twin=40n
+.param tfree=15n
 .param inoise=2u
 
 * Supply with its package
@@ -38,16 +37,17 @@ Rclk sclk CLK 50
 Vrst srst 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 {trst} 0 {trst+100p} {vdd})
 Rrst srst RST_N 50
 
-* Sensing capacitor: baseline plus steps in aF on node step
-Vstep step 0 PWL(0 0 {tplus} 0 {tplus+1n} 500 {tminus} 500 {tminus+1n} {csb > 0 ? -500 : 500})
+* Sensing capacitor: baseline plus a step in aF on node step
+Vstep step 0 0
 Ecopy scopy 0 CS_P CS_N 1
 Caux scopy ssense 1p
 Vsense ssense 0 0
 Bsense CS_P CS_N I = ({csb} + 1e-18*v(step)) / 1p * i(Vsense)
 
 * Start-up kicks, seeded
+* 2 uA rms in 10 ps steps: the tank's and the pair's white noise, about 8 pA/rtHz up to 50 GHz.
 Ikickd CS_P CS_N dc 0 trrandom(2 10p 0 {inoise})
-Ikickr xdut.xcore.trp xdut.xcore.trn dc 0 trrandom(2 10p 0 {inoise})
+Ikickr xdut.xcore.trp xdut.xcore.trn dc 0 trrandom(2 10p 1 {inoise})
 
 * Off-chip load
 Cphp VPH_P 0 2p
@@ -63,9 +63,8 @@ Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N CLK RST_N VPH_P VPH_N
 .csparam vinj={vinj}
 .csparam tpre={tpre}
 .csparam tdone={tdone}
-.csparam tplus={tplus}
-.csparam tminus={tminus}
-.csparam tstop={tstop}
+.csparam twin={twin}
+.csparam tfree={tfree}
 
 .control
 set wr_singlescale
@@ -73,12 +72,27 @@ set wr_vecnames
 option numdgt=12
 save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 
+* Windows after the search: zero step, then +500 and -500 aF with a baseline
+let tzero = tdone + twin
+let tplus = tzero
+let tminus = tzero
+if csb > 0
+  let tplus = tzero + twin
+  let tminus = tplus + twin
+end
+let tstop = tminus + tfree
+
 * Free-running prefix in sense mode at code 32
 stop when time = $&tpre
+stop when time = $&tzero
+if csb > 0
+  stop when time = $&tplus
+  stop when time = $&tminus
+end
 tran 1p $&tstop 0 2p
 let tfrom = tpre - 6n
-meas tran tfirst when v(CS_P,CS_N)=0 rise=1 from=$&tfrom to=$&tpre
-meas tran tlast when v(CS_P,CS_N)=0 rise=31 from=$&tfrom to=$&tpre
+meas tran tfirst when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tpre
+meas tran tlast when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tpre
 let finj = 30 / (tlast - tfirst)
 let tsettle = 25n
 echo "vdd = $&vdd" > params.txt
@@ -86,6 +100,7 @@ echo "csb = $&csb" >> params.txt
 echo "f_inj = $&finj" >> params.txt
 echo "tpre = $&tpre" >> params.txt
 echo "tdone = $&tdone" >> params.txt
+echo "tzero = $&tzero" >> params.txt
 echo "tplus = $&tplus" >> params.txt
 echo "tminus = $&tminus" >> params.txt
 echo "tstop = $&tstop" >> params.txt
@@ -96,6 +111,22 @@ alter vinjp sin = [ 0 $&vinj $&finj $&tpre 0 0 ]
 alter vinjn sin = [ 0 $&vinj $&finj $&tpre 0 180 ]
 alter vinjqp sin = [ 0 $&vinj $&finj $&tpre 0 90 ]
 alter vinjqn sin = [ 0 $&vinj $&finj $&tpre 0 270 ]
+resume
+
+* Sensing capacitor steps
+if csb > 0
+  alter vstep dc = 500
+  resume
+  alter vstep dc = -500
+  resume
+end
+
+* Injection off: both free-running at the code found
+alter vstep dc = 0
+alter vinjp sin = [ 0 0 $&finj 0 0 0 ]
+alter vinjn sin = [ 0 0 $&finj 0 0 180 ]
+alter vinjqp sin = [ 0 0 $&finj 0 0 90 ]
+alter vinjqn sin = [ 0 0 $&finj 0 0 270 ]
 resume
 wrdata waves.txt v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 .endc

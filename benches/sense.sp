@@ -2,9 +2,9 @@ WAKELOCK-CAPTRIM sensitivity at the code nearest the null
 .include $ROOT/netlist/ind_diff.spice
 .include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/netlist/captrim.spice
+.include $ROOT/benches/injection.inc
 
 .param csb=1f
-.param vinj=0.1
 .param inoise=2u
 .param tpre=40n
 .param tlsb=10n
@@ -92,22 +92,27 @@ let tend = tpre + tlsb + 4 * tcode + 2 * tstep
 stop when time = $&tnext
 tran 1p $&tend 0 2p
 let tfrom = tnext - 6n
-meas tran tdet1 when v(CS_P,CS_N)=0 rise=1 from=$&tfrom to=$&tnext
-meas tran tdet2 when v(CS_P,CS_N)=0 rise=31 from=$&tfrom to=$&tnext
-meas tran tref1 when v(xdut.trp,xdut.trn)=0 rise=1 from=$&tfrom to=$&tnext
-meas tran tref2 when v(xdut.trp,xdut.trn)=0 rise=31 from=$&tfrom to=$&tnext
+meas tran tdet1 when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tnext
+meas tran tdet2 when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tnext
+meas tran tref1 when v(xdut.trp)=v(xdut.trn) rise=1 from=$&tfrom to=$&tnext
+meas tran tref2 when v(xdut.trp)=v(xdut.trn) rise=31 from=$&tfrom to=$&tnext
 let fdet = 30 / (tdet2 - tdet1)
 let fref32 = 30 / (tref2 - tref1)
 
-* Free-running at code 40: the step in frequency
+* Free-running at code 40 and +500 aF: the trim step and the sensing slope
 alter vb3 dc = $&vdd
+alter vstep dc = 500
 let tnext = tnext + tlsb
 stop when time = $&tnext
 resume
 let tfrom = tnext - 4n
-meas tran tref1 when v(xdut.trp,xdut.trn)=0 rise=1 from=$&tfrom to=$&tnext
-meas tran tref2 when v(xdut.trp,xdut.trn)=0 rise=31 from=$&tfrom to=$&tnext
+meas tran tref1 when v(xdut.trp)=v(xdut.trn) rise=1 from=$&tfrom to=$&tnext
+meas tran tref2 when v(xdut.trp)=v(xdut.trn) rise=31 from=$&tfrom to=$&tnext
+meas tran tdet1 when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tnext
+meas tran tdet2 when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tnext
 let fref40 = 30 / (tref2 - tref1)
+let fdetplus = 30 / (tdet2 - tdet1)
+alter vstep dc = 0
 let flsb = (fref32 - fref40) / 8
 let null = 32 + (fref32 - fdet) / flsb
 let centre = floor(null + 0.5)
@@ -128,6 +133,7 @@ alter vinjqn sin = [ 0 $&vinj $&finj $&tnext 0 270 ]
 echo "vdd = $&vdd" > params.txt
 echo "f_inj = $&finj" >> params.txt
 echo "f_det = $&fdet" >> params.txt
+echo "f_det_plus = $&fdetplus" >> params.txt
 echo "f_lsb = $&flsb" >> params.txt
 echo "null = $&null" >> params.txt
 echo "tsettle = $&tsettle" >> params.txt
@@ -155,9 +161,9 @@ repeat 4
   stop when time = $&tnext
   resume
   let tfrom = tnext - 3n
-  meas tran td when v(CS_P,CS_N)=0 rise=1 from=$&tfrom to=$&tnext
+  meas tran td when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tnext
   let trfrom = td - 0.5 / finj
-  meas tran tr when v(xdut.trp,xdut.trn)=0 rise=1 from=$&trfrom to=$&tnext
+  meas tran tr when v(xdut.trp)=v(xdut.trn) rise=1 from=$&trfrom to=$&tnext
   let res = 360 * finj * (td - tr) - 90
   let res = res - 360 * floor((res + 180) / 360)
   echo "zero_$&index = $&tnext" >> params.txt

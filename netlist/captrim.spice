@@ -5,7 +5,12 @@
 + B0 B1 B2 B3 B4 B5 HALF ACQ STROBE RST_N CMP
 
 * Oscillator pair, drawn core
-Xilo VDD VSS CS_P CS_N trp trn INJ_P INJ_N INJQ_P INJQ_N ACQ B0 B1 B2 B3 B4 B5 HALF iod ior ilo_pair
+Xilo VDD VSS CS_P CS_N trp trn ACQ B0 B1 B2 B3 B4 B5 HALF iod ior
++ gdsp gdsn gdap gdan vbd grsp grsn grap gran vbr ilo_pair
+
+* Injection inputs: terminations, coupling and gate bias
+Xid INJ_P INJ_N gdsp gdsn gdap gdan vbd VSS inj_net
+Xir INJQ_P INJQ_N grsp grsn grap gran vbr VSS inj_net
 
 * Tank inductors, outside the core
 Xld CS_P CS_N VDD ind_diff

@@ -7,6 +7,11 @@ import numpy as np
 import wavemeas as wm
 
 
+# Codes from mid-code below which the step is taken from the plan's range
+NULL_CODES = 4
+RANGE_NOMINAL = 0.0225
+
+
 def mean_in(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 10:
@@ -30,6 +35,7 @@ def main():
     f_inj = wm.need(params, "f_inj")
     t_pre = wm.need(params, "tpre")
     t_done_window = wm.need(params, "tdone")
+    t_zero = wm.need(params, "tzero")
     t_plus = wm.need(params, "tplus")
     t_minus = wm.need(params, "tminus")
     t_stop = wm.need(params, "tstop")
@@ -57,10 +63,10 @@ def main():
     print(f"code = {code}")
 
     # Phase and output in each window
-    windows = [("zero", t_done_window, t_plus)]
-    windows.append(("plus", t_plus + settle, t_minus))
+    windows = [("zero", t_done_window, t_zero)]
     if csb > 0:
-        windows.append(("minus", t_minus + settle, t_stop))
+        windows.append(("plus", t_zero + settle, t_plus))
+        windows.append(("minus", t_plus + settle, t_minus))
     residual = {}
     output = {}
     for name, start, stop in windows:
@@ -71,20 +77,29 @@ def main():
         print(f"vph_{name}_mv = {output[name] * 1e3:.3f}")
     print(f"residual_deg = {residual['zero']:.3f}")
     if csb > 0:
-        span_af = 1000.0
-        phase_span = residual["plus"] - residual["minus"]
-        output_span = output["plus"] - output["minus"]
+        print(f"sens_deg_per_af = {(residual['plus'] - residual['minus']) / 1000.0:.5f}")
+        print(f"vout_uv_per_af = {(output['plus'] - output['minus']) / 1000.0 * 1e6:.3f}")
+
+    # Null from both free-running windows, before and after the search
+    f_det_post = wm.frequency(time, detector, t_stop - 5e-9, t_stop, what="detector after")
+    f_ref_post = wm.frequency(time, reference, t_stop - 5e-9, t_stop, what="reference after")
+    if abs(code - 32) >= NULL_CODES:
+        f_lsb = (f_ref - f_ref_post) / (code - 32)
+        print(f"f_lsb_mhz = {f_lsb / 1e6:.4f}")
     else:
-        span_af = 500.0
-        phase_span = residual["plus"] - residual["zero"]
-        output_span = output["plus"] - output["zero"]
-    print(f"sens_deg_per_af = {phase_span / span_af:.5f}")
-    print(f"vout_uv_per_af = {output_span / span_af * 1e6:.3f}")
+        f_lsb = f_ref * RANGE_NOMINAL / 32
+        print(f"f_lsb_nominal_mhz = {f_lsb / 1e6:.4f}")
+    if not f_lsb > 0:
+        raise wm.MeasureError(f"reference frequency does not fall with the code ({f_lsb:.4g} Hz per step)")
+    null = 32 + (f_ref - f_det) / f_lsb
+    print(f"offset_post_ppm = {(f_ref_post - f_det_post) / f_det_post * 1e6:.1f}")
+    print(f"null_code = {null:.2f}")
+    print(f"code_error_lsb = {(f_ref_post - f_det_post) / f_lsb:.2f}")
 
     # Supply current, search and sensing
     supply = -waves["i(vsup)"]
     search_ma = mean_in(time, supply, t_pre, t_done) * 1e3
-    sense_ma = mean_in(time, supply, t_done_window, t_stop) * 1e3
+    sense_ma = mean_in(time, supply, t_done_window, t_minus) * 1e3
     print(f"idd_search_ma = {search_ma:.3f}")
     print(f"idd_sense_ma = {sense_ma:.3f}")
     print(f"idd_ma = {max(search_ma, sense_ma):.3f}")

@@ -1,5 +1,6 @@
 """Sense bench figures"""
 
+import math
 import os
 
 import wavemeas as wm
@@ -44,6 +45,18 @@ def main():
     print(f"residual_plus_deg = {plus:.3f}")
     print(f"residual_minus_deg = {minus:.3f}")
     print(f"sens_deg_per_af = {(plus - minus) / 1000.0:.5f}")
+
+    # Lock range from the phase slope at the centre, Adler: sin(phase) = detuning / f_L
+    shift = wm.need(params, "f_det") - wm.need(params, "f_det_plus")
+    if not shift > 0:
+        raise wm.MeasureError(f"+500 aF did not lower the detector's frequency ({shift:.4g} Hz)")
+    print(f"k_khz_per_af = {shift / 500.0 / 1e3:.3f}")
+    lock = []
+    for phase in (plus - zero, zero - minus):
+        if not 0 < phase < 90:
+            raise wm.MeasureError(f"phase step {phase:.2f} deg is not a lag below 90 deg")
+        lock.append(shift / math.sin(math.radians(phase)))
+    print(f"f_lock_mhz = {sum(lock) / 2 / 1e6:.3f}")
     print(f"sens_asym_pct = {100.0 * ((plus - zero) - (zero - minus)) / (plus - minus):.2f}")
 
 
