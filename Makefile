@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean
+.PHONY: all netlists sim test check clean step-compare
 
 all: netlists rtl
 
@@ -43,3 +43,7 @@ clean:
 
 # Logic build rules
 -include rtl/rtl.mk
+
+# Maximum step and integration method against a 1 ps run, oscillator pair locked at tt
+step-compare:
+	signoff sim signoff/captrim.toml lock --corner tt --at tmax=1p,2p,4p --at trap=0,1 -j 6 --out build/step_compare

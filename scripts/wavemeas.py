@@ -21,7 +21,8 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data rows")
-    names = lines[0]
+    # Node names are case-insensitive in SPICE; wrdata keeps the deck's case
+    names = [name.lower() for name in lines[0]]
     if names[0] != "time":
         raise MeasureError(f"{path}: first column is '{names[0]}', not time")
     rows = []

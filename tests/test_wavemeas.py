@@ -110,6 +110,15 @@ def test_read_wrdata_case():
     assert waves["v(b)"][0] == pytest.approx(1.0)
 
 
+def test_read_wrdata_names_lower_case(tmp_path):
+    path = tmp_path / "upper.txt"
+    path.write_text(" time v(CS_P) v(Xdut.TRP)\n 0 0.5 -0.5\n 1e-12 0.6 -0.4\n")
+    waves = wavemeas.read_wrdata(str(path))
+    assert set(waves) == {"time", "v(cs_p)", "v(xdut.trp)"}
+    assert waves["v(cs_p)"][1] == pytest.approx(0.6)
+    assert waves["v(xdut.trp)"][0] == pytest.approx(-0.5)
+
+
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(wavemeas.MeasureError, match="cannot read"):
         wavemeas.read_wrdata(str(tmp_path / "absent.txt"))

@@ -192,17 +192,13 @@ T {common-mode ripple at 16 GHz} 3060 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 640 0 0 {name=C1N model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 610 0 0 {name=l111 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 3000 670 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 3000 800 0 0 {name=R2P w=1e-6 l=19.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 800 0 0 {name=R2P w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 770 0 0 {name=l113 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 3000 830 0 0 {name=l114 sig_type=std_logic lab=OUTP}
-T {second pole, 5 k} 3060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 960 0 0 {name=R2N w=1e-6 l=19.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {second pole, 2.6 k with the preamp gates (0.8 pF a side): 75 MHz} 3060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 960 0 0 {name=R2N w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 930 0 0 {name=l115 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 3000 990 0 0 {name=l116 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 3000 1120 0 0 {name=C2 model=cap_cmim w=8.89e-6 l=8.89e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1090 0 0 {name=l117 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3000 1150 0 0 {name=l118 sig_type=std_logic lab=OUTN}
-T {80 MHz with the preamp and follower gates} 3060 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 1280 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3000 1250 0 0 {name=l119 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3000 1310 0 0 {name=l120 sig_type=std_logic lab=VSS}

@@ -1,0 +1,102 @@
+WAKELOCK-CAPTRIM oscillator pair locked, sensing steps
+.include $ROOT/netlist/ind_diff.spice
+.include $ROOT/netlist/ilo_pair.spice
+.include $ROOT/benches/injection.inc
+
+.param csb=0
+.param tmax=4p
+.param trap=1
+.param tpre=30n
+.param tlock=50n
+.param tstep=40n
+
+* Supply; bias from bench sources standing for beta_ref's outputs
+Vdd VDD 0 {vdd}
+Ibd VDD ibd 20u
+Ibr VDD ibr 20u
+
+* Oscillator pair with its inductors and injection networks
+Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 half ibd ibr
++ gdsp gdsn gdap gdan vbd grsp grsn grap gran vbr ilo_pair
+Xid injp injn gdsp gdsn gdap gdan vbd 0 inj_net
+Xir injqp injqn grsp grsn grap gran vbr 0 inj_net
+Xld tdp tdn VDD ind_diff
+Xlr trp trn VDD ind_diff
+
+* Code 32, half cell on, sense mode
+Racq acq 0 1k
+Rb0 b0 0 1k
+Rb1 b1 0 1k
+Rb2 b2 0 1k
+Rb3 b3 0 1k
+Rb4 b4 0 1k
+Rb5 b5 VDD 1k
+Rhalf half VDD 1k
+
+* Injection tone, off until the prefix has measured the detector
+Vinjp sinjp 0 SIN(0 0 8.2e9 0 0 0)
+Vinjn sinjn 0 SIN(0 0 8.2e9 0 0 180)
+Vinjqp sinjqp 0 SIN(0 0 8.2e9 0 0 90)
+Vinjqn sinjqn 0 SIN(0 0 8.2e9 0 0 270)
+Rinjp sinjp injp 50
+Rinjn sinjn injn 50
+Rinjqp sinjqp injqp 50
+Rinjqn sinjqn injqn 50
+
+* Sensing capacitor: baseline plus a step in aF on node step
+Vstep step 0 0
+Ecopy scopy 0 tdp tdn 1
+Caux scopy ssense 1p
+Vsense ssense 0 0
+Bsense tdp tdn I = ({csb} + 1e-18*v(step)) / 1p * i(Vsense)
+
+* Start-up kicks, seeded
+* 2 uA rms in 10 ps steps: the tank's and the pair's white noise, about 8 pA/rtHz up to 50 GHz.
+Ikickd tdp tdn dc 0 trrandom(2 10p 0 2u)
+Ikickr trp trn dc 0 trrandom(2 10p 1 2u)
+
+.csparam vinj={vinj}
+.csparam tmax={tmax}
+.csparam trap={trap}
+.csparam tpre={tpre}
+.csparam tlock={tlock}
+.csparam tstep={tstep}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+if trap > 0
+  option method=trap
+end
+save v(tdp) v(tdn) v(trp) v(trn)
+
+* Free-running prefix, then lock, +500 aF and -500 aF
+let tzero = tpre + tlock
+let tplus = tzero + tstep
+let tminus = tplus + tstep
+stop when time = $&tpre
+stop when time = $&tzero
+stop when time = $&tplus
+tran 1p $&tminus 0 $&tmax
+let tfrom = tpre - 6n
+meas tran tfirst when v(tdp)=v(tdn) rise=1 from=$&tfrom to=$&tpre
+meas tran tlast when v(tdp)=v(tdn) rise=31 from=$&tfrom to=$&tpre
+let finj = 30 / (tlast - tfirst)
+alter vinjp sin = [ 0 $&vinj $&finj $&tpre 0 0 ]
+alter vinjn sin = [ 0 $&vinj $&finj $&tpre 0 180 ]
+alter vinjqp sin = [ 0 $&vinj $&finj $&tpre 0 90 ]
+alter vinjqn sin = [ 0 $&vinj $&finj $&tpre 0 270 ]
+resume
+alter vstep dc = 500
+resume
+alter vstep dc = -500
+resume
+echo "f_inj = $&finj" > params.txt
+echo "tpre = $&tpre" >> params.txt
+echo "tzero = $&tzero" >> params.txt
+echo "tplus = $&tplus" >> params.txt
+echo "tminus = $&tminus" >> params.txt
+wrdata waves.txt v(tdp) v(tdn) v(trp) v(trn)
+.endc
+.end

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the design by reviewers who had no part in it and who were
+given only the specification and the plan. They worked concrete cases through it by hand and reported only
+faults that they could show with a failing case. The table keeps each finding, its severity, the fix that
+was made (or the reason for none) and the test, bench or run that covers it. Where the covering part is
+not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - The injection terminations shared the injection gates' bias. A bench source at 0 V pulls about
+       5 mA from each pad out of a bias fed by a 20 uA mirror, so the gates fall to ground and nothing
+       locks.
+     - ``inj_net`` terminates each pad in 50 ohm of rppd to VSS and couples it to the gates through
+       cmim; the gates are biased through rhigh of more than 10 kohm from the core's replica.
+     - The trim, device-voltage, sense and search benches drive the pads from 50 ohm sources at 0 V
+       DC. The gate-bias check with the source at VDD is not built yet.
+   * - R2
+     - fatal
+     - The bank step was computed from the drawn Cx alone. The switch's junction, overlap and pull-down
+       add to the switch node, so the step falls to 0.288 fF and the range below mid-code to -1.97 %.
+     - Each bit's Cx is sized with the switch node's parasitics counted; the bank's loss is reported.
+     - Bank bench (``bank.step_max_af``, DNL, ``bank.q_min``) and trim bench at every corner.
+   * - R3
+     - serious
+     - The benches set the tone from a measurement that a user cannot make. A 5 fF baseline moves the
+       detector by about 94 MHz, far outside the sense lock range.
+     - The user scans the tone after a search and centres it in the range where VPH is DC, then
+       searches again. The benches' sense-mode prefix stands in for that scan.
+     - The model's tone scan (not built yet) and a search run with the tone 10 MHz off (not run yet).
+   * - R4
+     - serious
+     - The frequency shift between acquisition and sense mode was judged against the acquisition lock
+       range, while after the change both oscillators sit in the much narrower sense range.
+     - Reset with acq off and the half cell in its after-search state; the acquisition segment keeps
+       its tank capacitance between modes; the shift is reported.
+     - Trim bench (``trim.acq_shift_mhz``) at every corner.
+   * - R5
+     - serious
+     - Injection devices with their sources at ground see VDD plus half the swing, 1.62 V at the fast
+       corner, beyond the sg13_lv model's 1.5 V.
+     - The sense injection pair's source sits on a node lifted to about 0.33 V by the replica.
+     - Device-voltage bench (``vdev.vdev_max_v``, project row ``device_voltage`` at fast).
+   * - R6
+     - serious
+     - A noiseless transient never starts the symmetric oscillators, and the NAND latch settles at
+       mid-rail and enters Icarus as unknown.
+     - A seeded noise current on both tanks in every free-running run; the SR latch is cleared by
+       RST_N; the measurement fails with fewer than 20 crossings.
+     - Swing bench start-up times; ``tests/test_wavemeas.py`` (too few crossings); the comparator bench's
+       reset.
+   * - R7
+     - serious
+     - With the reference 90 deg ahead, the sign convention made either the null read -180 deg or a
+       capacitance increase read negative.
+     - Residual = 360 f (t_det - t_ref) - 90 deg, wrapped, so lag and added capacitance read positive.
+     - ``tests/test_wavemeas.py``: quadrature reads 0, a 1 ps detector delay at 8.23 GHz reads +2.96 deg.
+   * - R8
+     - serious
+     - Bits drawn as one device with m = 2^k share one mismatch draw, so the DNL at the 31 to 32 step is
+       four times too large and the residual under mismatch reaches 10.3 deg.
+     - Every unit's cmims are separate instances; one switch per bit.
+     - ``residual_mismatch`` (8 samples, search bench); bank DNL under mismatch (not run yet).
+   * - R9
+     - serious
+     - A full save of a search run is about 3 GB; a varying step moves both tanks by up to 2000 ppm.
+     - Save only measured nodes; one thread; one fixed maximum step in every run of a comparison.
+     - Every deck's ``save`` line and fixed maximum step; ``doc/run_times.md``.
+   * - R10
+     - serious
+     - Lock range that follows swing and threshold spreads 26.7 to 40 MHz, leaving little margin for
+       the sensitivity and residual rows.
+     - Class-A sense injection biased in proportion to the tail.
+     - Sense bench ``sense.f_lock_mhz`` at tt; at the other corners with the corners work (not run yet).
+   * - R11
+     - serious
+     - A model with the lock range from the lock edge misses agreement by about 3 deg at +500 aF.
+     - The lock range is taken from the phase slope at the centre.
+     - Sense bench ``sense.f_lock_mhz``; the model (not built yet).
+   * - R12
+     - minor
+     - The fine window could start at 58 and try codes 64 and 65, which wrap to 0 and 1.
+     - start = min(max(coarse - 2, 0), 56).
+     - Logic bench sweeping the null from -1 to 64.9 LSB.
+   * - R13
+     - minor
+     - The half cell in its search state during the prefix biases the offset before trim by half an LSB.
+     - The half cell stays in its after-search state in reset.
+     - Search bench prefix (``search.offset_pre_ppm`` at tt).
+   * - R14
+     - minor
+     - One offset budget was counted for two blocks.
+     - 2.5 mV at 3 sigma each for the multiplier and the preamplifier, added in RSS.
+     - Project rows ``pd_offset`` and ``comp_offset`` over 8 mismatch samples.
+   * - R15
+     - minor
+     - Inductor mismatch was overstated: 1 % of L is 6.6 LSB, not 13.
+     - Corrected in the plan.
+     - None needed.
+   * - R16
+     - minor
+     - The co-simulation's input vector held only the comparator, so the logic never left reset.
+     - clk, rst_n and cmp form one input vector.
+     - The search bench itself.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17
+     - serious
+     - Circuit faults planted in a drawn cell never reach the simulation once its extraction replaces
+       the schematic, so the faults check fails.
+     - Circuit faults go into cells that stay schematic: the start-up device of ``beta_ref`` and the
+       swapped coupling capacitors of ``inj_net``.
+     - The planted faults (not built yet).
+   * - R18
+     - serious
+     - The CI budget added up to about 40 minutes on 8 cores.
+     - One search run at the slow corner in at most 5 CPU minutes; runs at 0 fF end after the residual
+       window; the maximum step chosen against a 1 ps run.
+     - ``doc/run_times.md``; the step comparison there.
+   * - R19
+     - serious
+     - The drawn array adds switch-node wire that the schematic lacks, enough to use up the margin of
+       ``trim_range_down`` at the fast corner.
+     - A floorplan gives each switch node and tank bus its wire load before the corners are closed.
+     - Trim bench on the floorplan's loads and on the extracted core (not built yet).
+   * - R20
+     - serious
+     - Probes into a drawn cell from a deck that nests it are not renamed after extraction.
+     - Device voltages are measured with ``ilo_pair`` at the deck's top.
+     - Device-voltage bench ``benches/vdev.sp``.
+   * - R21
+     - serious
+     - The whole-circuit work held more serial simulation than one landing can hold.
+     - The work was split: the circuit at tt first, then run cost, then corners.
+     - The landings themselves.
+   * - R22
+     - serious
+     - The first cut's lock range was about 25 MHz at tt, which leaves the residual under mismatch at
+       about 12 deg.
+     - The injection level was raised to 0.13 V EMF a source (65 mV on each pad), which gives about
+       33 MHz at tt.
+     - Sense bench ``sense.f_lock_mhz``; ``residual_mismatch``.
