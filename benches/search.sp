@@ -70,6 +70,9 @@ Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N CLK RST_N VPH_P VPH_N
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* Trapezoidal at 4 ps, chosen against gear at 1 ps by make step-compare
+option method=trap
 save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 
 * Windows after the search: zero step, then +500 and -500 aF with a baseline
@@ -89,7 +92,7 @@ if csb > 0
   stop when time = $&tplus
   stop when time = $&tminus
 end
-tran 1p $&tstop 0 2p
+tran 1p $&tstop 0 4p
 let tfrom = tpre - 6n
 meas tran tfirst when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tpre
 meas tran tlast when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tpre

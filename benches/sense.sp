@@ -84,13 +84,16 @@ Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N VPH_P VPH_N
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* Trapezoidal at 4 ps, chosen against gear at 1 ps by make step-compare
+option method=trap
 save v(CS_P) v(CS_N) v(xdut.trp) v(xdut.trn) v(VPH_P) v(VPH_N) v(step)
 
 * Free-running at code 32: both frequencies
 let tnext = tpre
 let tend = tpre + tlsb + 4 * tcode + 2 * tstep
 stop when time = $&tnext
-tran 1p $&tend 0 2p
+tran 1p $&tend 0 4p
 let tfrom = tnext - 6n
 meas tran tdet1 when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tnext
 meas tran tdet2 when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tnext

@@ -1,12 +1,32 @@
 # Run times
 
-Measured with `time` on this machine, one ngspice thread per run.
+Measured with `time` on this machine, one ngspice thread per run. Other simulations shared the 8 cores during
+most of these runs, so the CPU figures are upper bounds.
 
 | Run | CPU | Command |
 |---|---|---|
 | Logic co-simulation alone, 500 ns at a 2 ps maximum step | about 150 s | hand run of a scratch deck with a behavioural comparator |
 | Logic bench and reset test | about 3 s wall | `make logic-bench` |
 | OpenROAD flow, slow and fast corners | 79 to 101 s wall, NUM_CORES=2 | `make flow` |
+| Lock bench (oscillator pair with its injection networks, 190 ns), trapezoidal at 4 ps | 68 s | `signoff sim signoff/captrim.toml lock --corner tt --at tmax=4p` |
+| The same circuit, hand runs, 160 ns: gear 1 ps, gear 2 ps, gear 4 ps, trapezoidal 4 ps | 295, 179, 101, 76 s | scratch copies of the lock bench |
+| Comparator bench | about 19 s | `signoff sim signoff/captrim.toml comp --corner tt` |
 
-The whole-circuit search at the slow corner and the other analog benches have not been run yet, because
-their blocks are not all drawn, so their CPU time and peak memory are not measured.
+## Maximum step
+
+The whole-circuit benches (sense and search) run trapezoidal integration at a fixed 4 ps maximum step. The
+choice comes from `make step-compare`, which runs the lock bench at tt at 1, 2 and 4 ps with gear and with
+trapezoidal integration. Against gear at 1 ps:
+
+| Method, step | Residual at zero step (deg) | Sensitivity (deg/aF) | Free-running frequency (MHz) | Free-running swing (mVpp) |
+|---|---|---|---|---|
+| gear, 1 ps | 0.124 | 0.03340 | 8272.8 | 1087.5 |
+| trapezoidal, 1 ps | -0.034 | 0.03325 | 8277.3 | 1091.1 |
+| gear, 2 ps | -0.049 | 0.03272 (-2.0 %) | 8260.0 | 1069.8 |
+| trapezoidal, 2 ps | 0.090 | 0.03342 | 8273.3 | 1087.5 |
+| gear, 4 ps | 0.031 | 0.03260 (-2.4 %) | 8191.9 | 1025.4 |
+| trapezoidal, 4 ps | 0.034 | 0.03344 (+0.1 %) | 8249.5 | 1092.7 |
+
+Trapezoidal integration at 4 ps moves the residual by 0.09 deg and the sensitivity by 0.1 %, inside the plan's
+bounds of 0.5 deg and 2 %, while gear at 4 ps misses the sensitivity bound through its numerical damping (the
+swing falls by 5.7 %). The swing bench keeps gear at 2 ps, whose damping reads the swing low, on the safe side.
