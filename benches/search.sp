@@ -6,9 +6,9 @@ WAKELOCK-CAPTRIM whole-circuit trim search and sensing
 .include $ROOT/benches/injection.inc
 
 .param csb=0
-.param tpre=50n
+.param tpre=70n
 .param trst={tpre+2n}
-.param tdone=490n
+.param tdone=510n
 .param twin=40n
 .param tfree=15n
 .param inoise=2u

@@ -6,7 +6,7 @@ WAKELOCK-CAPTRIM sensitivity at the code nearest the null
 
 .param csb=1f
 .param inoise=2u
-.param tpre=40n
+.param tpre=70n
 .param tlsb=10n
 .param tcode=30n
 .param tstep=30n

@@ -1,0 +1,92 @@
+WAKELOCK-CAPTRIM trim bank capacitance and Q at 8 GHz
+
+.param fac=8e9
+
+* Differential test source through 50 ohm, tank nodes at VDD as on the inductor
+Vp sp 0 dc {vdd} ac 0.5
+Vn sn 0 dc {vdd} ac 0.5 180
+Rp sp P 50
+Rn sn N 50
+
+* Code and half cell through 1 kohm
+Vb0 sb0 0 0
+Vb1 sb1 0 0
+Vb2 sb2 0 0
+Vb3 sb3 0 0
+Vb4 sb4 0 0
+Vb5 sb5 0 0
+Vhalf shalf 0 0
+Rb0 sb0 B0 1k
+Rb1 sb1 B1 1k
+Rb2 sb2 B2 1k
+Rb3 sb3 B3 1k
+Rb4 sb4 B4 1k
+Rb5 sb5 B5 1k
+Rhalf shalf HALF 1k
+
+Xbank P N B0 B1 B2 B3 B4 B5 HALF VDD 0 cap_bank
+Vdd VDD 0 {vdd}
+
+.csparam vdd={vdd}
+.csparam fac={fac}
+
+.control
+let w = 2 * pi * fac
+let cdiff = vector(64)
+let qbank = vector(64)
+
+* Every code, half cell off
+let code = 0
+repeat 64
+  let bit = 0
+  let rest = code
+  repeat 6
+    let level = (rest - 2 * floor(rest / 2)) * vdd
+    let rest = floor(rest / 2)
+    alter vb$&bit dc = $&level
+    let bit = bit + 1
+  end
+  ac lin 1 $&fac $&fac
+  let yd = (i(vn) - i(vp)) / 2 / (v(P) - v(N))
+  let cdiff[code] = imag(yd) / w
+  let qbank[code] = imag(yd) / real(yd)
+  destroy
+  let code = code + 1
+end
+
+* Code 32 with the half cell on
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = $&vdd
+alter vhalf dc = $&vdd
+ac lin 1 $&fac $&fac
+let yd = (i(vn) - i(vp)) / 2 / (v(P) - v(N))
+let chalf = imag(yd) / w
+let qhalf = imag(yd) / real(yd)
+
+* Steps and their spread
+let steps = cdiff[1,63] - cdiff[0,62]
+let mean = (cdiff[63] - cdiff[0]) / 63
+let dnl = abs(steps / mean - 1)
+let step_max_af = 1e18 * vecmax(steps)
+let step_min_af = 1e18 * vecmin(steps)
+let step_mean_af = 1e18 * mean
+let dnl_max_lsb = vecmax(dnl)
+let dnl_max_af = dnl_max_lsb * step_mean_af
+let half_af = 1e18 * (chalf - cdiff[32])
+let q_min = vecmin(qbank)
+if qhalf < q_min
+  let q_min = qhalf
+end
+let c0_ff = 1e15 * cdiff[0]
+let c32_ff = 1e15 * cdiff[32]
+let c32h_ff = 1e15 * chalf
+let c63_ff = 1e15 * cdiff[63]
+let q0 = qbank[0]
+let q63 = qbank[63]
+print step_max_af step_min_af step_mean_af dnl_max_lsb dnl_max_af half_af q_min q0 q63 c0_ff c32_ff c32h_ff c63_ff
+.endc
+.end
