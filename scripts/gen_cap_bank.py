@@ -1,0 +1,134 @@
+"""Trim bank schematic generator.
+
+Writes xschem/cap_bank.sch: six binary bits and a half-LSB cell, every unit's
+cmims as their own instances. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
+"""
+import sys
+
+# Unit coupling cap: smallest cmim
+CU = (1.14, 1.14)
+# Switch finger width per cell; length
+SW_W = {'0': 1.6, '1': 2.0, '2': 2.0, '3': 2.0, '4': 2.0, '5': 2.0, 'H': 1.6}
+SW_L = 0.13
+# Pull-up PMOS (off bit) and pull-down NMOS (on bit): one finger a unit on each node
+PU = {'w': 0.15, 'l': 1.0, 'scale': True}
+PD = {'w': 0.15, 'l': 0.13, 'scale': True}
+# Switch-node wire, estimated per unit
+WIRE_FF = 0.3
+# Cx per cell (w, l) in um, fitted at tt for equal unit steps
+CX = {
+    '0': (1.16, 1.23),
+    '1': (1.16, 1.285),
+    '2': (1.2, 1.335),
+    '3': (1.21, 1.37),
+    '4': (1.24, 1.36),
+    '5': (1.255, 1.355),
+    'H': (2.355, 2.47),
+}
+CELLS = ['0', '1', '2', '3', '4', '5', 'H']
+ROW = 400
+PITCH = 160
+
+NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
+PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
+CMIM = 'sg13g2_pr/cap_cmim.sym'
+CPARA = 'sg13g2_pr/cap_cpara.sym'
+
+
+def units(cell):
+    return 1 if cell == 'H' else 2 ** int(cell)
+
+
+def gate(cell):
+    return 'HALF' if cell == 'H' else 'B' + cell
+
+
+def um(x):
+    return f'{round(x, 4):g}u'
+
+
+class Sheet:
+    """xschem text with lab_pin labels on every pin."""
+
+    def __init__(self):
+        self.lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+        self.nlab = 0
+
+    def label(self, x, y, net, flip):
+        self.nlab += 1
+        self.lines.append(f'C {{lab_pin.sym}} {x} {y} 0 {flip} '
+                          f'{{name=l{self.nlab} sig_type=std_logic lab={net}}}')
+
+    def text(self, x, y, s, size=0.2):
+        self.lines.append(f'T {{{s}}} {x} {y} 0 0 {size} {size} {{}}')
+
+    def mos(self, sym, x, y, name, w, l, ng, model, d, g, s, b):
+        self.lines.append(f'C {{{sym}}} {x} {y} 0 0 {{name={name} l={um(l)} w={um(w)} ng={ng} m=1 '
+                          f'model={model} spiceprefix=X}}')
+        top, bot = (d, s) if sym == NMOS else (s, d)
+        self.label(x + 20, y - 30, top, 1)
+        self.label(x - 20, y, g, 0)
+        self.label(x + 20, y + 30, bot, 1)
+        self.label(x + 20, y, b, 1)
+
+    def cap(self, x, y, name, plus, minus, w=None, l=None, c=None):
+        if c is None:
+            self.lines.append(f'C {{{CMIM}}} {x} {y} 0 0 {{name={name} model=cap_cmim w={um(w)} l={um(l)} '
+                              f'm=1 spiceprefix=X}}')
+        else:
+            self.lines.append(f'C {{{CPARA}}} {x} {y} 0 0 {{name={name} model=cparasitic C={c:.3g}f '
+                              f'spiceprefix=X}}')
+        self.label(x, y - 30, plus, 0)
+        self.label(x, y + 30, minus, 0)
+
+
+def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF):
+    sh = Sheet()
+    pins = [('iopin', 'P'), ('iopin', 'N')] + [('ipin', f'B{k}') for k in range(6)] + \
+        [('ipin', 'HALF'), ('iopin', 'VDD'), ('iopin', 'VSS')]
+    for i, (kind, net) in enumerate(pins):
+        sh.lines.append(f'C {{{kind}.sym}} -200 {-400 + 30 * i} 0 0 {{name=p{i} lab={net}}}')
+    sh.text(0, -620, 'Switched-capacitor trim bank', 0.4)
+    sh.text(0, -560, 'Written by scripts/gen_cap_bank.py.')
+    sh.text(0, -530, 'Unit: Cu from the tank node, Cx to VSS on the switch node; step Cu^2/(2(Cu+Cs)), '
+            'Cs the whole switch node, about 0.325 fF diff at tt.')
+    sh.text(0, -500, 'Every cmim is its own instance so each draws its own mismatch.')
+    sh.text(0, -470, 'Off bit: PMOS pulls its switch nodes to VDD, reverse-biasing the junctions; '
+            'on bit: NMOS holds them at VSS.')
+    sh.text(0, -440, 'Pull devices have one finger a unit, so every bit holds the same parasitic per unit and '
+            'the steps track over corners; Cx is fitted per cell at tt.')
+    for r, cell in enumerate(CELLS):
+        y0 = -300 + ROW * r
+        n = units(cell)
+        g = gate(cell)
+        sp, sn = f'SP{cell}', f'SN{cell}'
+        sh.mos(NMOS, 100, y0, f'MS{cell}', sw_w[cell] * n, SW_L, n, 'sg13_lv_nmos', sp, g, sn, 'VSS')
+        what = 'half cell' if cell == 'H' else f'bit {cell}'
+        sh.text(145, y0 - 10, f'{what} switch: {n} finger(s) of {sw_w[cell]:g} um, bank Q at code 63 about 40 at slow')
+        npu = n if pu.get('scale') else 1
+        npd = n if pd.get('scale') else 1
+        sh.mos(PMOS, 100, y0 + 150, f'MUP{cell}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sp, g, 'VDD', 'VDD')
+        sh.mos(PMOS, 250, y0 + 150, f'MUN{cell}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sn, g, 'VDD', 'VDD')
+        sh.text(295, y0 + 140, 'pull-up: l=1 um channel isolates its gate, node Q above 40; settles in 4 ns at slow')
+        sh.mos(NMOS, 100, y0 + 260, f'MDP{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', sp, g, 'VSS', 'VSS')
+        sh.mos(NMOS, 250, y0 + 260, f'MDN{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', sn, g, 'VSS', 'VSS')
+        sh.text(295, y0 + 250, 'pull-down: on only where the switch shorts the node differentially, so costs no Q')
+        if wire:
+            sh.cap(550, y0, f'CWP{cell}', sp, 'VSS', c=wire * n)
+            sh.cap(620, y0, f'CWN{cell}', sn, 'VSS', c=wire * n)
+            sh.text(500, y0 + 50, f'wire {wire:g} fF a unit, estimated (R19)')
+        w, l = cx[cell]
+        sh.text(700, y0 - 80, f'Cx {w:g} x {l:g} um' + (': half a step' if cell == 'H' else ''))
+        for i in range(n):
+            x = 700 + PITCH * i
+            sh.cap(x, y0, f'CUP{cell}_{i}', 'P', sp, *CU)
+            sh.cap(x, y0 + 90, f'CXP{cell}_{i}', sp, 'VSS', w, l)
+            sh.cap(x + 70, y0, f'CUN{cell}_{i}', 'N', sn, *CU)
+            sh.cap(x + 70, y0 + 90, f'CXN{cell}_{i}', sn, 'VSS', w, l)
+    return '\n'.join(sh.lines) + '\n'
+
+
+if __name__ == '__main__':
+    out = sys.argv[1] if len(sys.argv) > 1 else 'xschem/cap_bank.sch'
+    with open(out, 'w') as f:
+        f.write(sheet())
