@@ -73,6 +73,9 @@ option numdgt=12
 
 * Trapezoidal at 4 ps, chosen against gear at 1 ps by make step-compare
 option method=trap
+* The 4 ps step bounds the tanks' error; a relative tolerance of 1e-4 cut every step to
+* about 1.5 ps on the latch and logic nodes and doubled the run
+option reltol=1e-3
 save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 
 * Windows after the search: zero step, then +500 and -500 aF with a baseline

@@ -87,6 +87,9 @@ option numdgt=12
 
 * Trapezoidal at 4 ps, chosen against gear at 1 ps by make step-compare
 option method=trap
+* The 4 ps step bounds the tanks' error; a relative tolerance of 1e-4 cut every step to
+* about 1.5 ps on the latch and logic nodes and doubled the run
+option reltol=1e-3
 save v(CS_P) v(CS_N) v(xdut.trp) v(xdut.trn) v(VPH_P) v(VPH_N) v(step)
 
 * Free-running at code 32: both frequencies

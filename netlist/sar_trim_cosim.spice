@@ -35,8 +35,8 @@ aout [d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_half d_acq d_strobe d_done]
 + input_load=1f t_rise=50p t_fall=50p)
 
 * Bank bit drivers
-* Bit k gates 2^k switch fingers: ~10 fF at bit 0 to ~60 fF at bit 5 with wire.
-* buf_1 to 30 fF, buf_2 to 60 fF: every edge under 0.2 ns (10-90%, tt).
+* Bit k gates 2^k units, each a switch finger and two pull devices: about 0.2 pF at bit 5.
+* buf_1 for the three small bits, buf_2 above.
 xout_b0 B0 b0_in VDD VSS sg13g2_buf_1
 xout_b1 B1 b1_in VDD VSS sg13g2_buf_1
 xout_b2 B2 b2_in VDD VSS sg13g2_buf_1

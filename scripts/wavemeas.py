@@ -36,8 +36,11 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice can write a breakpoint twice; keep its last sample
+    data = data[np.append(step > 0, True)]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -119,6 +119,21 @@ def test_read_wrdata_names_lower_case(tmp_path):
     assert waves["v(xdut.trp)"][0] == pytest.approx(-0.5)
 
 
+def test_read_wrdata_repeated_time_keeps_last(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.3\n 2e-12 0.4\n")
+    waves = wavemeas.read_wrdata(str(path))
+    assert list(waves["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(waves["v(a)"]) == [0.1, 0.3, 0.4]
+
+
+def test_read_wrdata_time_backwards_fails(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n")
+    with pytest.raises(wavemeas.MeasureError, match="backwards"):
+        wavemeas.read_wrdata(str(path))
+
+
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(wavemeas.MeasureError, match="cannot read"):
         wavemeas.read_wrdata(str(tmp_path / "absent.txt"))

@@ -17,22 +17,24 @@ both tanks -> gilbert_pd -> 2-pole RC -> sf_out x2 -> VPH_P/N
 CLK, RST_N -> sar_trim (RTL) -> CODE[5:0], HALF, ACQ, STROBE, DONE      beta_ref -> every block
 ```
 
+## Operation
+
+After RST_N is released, the search switches both oscillators into acquisition mode, decides the four coarse
+bits, returns to sense mode, runs three fine comparisons over an eight-code window and sets the half-LSB cell.
+DONE then rises, about 44 clock cycles after the release at 100 MHz, and the code is held until RST_N falls
+again. You set the injection tone at the detector's free-running frequency, or scan it after a search and centre
+it where VPH is DC, then search again.
+
+The injection level is 0.115 V EMF from each 50 ohm source (57.5 mV on each pad), in quadrature between
+INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
+
 ## Status
 
-The design is a first cut and is not signed off. The search logic, its co-simulation view, its
-self-checking bench, its reset test and its OpenROAD flow are complete. The oscillator pair and the multiplier
-exist as schematics, and the preamplifier, comparator, output followers and current reference are not drawn
-yet, so the whole-circuit benches cannot run. Every row not met stands in `signoff/pending` with its reason.
+The whole circuit is a first cut on schematics, with every analog block as transistors and the search logic in
+co-simulation. It is not signed off. Every row not met, and every part of the specification not built yet,
+stands in `signoff/pending` with its reason.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| logic.failures | 0 | at most 0 | RTL | `signoff sim signoff/captrim.toml logic --corner tt` |
-| logic.unknown_outputs | 0 | at most 0 | RTL | same run |
-| flow.slack_slow_ns | 0.370 | at least 0 | routed netlist | `make flow` |
-| flow.slack_fast_ns | 0.097 | at least 0 | routed netlist | `make flow` |
-| flow.violations | 0 | at most 0 | routed layout | `make flow` |
-
-Every analog row of the specification is still open; see `signoff/pending`.
+RESULTS_TABLE
 
 ## Use
 
@@ -41,10 +43,11 @@ d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with 
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the cells, compiles the RTL and runs the whole-circuit search at the typical corner |
 | `make check` | The test command: builds everything from source, runs the project's tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
+| `make sim` | Netlists the cells, compiles the RTL and runs the whole-circuit search at the typical corner |
 | `make logic-bench` | The search logic's self-checking bench and reset test |
 | `make flow` | The search logic through the stock OpenROAD flow at the slow and fast corners |
+| `make step-compare` | The oscillator pair locked at tt at 1, 2 and 4 ps, gear and trapezoidal (`doc/run_times.md`) |
 
 `signoff` is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -57,7 +60,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group |
-| scripts/ | Waveform measurement and the benches' post-processing |
+| scripts/ | Waveform measurement, the benches' post-processing and the trim bank's schematic generator |
 | signoff/ | Configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurement module, with their cases |
 | doc/ | Design review, design failures and run times |

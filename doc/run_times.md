@@ -30,3 +30,19 @@ trapezoidal integration. Against gear at 1 ps:
 Trapezoidal integration at 4 ps moves the residual by 0.09 deg and the sensitivity by 0.1 %, inside the plan's
 bounds of 0.5 deg and 2 %, while gear at 4 ps misses the sensitivity bound through its numerical damping (the
 swing falls by 5.7 %). The swing bench keeps gear at 2 ps, whose damping reads the swing low, on the safe side.
+
+## Whole-circuit search
+
+One search at tt, both tanks locked, trapezoidal at 4 ps, on one netlist snapshot. The relative tolerance is
+the only change between the two rows.
+
+| Relative tolerance | Code found | Residual (deg) | Timepoints | CPU | Run |
+|---|---|---|---|---|---|
+| 1e-4 | 32 | -0.10 | not recorded | 27.6 min | `signoff sim signoff/captrim.toml search --corner tt --samples 0 --at csb=0` |
+| 1e-3 | 32 | +0.04 | 143,019 | 13.4 min | hand run of the same deck with `option reltol=1e-3` |
+
+A 130 ns profile of the same deck gave 84,207 accepted and 13,566 rejected timepoints at 1e-4 against 33,036 and
+5 at 1e-3, at 446 s against 171 s of CPU: the tight tolerance held the step near 1.5 ps on the latch and logic
+nodes, far below the 4 ps bound that the tanks need. The same run at 5 fF (645 ns) took 15.3 min at 1e-3. Both
+search runs take longer than the plan's 5 CPU minutes at the slow corner; the search length and the prefix are
+the next levers.
