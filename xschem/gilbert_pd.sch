@@ -43,12 +43,12 @@ C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RQ w=0.5e-6 l=19.19e-6 model=rppd body=VS
 C {lab_pin.sym} 0 610 0 0 {name=l17 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 0 670 0 0 {name=l18 sig_type=std_logic lab=vg}
 T {quad gates 0.2 V above the gm gates: 0.2 V across the gm devices} 60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MGR l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MGR l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l19 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -20 800 0 0 {name=l20 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 830 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {gm replica, 50 uA/um as the gm devices at rest} 60 780 0 0 0.2 0.2 {}
+T {gm replica, 45 uA/um as the gm devices at rest} 60 780 0 0 0.2 0.2 {}
 T {core A: reference on the gm pair} 600 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MA1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l23 sig_type=std_logic lab=sa1}
@@ -61,24 +61,24 @@ C {lab_pin.sym} 620 130 0 1 {name=l27 sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 580 160 0 0 {name=l28 sig_type=std_logic lab=gan}
 C {lab_pin.sym} 620 190 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 160 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {37 uA each at rest, rising with the swing} 660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MA3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 uA each at rest, rising with the swing} 660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MA3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 1 {name=l31 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 580 320 0 0 {name=l32 sig_type=std_logic lab=qap}
 C {lab_pin.sym} 620 350 0 1 {name=l33 sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 620 320 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {switching quad, minimum L for speed} 660 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MA4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switching quad: 4x the minimum area halves its offset; minimum L for speed} 660 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MA4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 450 0 1 {name=l35 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 580 480 0 0 {name=l36 sig_type=std_logic lab=qan}
 C {lab_pin.sym} 620 510 0 1 {name=l37 sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 620 480 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MA5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MA5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 610 0 1 {name=l39 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 580 640 0 0 {name=l40 sig_type=std_logic lab=qan}
 C {lab_pin.sym} 620 670 0 1 {name=l41 sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 620 640 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MA6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MA6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l43 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 580 800 0 0 {name=l44 sig_type=std_logic lab=qap}
 C {lab_pin.sym} 620 830 0 1 {name=l45 sig_type=std_logic lab=sa2}
@@ -91,11 +91,11 @@ T {16 fF: 0.85 of the tank swing on one gate} 1260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CGAN model=cap_cmim w=3.21e-6 l=3.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 130 0 0 {name=l49 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1200 190 0 0 {name=l50 sig_type=std_logic lab=gan}
-C {sg13g2_pr/cap_cmim.sym} 1200 320 0 0 {name=CQAP model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 320 0 0 {name=CQAP model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 290 0 0 {name=l51 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1200 350 0 0 {name=l52 sig_type=std_logic lab=qap}
-T {24 fF: 0.85 of the swing on two gates} 1260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 480 0 0 {name=CQAN model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+T {70 fF: 0.85 of the swing on two 3 um gates} 1260 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 480 0 0 {name=CQAN model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 450 0 0 {name=l53 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1200 510 0 0 {name=l54 sig_type=std_logic lab=qan}
 C {sg13g2_pr/rhigh.sym} 1200 640 0 0 {name=RGAP w=0.5e-6 l=16.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -123,24 +123,24 @@ C {lab_pin.sym} 1820 130 0 1 {name=l67 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 1780 160 0 0 {name=l68 sig_type=std_logic lab=gbn}
 C {lab_pin.sym} 1820 190 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 160 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {37 uA each at rest, rising with the swing} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 320 0 0 {name=MB3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 uA each at rest, rising with the swing} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 320 0 0 {name=MB3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 290 0 1 {name=l71 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1780 320 0 0 {name=l72 sig_type=std_logic lab=qbp}
 C {lab_pin.sym} 1820 350 0 1 {name=l73 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1820 320 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {switching quad, minimum L for speed} 1860 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=MB4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switching quad: 4x the minimum area halves its offset; minimum L for speed} 1860 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=MB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 1 {name=l75 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1780 480 0 0 {name=l76 sig_type=std_logic lab=qbn}
 C {lab_pin.sym} 1820 510 0 1 {name=l77 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1820 480 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 640 0 0 {name=MB5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 640 0 0 {name=MB5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 610 0 1 {name=l79 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1780 640 0 0 {name=l80 sig_type=std_logic lab=qbn}
 C {lab_pin.sym} 1820 670 0 1 {name=l81 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 1820 640 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MB6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MB6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l83 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1780 800 0 0 {name=l84 sig_type=std_logic lab=qbp}
 C {lab_pin.sym} 1820 830 0 1 {name=l85 sig_type=std_logic lab=sb2}
@@ -153,11 +153,11 @@ T {16 fF: 0.85 of the tank swing on one gate} 2460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 160 0 0 {name=CGBN model=cap_cmim w=3.21e-6 l=3.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 130 0 0 {name=l89 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2400 190 0 0 {name=l90 sig_type=std_logic lab=gbn}
-C {sg13g2_pr/cap_cmim.sym} 2400 320 0 0 {name=CQBP model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 320 0 0 {name=CQBP model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 290 0 0 {name=l91 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 2400 350 0 0 {name=l92 sig_type=std_logic lab=qbp}
-T {24 fF: 0.85 of the swing on two gates} 2460 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 480 0 0 {name=CQBN model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+T {70 fF: 0.85 of the swing on two 3 um gates} 2460 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 480 0 0 {name=CQBN model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 450 0 0 {name=l93 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2400 510 0 0 {name=l94 sig_type=std_logic lab=qbn}
 C {sg13g2_pr/rhigh.sym} 2400 640 0 0 {name=RGBP w=0.5e-6 l=16.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -181,10 +181,10 @@ T {4.7 k, 0.4 V drop; 150 um2 each for 0.2% match} 3060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 160 0 0 {name=RLN w=4e-6 l=72.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 130 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3000 190 0 0 {name=l106 sig_type=std_logic lab=ln}
-C {sg13g2_pr/cap_cmim.sym} 3000 320 0 0 {name=C1 model=cap_cmim w=11.78e-6 l=11.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 320 0 0 {name=C1 model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 290 0 0 {name=l107 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 3000 350 0 0 {name=l108 sig_type=std_logic lab=ln}
-T {first pole, 80 MHz with the loads} 3060 300 0 0 0.2 0.2 {}
+T {first pole, 150 MHz with the loads} 3060 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 480 0 0 {name=C1P model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 450 0 0 {name=l109 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 3000 510 0 0 {name=l110 sig_type=std_logic lab=VSS}
@@ -192,11 +192,11 @@ T {common-mode ripple at 16 GHz} 3060 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 640 0 0 {name=C1N model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 610 0 0 {name=l111 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 3000 670 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 3000 800 0 0 {name=R2P w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 800 0 0 {name=R2P w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 770 0 0 {name=l113 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 3000 830 0 0 {name=l114 sig_type=std_logic lab=OUTP}
-T {second pole, 2.6 k with the preamp gates (0.8 pF a side): 75 MHz} 3060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 960 0 0 {name=R2N w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {second pole, 1.3 k with the preamp gates (0.8 pF a side): 150 MHz, settling 5 ns} 3060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 960 0 0 {name=R2N w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 930 0 0 {name=l115 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 3000 990 0 0 {name=l116 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/cap_cpara.sym} 3000 1280 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
