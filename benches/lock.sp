@@ -53,7 +53,7 @@ Bsense tdp tdn I = ({csb} + 1e-18*v(step)) / 1p * i(Vsense)
 * Start-up kicks, seeded
 * 2 uA rms in 10 ps steps: the tank's and the pair's white noise, about 8 pA/rtHz up to 50 GHz.
 Ikickd tdp tdn dc 0 trrandom(2 10p 0 2u)
-Ikickr trp trn dc 0 trrandom(2 10p 1 2u)
+Ikickr trp trn dc 0 trrandom(2 10p 0 2u)
 
 .csparam vinj={vinj}
 .csparam tmax={tmax}

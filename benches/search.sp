@@ -47,7 +47,7 @@ Bsense CS_P CS_N I = ({csb} + 1e-18*v(step)) / 1p * i(Vsense)
 * Start-up kicks, seeded
 * 2 uA rms in 10 ps steps: the tank's and the pair's white noise, about 8 pA/rtHz up to 50 GHz.
 Ikickd CS_P CS_N dc 0 trrandom(2 10p 0 {inoise})
-Ikickr xdut.xcore.trp xdut.xcore.trn dc 0 trrandom(2 10p 1 {inoise})
+Ikickr xdut.xcore.trp xdut.xcore.trn dc 0 trrandom(2 10p 0 {inoise})
 
 * Off-chip load
 Cphp VPH_P 0 2p

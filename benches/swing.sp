@@ -4,7 +4,7 @@ WAKELOCK-CAPTRIM start-up from rest and tank swing
 .include $ROOT/netlist/captrim.spice
 
 .param tramp=5n
-.param tstop=80n
+.param tstop=100n
 .param inoise=2u
 
 * Supply ramp from rest, with its package
@@ -35,7 +35,7 @@ Rrstn RST_N VDD 1k
 * Start-up kicks, seeded
 * 2 uA rms in 10 ps steps: the tank's and the pair's white noise, about 8 pA/rtHz up to 50 GHz.
 Ikickd CS_P CS_N dc 0 trrandom(2 10p 0 {inoise})
-Ikickr xdut.trp xdut.trn dc 0 trrandom(2 10p 1 {inoise})
+Ikickr xdut.trp xdut.trn dc 0 trrandom(2 10p 0 {inoise})
 
 * Off-chip load
 Cphp VPH_P 0 2p

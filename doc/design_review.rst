@@ -32,7 +32,8 @@ First review
      - fatal
      - The bank step was computed from the drawn Cx alone. The switch's junction, overlap and pull-down
        add to the switch node, so the step falls to 0.288 fF and the range below mid-code to -1.97 %.
-     - Each bit's Cx is sized with the switch node's parasitics counted; the bank's loss is reported.
+     - Each bit's Cx is fitted with the switch node's parasitics counted, including a pull-up and a
+       pull-down a unit gated by the bit and 0.3 fF of estimated wire; the bank's loss is reported.
      - Bank bench (``bank.step_max_af``, DNL, ``bank.q_min``) and trim bench at every corner.
    * - R3
      - serious
@@ -52,8 +53,11 @@ First review
      - serious
      - Injection devices with their sources at ground see VDD plus half the swing, 1.62 V at the fast
        corner, beyond the sg13_lv model's 1.5 V.
-     - The sense injection pair's source sits on a node lifted to about 0.33 V by the replica.
-     - Device-voltage bench (``vdev.vdev_max_v``, project row ``device_voltage`` at fast).
+     - The sense injection pair's source sits on a node lifted to about 0.33 V by the replica. The row
+       bounds drain-source, gate-source and gate-drain voltages; the drain-bulk junctions reach the tank
+       peak, 1.80 V at fast, far below the kit's 12 V junction breakdown, and are printed apart.
+     - Device-voltage bench (``vdev.vdev_max_v``, project row ``device_voltage`` at fast), injection on,
+       acquisition on and off.
    * - R6
      - serious
      - A noiseless transient never starts the symmetric oscillators, and the NAND latch settles at
@@ -103,7 +107,8 @@ First review
    * - R14
      - minor
      - One offset budget was counted for two blocks.
-     - 2.5 mV at 3 sigma each for the multiplier and the preamplifier, added in RSS.
+     - 2.5 mV at 3 sigma each for the multiplier and the preamplifier, added in RSS. The preamplifier
+       meets it; the multiplier does not (its switching quads' mismatch), and its row stays open.
      - Project rows ``pd_offset`` and ``comp_offset`` over 8 mismatch samples.
    * - R15
      - minor
@@ -161,6 +166,6 @@ Second review
      - serious
      - The first cut's lock range was about 25 MHz at tt, which leaves the residual under mismatch at
        about 12 deg.
-     - The injection level was raised to 0.13 V EMF a source (65 mV on each pad), which gives about
-       33 MHz at tt.
+     - The injection level is set once for every bench, 0.115 V EMF a source (57.5 mV on each pad),
+       for a lock range near 33 MHz at tt with the real bias and the multiplier's load.
      - Sense bench ``sense.f_lock_mhz``; ``residual_mismatch``.

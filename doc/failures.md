@@ -32,3 +32,34 @@ the resistor cut to 2.6 kohm, so the preamplifier's gates form that pole near 75
 ## Stiff integration damped the sensing phase
 Gear integration at a 4 ps maximum step read the sensitivity 2.4 % low and the swing 5.7 % low against a 1 ps run,
 through its numerical damping. Trapezoidal integration at 4 ps reads within 0.1 %, so the whole-circuit benches use it.
+
+## Trim bank's top step too large
+The first bank's 31 to 32 step was 358 aF at tt against the 350 aF row, and its DNL spread to 82 aF at the fast
+corner. Each bit had one pair of always-on 10 kohm pull-downs, comparable to the switch node's 4 kohm reactance at
+8 GHz and weighing 1/2^k on each unit, so every bit's step moved differently over corners and the bank lost Q. The
+bank now has one PMOS pull-up and one NMOS pull-down a unit, both gated by the bit, so an off bit's nodes sit at VDD
+and an on bit's at ground, and each bit's Cx is a rectangle fitted for equal unit steps. The step is 325 aF at tt
+and the DNL at most 8 aF at every corner.
+
+## Multiplier offset from its switching quads
+With 0.75/0.13 um quads the multiplier's output offset had a sigma of 15 mV over eight mismatch samples. A quad's
+threshold mismatch sets the duty cycle with which it commutates the gm pair's DC current. Quads of four times the
+area halve it (sigma 8.5 mV), which still misses the 2.5 mV row; larger quads would load the tanks beyond their
+budget. The row stays open.
+
+## Latch offset too large
+The first StrongARM (pair 16/1 um, cross-coupled 4/0.3 um) added about 1 mV sigma at the preamplifier's input. The
+latch's pair and cross-coupled devices were enlarged and the preamplifier's gain raised from 4.9 to 5.6.
+
+## Output follower too low at the slow corner
+The first sf_out put VPH at 0.20 V at the slow corner, where its sink fell into triode on a 0.15 V swing. The
+follower was widened to 80 um and the mirror's density lowered, which lifts VPH to 0.25 V.
+
+## Search run over its time limit
+At the first injection level the search at 5 fF ran 645 ns at a relative tolerance of 1e-4 and was stopped after
+30 minutes. The relative tolerance of the whole-circuit benches is now 1e-3 (see run_times.md).
+
+## Reference tank without its start-up kick
+The reference's noise source in the search, swing and lock decks was written trrandom(2 10p 1 ...), whose third
+argument is a delay, not a seed, so it stayed silent for a second and the reference started from round-off alone: at
+the slow corner its swing was still 210 mVpp at 80 ns. Both tanks' sources now start at once.
