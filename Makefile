@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare
+.PHONY: all netlists sim test check clean step-compare cap-bank
 
 all: netlists rtl
 
@@ -47,3 +47,7 @@ clean:
 # Maximum step and integration method against a 1 ps run, oscillator pair locked at tt
 step-compare:
 	signoff sim signoff/captrim.toml lock --corner tt --at tmax=1p,2p,4p --at trap=0,1 -j 6 --out build/step_compare
+
+# Trim bank schematic, written by its generator
+cap-bank:
+	$(PYTHON) scripts/gen_cap_bank.py xschem/cap_bank.sch

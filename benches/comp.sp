@@ -1,6 +1,4 @@
 WAKELOCK-CAPTRIM comparator: preamp and StrongARM latch
-* Offset by a binary search over strobes, resolution at four levels,
-* preamp gain and supply current. Inputs as the multiplier drives them.
 
 .param tper=10n
 .param tedge=40p

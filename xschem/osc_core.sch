@@ -38,7 +38,7 @@ C {lab_pin.sym} 320 270 0 1 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 300 0 0 {name=l14 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 330 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {tail 0.8 mA: mirror 1:40} 345 290 0 0 0.2 0.2 {}
+T {tail 0.5 mA: mirror 1:25, swing near 1.1 Vpp at tt} 345 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CIB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l17 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 600 330 0 0 {name=l18 sig_type=std_logic lab=VSS}

@@ -11,6 +11,9 @@ most of these runs, so the CPU figures are upper bounds.
 | Lock bench (oscillator pair with its injection networks, 190 ns), trapezoidal at 4 ps | 68 s | `signoff sim signoff/captrim.toml lock --corner tt --at tmax=4p` |
 | The same circuit, hand runs, 160 ns: gear 1 ps, gear 2 ps, gear 4 ps, trapezoidal 4 ps | 295, 179, 101, 76 s | scratch copies of the lock bench |
 | Comparator bench | about 19 s | `signoff sim signoff/captrim.toml comp --corner tt` |
+| Whole-circuit search, one run each at slow, tt and fast, 0 fF (525 ns) | 8.6, 9.0 and 9.2 min wall | `signoff run signoff/captrim.toml`, eight runs at a time on 8 cores |
+| Whole-circuit search at 5 fF (645 ns), slow, tt and fast | 9.5, 10.2 and 10.5 min wall | same run |
+| Whole `signoff run` of captrim.toml, 16 search runs among the rest | 23 min wall, 179 CPU min | `time signoff run signoff/captrim.toml` |
 
 ## Maximum step
 
@@ -43,6 +46,6 @@ the only change between the two rows.
 
 A 130 ns profile of the same deck gave 84,207 accepted and 13,566 rejected timepoints at 1e-4 against 33,036 and
 5 at 1e-3, at 446 s against 171 s of CPU: the tight tolerance held the step near 1.5 ps on the latch and logic
-nodes, far below the 4 ps bound that the tanks need. The same run at 5 fF (645 ns) took 15.3 min at 1e-3. Both
-search runs take longer than the plan's 5 CPU minutes at the slow corner; the search length and the prefix are
+nodes, far below the 4 ps bound that the tanks need. The same run at 5 fF (645 ns) took 15.3 min at 1e-3. Every
+search run takes longer than the plan's 5 CPU minutes at the slow corner; the search length and the prefix are
 the next levers.
