@@ -1,6 +1,5 @@
 """Lock bench figures"""
 
-import os
 
 import wavemeas as wm
 
@@ -8,12 +7,8 @@ WINDOW = 5e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    params = wm.read_params(os.path.join(folder, "params.txt"))
-    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    params, waves, detector, reference = wm.read_run(("v(tdp)", "v(tdn)"), ("v(trp)", "v(trn)"))
     time = waves["time"]
-    detector = wm.differential(waves, "v(tdp)", "v(tdn)")
-    reference = wm.differential(waves, "v(trp)", "v(trn)")
     f_inj = wm.need(params, "f_inj")
     t_pre = wm.need(params, "tpre")
 

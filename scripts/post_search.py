@@ -1,6 +1,5 @@
 """Search bench figures"""
 
-import os
 
 import numpy as np
 
@@ -24,12 +23,9 @@ def level_at(time, value, at):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    params = wm.read_params(os.path.join(folder, "params.txt"))
-    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    params, waves, detector, reference = wm.read_run(
+        ("v(cs_p)", "v(cs_n)"), ("v(xdut.xcore.trp)", "v(xdut.xcore.trn)"))
     time = waves["time"]
-    detector = wm.differential(waves, "v(cs_p)", "v(cs_n)")
-    reference = wm.differential(waves, "v(xdut.xcore.trp)", "v(xdut.xcore.trn)")
     vph = wm.differential(waves, "v(vph_p)", "v(vph_n)")
     vdd = wm.need(params, "vdd")
     f_inj = wm.need(params, "f_inj")

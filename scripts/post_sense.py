@@ -1,7 +1,6 @@
 """Sense bench figures"""
 
 import math
-import os
 
 import wavemeas as wm
 
@@ -9,12 +8,8 @@ WINDOW = 5e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    params = wm.read_params(os.path.join(folder, "params.txt"))
-    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    params, waves, detector, reference = wm.read_run(("v(cs_p)", "v(cs_n)"), ("v(xdut.trp)", "v(xdut.trn)"))
     time = waves["time"]
-    detector = wm.differential(waves, "v(cs_p)", "v(cs_n)")
-    reference = wm.differential(waves, "v(xdut.trp)", "v(xdut.trn)")
     f_inj = wm.need(params, "f_inj")
     print(f"f_lsb_mhz = {wm.need(params, 'f_lsb') / 1e6:.4f}")
     print(f"null_code = {wm.need(params, 'null'):.3f}")

@@ -1,6 +1,5 @@
 """Swing bench figures"""
 
-import os
 
 import numpy as np
 
@@ -30,15 +29,10 @@ def envelope(time, value, period):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    params = wm.read_params(os.path.join(folder, "params.txt"))
-    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    params, waves, detector, reference = wm.read_run(("v(cs_p)", "v(cs_n)"), ("v(xdut.trp)", "v(xdut.trn)"))
     time = waves["time"]
     stop = wm.need(params, "tstop")
-    tanks = {
-        "det": wm.differential(waves, "v(cs_p)", "v(cs_n)"),
-        "ref": wm.differential(waves, "v(xdut.trp)", "v(xdut.trn)"),
-    }
+    tanks = {"det": detector, "ref": reference}
 
     # Swing and frequency at the end of the run
     swings = {}

@@ -1,6 +1,7 @@
 """Tank waveform measurements"""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -154,6 +155,18 @@ def differential(waves, positive, negative):
         if name not in waves:
             raise MeasureError(f"vector '{name}' missing")
     return waves[positive] - waves[negative]
+
+
+def read_run(detector, reference):
+    """Parameters, time and both differential tank voltages of one bench run.
+
+    The run's folder is SIGNOFF_DIR, or the working folder; detector and reference
+    are (positive, negative) vector names in its waves.txt.
+    """
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    params = read_params(os.path.join(folder, "params.txt"))
+    waves = read_wrdata(os.path.join(folder, "waves.txt"))
+    return params, waves, differential(waves, *detector), differential(waves, *reference)
 
 
 def run(main):

@@ -134,6 +134,24 @@ def test_read_wrdata_time_backwards_fails(tmp_path):
         wavemeas.read_wrdata(str(path))
 
 
+def test_read_run_gives_both_differences(tmp_path, monkeypatch):
+    (tmp_path / "params.txt").write_text("f_inj = 8.2e9\n")
+    (tmp_path / "waves.txt").write_text(
+        " time v(DP) v(dn) v(rp) v(rn)\n 0 1.3 1.1 1.0 1.4\n 1e-12 1.2 1.25 1.5 0.9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    params, waves, detector, reference = wavemeas.read_run(("v(dp)", "v(dn)"), ("v(rp)", "v(rn)"))
+    assert params["f_inj"] == pytest.approx(8.2e9)
+    assert list(detector) == pytest.approx([0.2, -0.05])
+    assert list(reference) == pytest.approx([-0.4, 0.6])
+
+
+def test_read_run_without_params_fails(tmp_path, monkeypatch):
+    (tmp_path / "waves.txt").write_text(" time v(a) v(b)\n 0 1 0\n 1e-12 0 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(wavemeas.MeasureError, match="cannot read"):
+        wavemeas.read_run(("v(a)", "v(b)"), ("v(a)", "v(b)"))
+
+
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(wavemeas.MeasureError, match="cannot read"):
         wavemeas.read_wrdata(str(tmp_path / "absent.txt"))
