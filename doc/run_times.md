@@ -14,6 +14,7 @@ most of these runs, so the CPU figures are upper bounds.
 | Whole-circuit search, one run each at slow, tt and fast, 0 fF (525 ns) | 8.6, 9.0 and 9.2 min wall | `signoff run signoff/captrim.toml`, eight runs at a time on 8 cores |
 | Whole-circuit search at 5 fF (645 ns), slow, tt and fast | 9.5, 10.2 and 10.5 min wall | same run |
 | Whole `signoff run` of captrim.toml, 16 search runs among the rest | 23 min wall, 179 CPU min | `time signoff run signoff/captrim.toml` |
+| `.ci/run` in a fresh clone, installs and build included | 22.5 min wall, 174 CPU min | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 
 ## Maximum step
 
