@@ -6,7 +6,8 @@ import numpy as np
 import wavemeas as wm
 
 
-# Codes from mid-code below which the step is taken from the plan's range
+# Closer to mid-code than this the step is not measured, and the design's
+# 2.25 % over 32 codes stands in for it (printed as f_lsb_nominal_mhz)
 NULL_CODES = 4
 RANGE_NOMINAL = 0.0225
 

@@ -63,7 +63,9 @@ and samples that the row names.
 
 The search ends with DONE at 495 ns in every run, about 42 cycles after RST_N is released. At tt it settles to
 code 32 at 0 fF, where the null that its own free-running frequencies imply is 31.96, and to code 47 at 5 fF, where
-that null is 47.19. The sense bench gives a lock range of 33.2 MHz at tt from the phase slope at the centre, with
+that null is 47.19. The search bench takes the null from the free-running offsets before and after the search; its
+step per code is measured between mid-code and the code found, or, within four codes of mid-code as at 0 fF, is the
+design's 2.25 % over 32 codes (`f_lsb_nominal_mhz`), whose error scales with an offset that is then small. The sense bench gives a lock range of 33.2 MHz at tt from the phase slope at the centre, with
 K = 19.8 kHz/aF. One search costs 13 to 15 CPU minutes at tt, and the whole `signoff run` took 23 minutes on 8
 cores (179 CPU minutes); see `doc/run_times.md`.
 
