@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare cap-bank
+.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank run-cost settle-plot
 
 all: netlists rtl
 
@@ -28,15 +28,25 @@ sim: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Build from source, test, then sign off every configuration
+# Build from source, test, then sign off every configuration, side by side
 check: all test
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/check
+	@runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/check/$$name.log"; \
+	  signoff run $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff run signoff/$${run#*:}.toml"; \
+	  cat build/check/$${run#*:}.log; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build
@@ -44,10 +54,25 @@ clean:
 # Logic build rules
 -include rtl/rtl.mk
 
-# Maximum step and integration method against a 1 ps run, oscillator pair locked at tt
-step-compare:
-	signoff sim signoff/captrim.toml lock --corner tt --at tmax=1p,2p,4p --at trap=0,1 -j 6 --out build/step_compare
+# Maximum step and integration method against a 1 ps run, whole analog top at tt
+# Run with make -j2 to keep both sets side by side
+step-compare: step-gear step-trap
+
+step-gear:
+	signoff sim signoff/captrim.toml sense --corner tt --at tmax=1p,2p,4p --at trap=0 -j 3 --out build/step_gear
+
+step-trap:
+	signoff sim signoff/captrim.toml sense --corner tt --at tmax=4p,5p,6p,8p --at trap=1 -j 4 --out build/step_trap
 
 # Trim bank schematic, written by its generator
 cap-bank:
 	$(PYTHON) scripts/gen_cap_bank.py xschem/cap_bank.sch
+
+# CPU time and peak memory of each bench at tt and of the search at slow, four runs at a time
+run-cost: all
+	$(PYTHON) scripts/run_cost.py 4
+
+# Comparator input at each strobe of a search at slow with 5 fF
+settle-plot: all
+	signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15 --out build/settle
+	$(PYTHON) scripts/plot_settling.py build/settle/spec/search/slow_csb_5e-15 doc/search_settling.png

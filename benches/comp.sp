@@ -1,6 +1,6 @@
 WAKELOCK-CAPTRIM comparator: preamp and StrongARM latch
 
-.param tper=10n
+.param tper=5n
 .param tedge=40p
 .param ntrial=10
 .param dstart=4m
@@ -51,9 +51,9 @@ Xsa VDD VSS pa_p pa_n STROBE RST_N CMP strongarm
 * CMP load: one kit buffer
 Xload cmp_buf CMP VDD VSS sg13g2_buf_1
 
-* Binary search: read CMP 9 ns after each third strobe, step down if high.
+* Binary search: read CMP 0.9 cycle after each third strobe, step down if high.
 * The gate pulse's area is 0.52 ns, so each step is dstart/2^k on 1 nF.
-Vgate gate VSS PULSE(0 1 {3*tper+9n} 20p 20p 0.5n {ttrial})
+Vgate gate VSS PULSE(0 1 {3.9*tper} 20p 20p 0.5n {ttrial})
 Bacc VSS acc I=v(gate)*(time<{tsearch}?1:0)*{dstart}*pow(0.5,floor((time-{3*tper})/{ttrial}))
 + *(v(CMP)>{0.5*vdd}?-1:1)*1n/0.52n
 Cacc acc VSS 1n
@@ -76,7 +76,7 @@ let offset_mv = trip_v*1e3
 
 * Test trials +-1000, +-500, +-200, +-100 uV. The strobes before a trial's
 * last one already see its sign, so the latch itself must have split by
-* 4.5 ns (strobe still high) and CMP must hold the sign 9.8 ns after it.
+* 0.45 cycle (strobe still high) and CMP must hold the sign 0.98 cycle after it.
 let lat = v(xsa.op) - v(xsa.on)
 let undecided = abs(lat) lt vhalf
 let ok = vector(8)
@@ -84,8 +84,8 @@ let tdec = vector(8)
 let k = 0
 repeat 8
   let ts = tsearch + 2*tper + k*ttrial
-  let tl = ts + 4.5n
-  let td = ts + 9.8n
+  let tl = ts + 0.45*tper
+  let td = ts + 0.98*tper
   let tend = ts + tper/2
   let sgn = 1 - 2*(floor(k/2) ne k/2)
   let lats = sgn*lat

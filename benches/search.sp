@@ -6,11 +6,14 @@ WAKELOCK-CAPTRIM whole-circuit trim search and sensing
 .include $ROOT/benches/injection.inc
 
 .param csb=0
-.param tpre=70n
+.param tmax=4p
+.param trap=1
+.param tpre=64n
 .param trst={tpre+2n}
-.param tdone=510n
-.param twin=40n
-.param tfree=15n
+.param tdone={trst+235n}
+.param tzone=25n
+.param tstep=30n
+.param tfree=10n
 .param inoise=2u
 
 * Supply with its package
@@ -30,8 +33,8 @@ Rinjn sinjn INJ_N 50
 Rinjqp sinjqp INJQ_P 50
 Rinjqn sinjqn INJQ_N 50
 
-* Search clock and reset through 50 ohm
-Vclk sclk 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+* Search clock, 200 MHz, and reset through 50 ohm
+Vclk sclk 0 PULSE(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 Rclk sclk CLK 50
 * Icarus misses a reset already low at time zero, so it falls at 0.3 ns
 Vrst srst 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 {trst} 0 {trst+100p} {vdd})
@@ -63,8 +66,11 @@ Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N CLK RST_N VPH_P VPH_N
 .csparam vinj={vinj}
 .csparam tpre={tpre}
 .csparam tdone={tdone}
-.csparam twin={twin}
+.csparam tzone={tzone}
+.csparam tstep={tstep}
 .csparam tfree={tfree}
+.csparam tmax={tmax}
+.csparam trap={trap}
 
 .control
 set wr_singlescale
@@ -72,19 +78,21 @@ set wr_vecnames
 option numdgt=12
 
 * Trapezoidal at 4 ps, chosen against gear at 1 ps by make step-compare
-option method=trap
+if trap > 0
+  option method=trap
+end
 * The 4 ps step bounds the tanks' error; a relative tolerance of 1e-4 cut every step to
 * about 1.5 ps on the latch and logic nodes and doubled the run
 option reltol=1e-3
-save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) v(xdut.xcore.vpd_p) v(xdut.xcore.vpd_n) v(xdut.strobe) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 
 * Windows after the search: zero step, then +500 and -500 aF with a baseline
-let tzero = tdone + twin
+let tzero = tdone + tzone
 let tplus = tzero
 let tminus = tzero
 if csb > 0
-  let tplus = tzero + twin
-  let tminus = tplus + twin
+  let tplus = tzero + tstep
+  let tminus = tplus + tstep
 end
 let tstop = tminus + tfree
 
@@ -95,7 +103,7 @@ if csb > 0
   stop when time = $&tplus
   stop when time = $&tminus
 end
-tran 1p $&tstop 0 4p
+tran 1p $&tstop 0 $&tmax
 let tfrom = tpre - 6n
 meas tran tfirst when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tpre
 meas tran tlast when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tpre
@@ -134,6 +142,6 @@ alter vinjn sin = [ 0 0 $&finj 0 0 180 ]
 alter vinjqp sin = [ 0 0 $&finj 0 0 90 ]
 alter vinjqn sin = [ 0 0 $&finj 0 0 270 ]
 resume
-wrdata waves.txt v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+wrdata waves.txt v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) v(xdut.xcore.vpd_p) v(xdut.xcore.vpd_n) v(xdut.strobe) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 .endc
 .end

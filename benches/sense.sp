@@ -5,8 +5,10 @@ WAKELOCK-CAPTRIM sensitivity at the code nearest the null
 .include $ROOT/benches/injection.inc
 
 .param csb=1f
+.param tmax=4p
+.param trap=1
 .param inoise=2u
-.param tpre=70n
+.param tpre=64n
 .param tlsb=10n
 .param tcode=30n
 .param tstep=30n
@@ -79,6 +81,8 @@ Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N VPH_P VPH_N
 .csparam tcode={tcode}
 .csparam tstep={tstep}
 .csparam tsettle={tsettle}
+.csparam tmax={tmax}
+.csparam trap={trap}
 
 .control
 set wr_singlescale
@@ -86,7 +90,9 @@ set wr_vecnames
 option numdgt=12
 
 * Trapezoidal at 4 ps, chosen against gear at 1 ps by make step-compare
-option method=trap
+if trap > 0
+  option method=trap
+end
 * The 4 ps step bounds the tanks' error; a relative tolerance of 1e-4 cut every step to
 * about 1.5 ps on the latch and logic nodes and doubled the run
 option reltol=1e-3
@@ -96,7 +102,7 @@ save v(CS_P) v(CS_N) v(xdut.trp) v(xdut.trn) v(VPH_P) v(VPH_N) v(step)
 let tnext = tpre
 let tend = tpre + tlsb + 4 * tcode + 2 * tstep
 stop when time = $&tnext
-tran 1p $&tend 0 4p
+tran 1p $&tend 0 $&tmax
 let tfrom = tnext - 6n
 meas tran tdet1 when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tnext
 meas tran tdet2 when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tnext
@@ -137,6 +143,7 @@ alter vinjn sin = [ 0 $&vinj $&finj $&tnext 0 180 ]
 alter vinjqp sin = [ 0 $&vinj $&finj $&tnext 0 90 ]
 alter vinjqn sin = [ 0 $&vinj $&finj $&tnext 0 270 ]
 echo "vdd = $&vdd" > params.txt
+echo "tpre = $&tpre" >> params.txt
 echo "f_inj = $&finj" >> params.txt
 echo "f_det = $&fdet" >> params.txt
 echo "f_det_plus = $&fdetplus" >> params.txt

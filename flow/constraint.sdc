@@ -1,13 +1,13 @@
 # Trim search timing
 current_design sar_trim
 
-# Search clock, 100 MHz
-set clk_period 10.0
+# Search clock, 200 MHz
+set clk_period 5.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# cmp: the comparator's SR latch, set within 4 ns of the strobe
-set_input_delay -max 4.0 -clock clk [get_ports cmp]
+# cmp: the comparator's SR latch, set within 3.5 ns of the clock edge
+set_input_delay -max 3.5 -clock clk [get_ports cmp]
 set_input_delay -min 0.5 -clock clk [get_ports cmp]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
 

@@ -2,11 +2,12 @@
 `timescale 1ns / 1ps
 
 module sar_trim #(
-    parameter int LOCK_CYCLES   = 6,  // acquisition lock before the first trial
-    parameter int COARSE_SETTLE = 2,  // coarse trial settle, then one strobe cycle
-    parameter int RELOCK_CYCLES = 3,  // sense-mode relock after acquisition
-    parameter int FINE_SETTLE   = 4,  // fine trial settle, then one strobe cycle
-    parameter int HALF_SETTLE   = 4   // half cell to its after-search state
+    // Counts of the 200 MHz clock, set from the comparator's input at each strobe
+    parameter int LOCK_CYCLES   = 2,  // acquisition lock before the first trial
+    parameter int COARSE_SETTLE = 4,  // coarse trial settle, then one strobe cycle
+    parameter int RELOCK_CYCLES = 2,  // sense-mode relock after acquisition
+    parameter int FINE_SETTLE   = 5,  // fine trial settle, then one strobe cycle
+    parameter int HALF_SETTLE   = 2   // half cell to its after-search state
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -58,24 +59,35 @@ module sar_trim #(
     // Trial arithmetic
     // The bits below the one under trial are 0 in the coarse search and in the fine offset,
     // so clearing the trial bit is a subtraction and the next trial bit an addition.
+    // Both outcomes are formed from registered state alone, and cmp, which comes late from
+    // the comparator's latch, only selects between them.
     logic [5:0] step;
-    logic [5:0] kept;
-    logic [5:0] coarse;
-    logic [5:0] window_start;
+    logic [5:0] next_if_set;
+    logic [5:0] next_if_clear;
 
-    assign step   = 6'd1 << bit_index;
-    assign kept   = cmp ? code : code - step;
-    assign coarse = kept;                      // after bit 2, low bits 0
+    assign step = 6'd1 << bit_index;
 
-    // Fine window start, min(max(coarse - 2, 0), 56)
-    always_comb begin
-        if (coarse < 6'd2)
+    // Code after a trial, given the code it keeps
+    function automatic logic [5:0] after_trial(logic [5:0] kept, logic fine_search, logic [2:0] index,
+                                               logic [5:0] step_size);
+        logic [5:0] window_start;
+        // Fine window start, min(max(coarse - 2, 0), 56); after bit 2 the low bits are 0
+        if (kept < 6'd2)
             window_start = 6'd0;
-        else if (coarse > 6'd58)
+        else if (kept > 6'd58)
             window_start = 6'd56;
         else
-            window_start = coarse - 6'd2;
-    end
+            window_start = kept - 6'd2;
+        if (!fine_search && index == 3'd2)
+            return window_start + 6'd4;        // first fine trial at offset 4
+        else if (fine_search && index == 3'd0)
+            return kept;                       // search done
+        else
+            return kept + (step_size >> 1);    // next trial bit
+    endfunction
+
+    assign next_if_set   = after_trial(code, fine, bit_index, step);
+    assign next_if_clear = after_trial(code - step, fine, bit_index, step);
 
     // Search sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -122,18 +134,17 @@ module sar_trim #(
                 // SR latch holds its decision from then on.
                 STROBE: begin
                     strobe <= 1'b0;
+                    code   <= cmp ? next_if_set : next_if_clear;
                     if (!fine && bit_index == 3'd2) begin
                         // Coarse done: sense mode, first fine trial at offset 4
                         state      <= RELOCK;
                         wait_count <= WAIT_BITS'(RELOCK_CYCLES - 1);
                         acq        <= 1'b0;
                         fine       <= 1'b1;
-                        code       <= window_start + 6'd4;
                     end else if (fine && bit_index == 3'd0) begin
                         // Fine done: truncation becomes rounding with the half cell
                         state      <= FINISH;
                         wait_count <= WAIT_BITS'(HALF_SETTLE - 1);
-                        code       <= kept;
                         half       <= 1'b1;
                     end else begin
                         // Next trial bit
@@ -141,7 +152,6 @@ module sar_trim #(
                         wait_count <= fine ? WAIT_BITS'(FINE_SETTLE - 1)
                                            : WAIT_BITS'(COARSE_SETTLE - 1);
                         bit_index  <= bit_index - 3'd1;
-                        code       <= kept + (step >> 1);
                     end
                 end
 

@@ -11,6 +11,9 @@ import wavemeas as wm
 NULL_CODES = 4
 RANGE_NOMINAL = 0.0225
 
+# The deck sets the tone from the same last 6 ns of the prefix
+PREFIX_WINDOW = 6e-9
+
 
 def mean_in(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
@@ -40,8 +43,8 @@ def main():
     settle = wm.need(params, "tsettle")
 
     # Free-running offset before trim
-    f_det = wm.frequency(time, detector, t_pre - 10e-9, t_pre, what="detector prefix")
-    f_ref = wm.frequency(time, reference, t_pre - 10e-9, t_pre, what="reference prefix")
+    f_det = wm.frequency(time, detector, t_pre - PREFIX_WINDOW, t_pre, what="detector prefix")
+    f_ref = wm.frequency(time, reference, t_pre - PREFIX_WINDOW, t_pre, what="reference prefix")
     print(f"f_det_mhz = {f_det / 1e6:.4f}")
     print(f"f_ref_mhz = {f_ref / 1e6:.4f}")
     print(f"offset_pre_ppm = {(f_ref - f_det) / f_det * 1e6:.1f}")

@@ -13,6 +13,9 @@ def main():
     f_inj = wm.need(params, "f_inj")
     print(f"f_lsb_mhz = {wm.need(params, 'f_lsb') / 1e6:.4f}")
     print(f"null_code = {wm.need(params, 'null'):.3f}")
+    t_pre = wm.need(params, "tpre")
+    print(f"f_det_mhz = {wm.need(params, 'f_det') / 1e6:.2f}")
+    print(f"swing_mvpp = {wm.swing_pp(time, detector, t_pre - WINDOW, t_pre, what='detector') * 1e3:.1f}")
 
     def residual(stop):
         return wm.residual_deg(time, detector, reference, f_inj, stop - WINDOW, stop)

@@ -109,6 +109,23 @@ def swing_pp(time, value, start, stop, count=MIN_CYCLES, what="signal"):
     return float(np.mean(spans))
 
 
+def strobe_samples(time, strobe, value, level, lookback):
+    """Value at each rising edge of strobe through level, and its change over lookback before it.
+
+    Returns (edge times, values at the edges, value at the edge less value lookback earlier).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not lookback > 0:
+        raise MeasureError(f"lookback {lookback} is not positive")
+    edges = rising_crossings(time, strobe, time[0] + lookback, time[-1], level)
+    if edges.size == 0:
+        raise MeasureError("no strobe edge after the first lookback")
+    at = np.interp(edges, time, value)
+    before = np.interp(edges - lookback, time, value)
+    return edges, at, at - before
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = list(values)

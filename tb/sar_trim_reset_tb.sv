@@ -7,7 +7,7 @@
 // fallen; ends without its summary line if a search does not finish.
 module sar_trim_reset_tb;
 
-    localparam real PERIOD_NS      = 10.0;
+    localparam real PERIOD_NS      = 5.0;
     localparam int  TIMEOUT_CYCLES = 200;
     localparam int  HOLD_CYCLES    = 10;
     localparam int  NULL_TENTHS    = 234;

@@ -8,11 +8,11 @@
 module sar_trim_tb;
 
     // Search timing, as in the RTL
-    localparam int LOCK_CYCLES   = 6;
-    localparam int COARSE_SETTLE = 2;
-    localparam int RELOCK_CYCLES = 3;
-    localparam int FINE_SETTLE   = 4;
-    localparam int HALF_SETTLE   = 4;
+    localparam int LOCK_CYCLES   = 2;
+    localparam int COARSE_SETTLE = 4;
+    localparam int RELOCK_CYCLES = 2;
+    localparam int FINE_SETTLE   = 5;
+    localparam int HALF_SETTLE   = 2;
     localparam int START_EDGES   = 3;   // two synchroniser edges, then acq on
     localparam int DONE_CYCLES   = START_EDGES + LOCK_CYCLES + 4 * (COARSE_SETTLE + 1)
                                  + RELOCK_CYCLES + 3 * (FINE_SETTLE + 1) + HALF_SETTLE;
@@ -24,7 +24,7 @@ module sar_trim_tb;
     localparam int    NULL_LAST      = 649;
     localparam int    CASES          = 9;
     localparam int    FAIL_PRINTS    = 30;
-    localparam real   PERIOD_NS      = 10.0;
+    localparam real   PERIOD_NS      = 5.0;
 
     // Clock and stimulus
     logic clk = 1'b0;

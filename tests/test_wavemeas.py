@@ -185,3 +185,34 @@ def test_read_params_known_values(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text("f_inj = 8.2e9\n\nt_lock = 5.0e-08\n")
     assert wavemeas.read_params(str(path)) == {"f_inj": 8.2e9, "t_lock": 5.0e-08}
+
+
+def strobed_settling(tau=5e-9, step=0.1, edges=(30e-9, 70e-9)):
+    time = np.arange(0.0, 100e-9, 10e-12)
+    value = np.where(time >= 10e-9, step * (1 - np.exp(-(time - 10e-9) / tau)), 0.0)
+    strobe = np.zeros_like(time)
+    for edge in edges:
+        strobe[(time >= edge) & (time < edge + 2.5e-9)] = 1.2
+    return time, strobe, value
+
+
+def test_strobe_samples_read_settling_at_each_edge():
+    time, strobe, value = strobed_settling()
+    edges, at, drift = wavemeas.strobe_samples(time, strobe, value, 0.6, 5e-9)
+    assert edges == pytest.approx([30e-9, 70e-9], abs=20e-12)
+    # 0.1 (1 - e^-4) at 20 ns, and its rise over the 5 ns before
+    assert at[0] == pytest.approx(0.1 * (1 - math.exp(-4)), rel=1e-3)
+    assert drift[0] == pytest.approx(0.1 * (math.exp(-3) - math.exp(-4)), rel=1e-2)
+    assert drift[1] == pytest.approx(0.1 * (math.exp(-11) - math.exp(-12)), abs=1e-6)
+
+
+def test_strobe_samples_falling_settle_gives_negative_drift():
+    time, strobe, value = strobed_settling(step=-0.1)
+    _, at, drift = wavemeas.strobe_samples(time, strobe, value, 0.6, 5e-9)
+    assert at[0] < 0 and drift[0] < 0
+
+
+def test_strobe_samples_without_edges_fail():
+    time, _, value = strobed_settling()
+    with pytest.raises(wavemeas.MeasureError):
+        wavemeas.strobe_samples(time, np.zeros_like(time), value, 0.6, 5e-9)

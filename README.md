@@ -21,8 +21,8 @@ CLK, RST_N -> sar_trim (RTL) -> CODE[5:0], HALF, ACQ, STROBE, DONE      beta_ref
 
 After RST_N is released, the search switches both oscillators into acquisition mode, decides the four coarse
 bits, returns to sense mode, runs three fine comparisons over an eight-code window and sets the half-LSB cell.
-DONE then rises about 42 clock cycles after the release at 100 MHz, and the code is held until RST_N falls
-again. You set the injection tone at the detector's free-running frequency, or scan it after a search and centre
+DONE then rises 232 ns (47 cycles of the 200 MHz clock) after the release, and the code is held until RST_N
+falls again. The output settles within 25 ns of DONE. You set the injection tone at the detector's free-running frequency, or scan it after a search and centre
 it where VPH is DC, then search again.
 
 The injection level is 0.115 V EMF from each 50 ohm source (57.5 mV on each pad), in quadrature between
@@ -72,7 +72,7 @@ cores (179 CPU minutes); see `doc/run_times.md`.
 ## Use
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`.
+d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with NumPy and pytest (Matplotlib for the plots), and `signoff`.
 
 | Command | What it does |
 |---|---|
@@ -80,7 +80,9 @@ d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with 
 | `make sim` | Netlists the cells, compiles the RTL and runs the whole-circuit search at the typical corner |
 | `make logic-bench` | The search logic's self-checking bench and reset test |
 | `make flow` | The search logic through the stock OpenROAD flow at the slow and fast corners |
-| `make step-compare` | The oscillator pair locked at tt at 1, 2 and 4 ps, gear and trapezoidal (`doc/run_times.md`) |
+| `make -j2 step-compare` | The sense bench at tt with gear at 1, 2 and 4 ps and trapezoidal integration at 4 to 8 ps (`doc/run_times.md`) |
+| `make run-cost` | CPU time and peak memory of each bench at tt and of the search at slow (`doc/run_times.md`) |
+| `make settle-plot` | A search at slow with 5 fF and the comparator's input at each strobe (`doc/search_settling.png`) |
 
 `signoff` is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -63,3 +63,9 @@ At the first injection level the search at 5 fF ran 645 ns at a relative toleran
 The reference's noise source in the search, swing and lock decks was written trrandom(2 10p 1 ...), whose third
 argument is a delay, not a seed, so it stayed silent for a second and the reference started from round-off alone: at
 the slow corner its swing was still 210 mVpp at 80 ns. Both tanks' sources now start at once.
+
+## Search logic too slow for a 200 MHz clock
+With the search clock raised from 100 to 200 MHz, the flow's slow corner missed setup by 0.24 ns on the path from
+`cmp` through the trial arithmetic to the code register, because the comparator's decision arrives 3.5 ns into the
+5 ns cycle. The logic now forms the next code for both outcomes from registered state, and `cmp` only selects
+between them, which leaves 0.34 ns of slack at slow.

@@ -1,44 +1,135 @@
 # Run times
 
-Measured with `time` on this machine, one ngspice thread per run. Other simulations shared the 8 cores during
-most of these runs, so the CPU figures are upper bounds.
+Every ngspice run uses one thread. CPU time is user plus system time of the whole `signoff sim` call, which
+includes signoff's own start (about 1 s). Peak memory is the largest single process of the call, so about 100 MB
+is signoff itself.
 
-| Run | CPU | Command |
-|---|---|---|
-| Logic co-simulation alone, 500 ns at a 2 ps maximum step | about 150 s | hand run of a scratch deck with a behavioural comparator |
-| Logic bench and reset test | about 3 s wall | `make logic-bench` |
-| OpenROAD flow, slow and fast corners | 79 to 101 s wall, NUM_CORES=2 | `make flow` |
-| Lock bench (oscillator pair with its injection networks, 190 ns), trapezoidal at 4 ps | 68 s | `signoff sim signoff/captrim.toml lock --corner tt --at tmax=4p` |
-| The same circuit, hand runs, 160 ns: gear 1 ps, gear 2 ps, gear 4 ps, trapezoidal 4 ps | 295, 179, 101, 76 s | scratch copies of the lock bench |
-| Comparator bench | about 19 s | `signoff sim signoff/captrim.toml comp --corner tt` |
-| Whole-circuit search, one run each at slow, tt and fast, 0 fF (525 ns) | 8.6, 9.0 and 9.2 min wall | `signoff run signoff/captrim.toml`, eight runs at a time on 8 cores |
-| Whole-circuit search at 5 fF (645 ns), slow, tt and fast | 9.5, 10.2 and 10.5 min wall | same run |
-| Whole `signoff run` of captrim.toml, 16 search runs among the rest | 23 min wall, 179 CPU min | `time signoff run signoff/captrim.toml` |
-| `.ci/run` in a fresh clone, installs and build included | 22.5 min wall, 174 CPU min | `CI=true HOME=$(mktemp -d) bash .ci/run` |
+## Cost of each run
+
+Measured by `make run-cost` (`scripts/run_cost.py`), four runs at a time on 8 cores, with the 200 MHz search.
+
+| Bench | Corner | Parameters | CPU (s) | Peak memory (MB) | Command |
+|---|---|---|---|---|---|
+| search | slow | 5 fF | 349 | 303 | `signoff sim signoff/captrim.toml search --corner slow --samples 0 -j 1 --at csb=5e-15` |
+| search | tt | 5 fF | 379 | 302 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=5e-15` |
+| search | tt | 0 fF | 306 | 261 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=0` |
+| sense | tt | | 164 | 111 | `signoff sim signoff/captrim.toml sense --corner tt --samples 0 -j 1` |
+| swing | tt | | 200 | 112 | `signoff sim signoff/captrim.toml swing --corner tt --samples 0 -j 1` |
+| lock | tt | | 70 | 101 | `signoff sim signoff/captrim.toml lock --corner tt --samples 0 -j 1` |
+| trim | tt | | 75 | 101 | `signoff sim signoff/captrim.toml trim --corner tt --samples 0 -j 1` |
+| vdev | tt | | 80 | 101 | `signoff sim signoff/captrim.toml vdev --corner tt --samples 0 -j 1` |
+| pd | tt | | 72 | 214 | `signoff sim signoff/captrim.toml pd --corner tt --samples 0 -j 1` |
+| comp | tt | | 14 | 101 | `signoff sim signoff/captrim.toml comp --corner tt --samples 0 -j 1` |
+| bias | tt | | 2 | 101 | `signoff sim signoff/captrim.toml bias --corner tt --samples 0 -j 1` |
+| bank | tt | | 2 | 101 | `signoff sim signoff/captrim.toml bank --corner tt --samples 0 -j 1` |
+| logic | | | about 3 s wall | | `make logic-bench` |
+| flow | slow and fast | | 98 to 108 s wall, 2 cores | | `make flow` |
+
+`signoff sim` exits with 1 on the 0 fF search, because the sensitivity rows cannot read a run without steps. The
+run itself printed every figure of its own, and `run_cost.py` judges a run by that line.
+
+One search at slow with 5 fF costs 349 CPU seconds, 5.8 minutes, against the plan's 5. Before this work it cost
+608 s (`/usr/bin/time -v signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15`, the
+100 MHz search, 645 ns). The levers tried, in the plan's order:
+
+1. The relative tolerance, from 1e-4 to 1e-3 (below), which halved the run.
+2. The maximum step. A step above 4 ps gives no gain: at 5 and 6 ps the truncation-error control took over and
+   the runs took twice the timepoints of the 4 ps run, and both miss the 2 % bounds (below).
+3. The length of the search, the prefix and the windows: 396 ns at 5 fF in place of 645 ns (below).
+
+ngspice's KLU solver was also tried on the sense bench: the same figures and no less CPU, and it ran a second
+thread. Device evaluation takes about 80 % of the CPU (ngspice `rusage` on a hand run of the first 60 ns of the
+search deck), spread over 229 PSP transistors: 100 in the oscillator pair and its two banks, 52 in the logic's kit
+buffers, 37 in the comparator and 40 in the rest. Going further needs fewer transistors in the whole-circuit deck
+or a cheaper transistor model; neither is done.
 
 ## Maximum step
 
-The whole-circuit benches (sense and search) run trapezoidal integration at a fixed 4 ps maximum step. The
-choice comes from `make step-compare`, which runs the lock bench at tt at 1, 2 and 4 ps with gear and with
-trapezoidal integration. Against gear at 1 ps:
+`make -j2 step-compare` runs the sense bench at tt (1 fF baseline) with gear at 1, 2 and 4 ps and with
+trapezoidal integration at 4, 5, 6 and 8 ps. Against gear at 1 ps:
 
-| Method, step | Residual at zero step (deg) | Sensitivity (deg/aF) | Free-running frequency (MHz) | Free-running swing (mVpp) |
+| Method, step | Residual at zero step (deg) | Sensitivity (deg/aF) | f_L (MHz) | Swing (mVpp) | Detector (MHz) | Timepoints |
+|---|---|---|---|---|---|---|
+| gear, 1 ps | 0.705 | 0.03449 | 32.72 | 1108.6 | 8157.8 | 338,005 |
+| gear, 2 ps | 0.759 (+0.05) | 0.03433 (-0.5 %) | 32.94 (+0.7 %) | 1091.1 (-1.6 %) | 8145.3 | 208,006 |
+| gear, 4 ps | 0.668 (-0.04) | 0.03191 (-7.5 %) | 35.73 (+9.2 %) | 1010.9 (-8.8 %) | 8051.5 | 65,073 |
+| trapezoidal, 4 ps | 0.746 (+0.04) | 0.03466 (+0.5 %) | 33.24 (+1.6 %) | 1109.7 (+0.1 %) | 8136.4 | 65,069 |
+| trapezoidal, 5 ps | 0.729 (+0.02) | 0.03378 (-2.1 %) | 33.53 (+2.5 %) | 1079.3 (-2.6 %) | 8146.4 | 130,007 |
+| trapezoidal, 6 ps | 0.690 (-0.02) | 0.03363 (-2.5 %) | 33.84 (+3.4 %) | 1064.6 (-4.0 %) | 8139.1 | 130,007 |
+| trapezoidal, 8 ps | 0.726 (+0.02) | 0.03238 (-6.1 %) | 35.33 (+8.0 %) | 1041.9 (-6.0 %) | 8136.1 | 117,013 |
+
+Trapezoidal integration at 4 ps is the largest step inside the bounds (residual within 0.5 deg, sensitivity and
+f_L within 2 %, swing within 5 %). Gear at 4 ps damps the tanks. Every whole-circuit run, and every run of a
+comparison, uses trapezoidal integration at 4 ps. The swing bench keeps gear at 2 ps, whose damping reads the swing
+low, on the safe side.
+
+## Length of the search
+
+The search clock is now 200 MHz. A trial is settled when the comparator's input at its strobe is close enough to
+the value it would reach, in least significant bits of the code at that mode. The search sends the coarse bits in
+acquisition mode, where the fine window's two codes on each side take up a coarse error, and the fine bits in
+sense mode, where an error moves the final code. One LSB is about 22 mV at the comparator's input in acquisition
+mode and 70 mV in sense mode at tt (15 and 36 mV at slow).
+
+To see the whole settling, the search deck was run by hand at tt and slow with 5 fF, with the RTL built with
+`-P sar_trim.COARSE_SETTLE=10 -P sar_trim.FINE_SETTLE=10`, so that every trial holds 50 ns. The error against the
+value at the strobe, for the trial with the largest step of each kind:
+
+| Trial | Step | Error at 15 ns | 20 ns | 25 ns | 30 ns | 35 ns |
+|---|---|---|---|---|---|---|
+| Coarse 2, tt (code 32 to 48) | 291 mV | 17.1 mV | 4.8 mV (0.22 LSB) | 1.4 mV | 0.5 mV | 0.1 mV |
+| Coarse 2, slow (code 32 to 48) | 202 mV | 20.6 mV | 7.9 mV (0.54 LSB) | 3.0 mV | 1.2 mV | 0.5 mV |
+| Fine 2, tt (code 46 to 48) | 138 mV | 41.4 mV | 19.9 mV | 9.2 mV (0.13 LSB) | 3.9 mV | 1.6 mV |
+| Fine 2, slow (code 46 to 48) | 72 mV | 26.2 mV | 12.9 mV | 6.1 mV (0.17 LSB) | 2.9 mV | 1.3 mV |
+| Fine 1 after acquisition, tt | 42 mV | 14.1 mV | 7.5 mV | 4.1 mV | 2.1 mV | 1.0 mV (0.01 LSB) |
+
+The counts follow from it: a coarse trial settles 20 ns (within 0.54 LSB, a quarter of the fine window's margin),
+a fine trial 25 ns (within 0.17 LSB), the first fine trial 35 ns after the return to sense mode, and the first
+coarse trial 30 ns after acquisition mode is entered. With one 5 ns strobe cycle a trial and three cycles for the
+reset synchroniser, DONE rises 232 ns after RST_N is released, against 423 ns with the 100 MHz search.
+
+| Count | 100 MHz | 200 MHz |
+|---|---|---|
+| LOCK_CYCLES | 6 | 2 |
+| COARSE_SETTLE | 2 | 4 |
+| RELOCK_CYCLES | 3 | 2 |
+| FINE_SETTLE | 4 | 5 |
+| HALF_SETTLE | 4 | 2 |
+
+`make settle-plot` runs the search at slow with 5 fF and plots the comparator's input and the code
+(`doc/search_settling.png`, made by `scripts/plot_settling.py`), with the input and its drift over the last clock
+cycle before each strobe:
+
+| Trial | Mode | Code | Input (mV) | Drift over the last 5 ns (mV) |
 |---|---|---|---|---|
-| gear, 1 ps | 0.124 | 0.03340 | 8272.8 | 1087.5 |
-| trapezoidal, 1 ps | -0.034 | 0.03325 | 8277.3 | 1091.1 |
-| gear, 2 ps | -0.049 | 0.03272 (-2.0 %) | 8260.0 | 1069.8 |
-| trapezoidal, 2 ps | 0.090 | 0.03342 | 8273.3 | 1087.5 |
-| gear, 4 ps | 0.031 | 0.03260 (-2.4 %) | 8191.9 | 1025.4 |
-| trapezoidal, 4 ps | 0.034 | 0.03344 (+0.1 %) | 8249.5 | 1092.7 |
+| 1 | coarse | 32 | 178.79 | 0.15 |
+| 2 | coarse | 48 | -18.73 | -12.88 |
+| 3 | coarse | 40 | 91.57 | 5.01 |
+| 4 | coarse | 44 | 37.97 | -3.20 |
+| 5 | fine | 46 | 7.42 | -0.09 |
+| 6 | fine | 48 | -59.50 | -6.80 |
+| 7 | fine | 47 | -29.98 | 0.68 |
 
-Trapezoidal integration at 4 ps moves the residual by 0.09 deg and the sensitivity by 0.1 %, inside the plan's
-bounds of 0.5 deg and 2 %, while gear at 4 ps misses the sensitivity bound through its numerical damping (the
-swing falls by 5.7 %). The swing bench keeps gear at 2 ps, whose damping reads the swing low, on the safe side.
+The drift after a large coarse step is the tail of a 4 ns settling and stays well inside the fine window's margin.
+At tt with 5 fF, coarse trial 2 read +2.7 mV where it settles to -2.1 mV (0.1 LSB from its code); the fine window
+took it up and the search still ended at code 47, as with 50 ns trials. The logic bench and the flow use the new
+clock: the flow's slack is 0.34 ns at slow and 0.10 ns at fast (`make flow`), and the comparator still resolves
+200 uV within one 5 ns strobe cycle at every corner (`signoff sim signoff/captrim.toml comp --corner slow,cold,fast
+--samples 0`).
 
-## Whole-circuit search
+## Prefix and windows
 
-One search at tt, both tanks locked, trapezoidal at 4 ps, on one netlist snapshot. The relative tolerance is
-the only change between the two rows.
+The oscillators reach full swing by 44 ns at slow and 54 ns at cold (ss, 1.08 V, 0 C), from the seeded noise kick,
+in the search runs of the full sign-off run before this change. The prefix is 64 ns, and the tone and the
+free-running offset are both read over its last 6 ns. After DONE the deck waits 25 ns for the zero-step window,
+since the last code change comes 10 ns before DONE and the phase settles with a 5 ns time constant, then holds
++500 and -500 aF for 30 ns each (at 5 fF only), and ends with 10 ns free-running for the implied null. A run is
+336 ns at 0 fF and 396 ns at 5 fF.
+
+## Relative tolerance
+
+One search at tt, both tanks locked, trapezoidal at 4 ps, with the 100 MHz search. The relative tolerance is the
+only change between the two rows.
 
 | Relative tolerance | Code found | Residual (deg) | Timepoints | CPU | Run |
 |---|---|---|---|---|---|
@@ -47,6 +138,11 @@ the only change between the two rows.
 
 A 130 ns profile of the same deck gave 84,207 accepted and 13,566 rejected timepoints at 1e-4 against 33,036 and
 5 at 1e-3, at 446 s against 171 s of CPU: the tight tolerance held the step near 1.5 ps on the latch and logic
-nodes, far below the 4 ps bound that the tanks need. The same run at 5 fF (645 ns) took 15.3 min at 1e-3. Every
-search run takes longer than the plan's 5 CPU minutes at the slow corner; the search length and the prefix are
-the next levers.
+nodes, far below the 4 ps bound that the tanks need.
+
+## Whole runs
+
+| Run | Wall | CPU | Command |
+|---|---|---|---|
+| Whole `signoff run` of captrim.toml, 100 MHz search | 23 min | 179 min | `time signoff run signoff/captrim.toml` |
+| `.ci/run` in a fresh clone, 100 MHz search | 22.5 min | 174 min | `CI=true HOME=$(mktemp -d) bash .ci/run` |
