@@ -8,7 +8,7 @@ WAKELOCK-CAPTRIM sensitivity at the code nearest the null
 .param tmax=4p
 .param trap=1
 .param inoise=2u
-.param tpre=64n
+.param tpre=70n
 .param tlsb=10n
 .param tcode=30n
 .param tstep=30n

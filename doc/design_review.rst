@@ -144,8 +144,10 @@ Second review
      - serious
      - The CI budget added up to about 40 minutes on 8 cores.
      - One search run at the slow corner in at most 5 CPU minutes; runs at 0 fF end after the residual
-       window; the maximum step chosen against a 1 ps run.
-     - ``doc/run_times.md``; the step comparison there.
+       window; the maximum step chosen against a 1 ps run. The search now runs at 200 MHz with settle
+       counts taken from the comparator's input, and a run at slow with 5 fF costs 349 CPU seconds, so
+       the 5 minutes are not reached yet (``run_cost`` in ``signoff/pending``).
+     - ``doc/run_times.md``: ``make run-cost``, ``make -j2 step-compare`` and ``make settle-plot``.
    * - R19
      - serious
      - The drawn array adds switch-node wire that the schematic lacks, enough to use up the margin of

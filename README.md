@@ -40,34 +40,36 @@ and samples that the row names.
 
 | Figure | Worst | Limit | Corners | Source |
 |---|---|---|---|---|
-| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 3.79 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
-| Residual under mismatch, 8 samples at 0 fF | 6.55 deg | within +-10 deg | tt | schematic |
-| Offset before trim under mismatch (reported) | -10 to 313 ppm | none | tt | schematic |
+| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 3.76 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
+| Residual under mismatch, 8 samples at 0 fF | 6.59 deg | within +-10 deg | tt | schematic |
+| Offset before trim under mismatch (reported) | -5 to 383 ppm | none | tt | schematic |
 | Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0347 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
-| Sensitivity after the search at 5 fF | 0.0339 deg/aF | at least 0.02 | tt | schematic |
-| Output per attofarad off chip (reported) | 183 uV/aF | none | tt | schematic |
-| Supply current | 3.33 mA | at most 8 mA | tt | schematic |
+| Sensitivity after the search at 5 fF | 0.0338 deg/aF | at least 0.02 | tt | schematic |
+| Output per attofarad off chip (reported) | 176 uV/aF | none | tt | schematic |
+| Supply current | 3.40 mA | at most 8 mA | tt | schematic |
 | Tank swing after start-up from rest | 770 mVpp | at least 300 mVpp | slow | schematic |
 | Trim range above / below mid-code | 2.39 / 2.17 % | at least 2 % | every corner (worst at fast) | schematic |
 | Largest trim step | 325 aF | at most 350 aF | tt | schematic |
 | Reference start-up ratio / loop gain | 1.000 / 0.498 | 0.95 to 1.05 / at most 0.9 | every corner | schematic |
 | Device voltage (drain-source, gate-source, gate-drain) | 1.448 V | at most 1.5 V | fast | schematic |
-| Comparator offset, 3 sigma of 8 samples | 2.35 mV | at most 2.5 mV | tt | schematic |
-| Smallest input resolved in one cycle | 100 uV | at most 500 uV | every corner | schematic |
+| Comparator offset, 3 sigma of 8 samples | 2.32 mV | at most 2.5 mV | tt | schematic |
+| Smallest input resolved in one 5 ns cycle | 200 uV | at most 500 uV | every corner | schematic |
 | Multiplier gain | 0.225 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
 | Multiplier offset, 3 sigma of 8 samples | 27.0 mV | at most 2.5 mV | tt | schematic, **not met** |
 | Model against transistors | not built | at most 1 deg | tt | model, **not built** |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | none | RTL |
-| Slack at slow / fast, 5 % derate | 0.370 / 0.097 ns | at least 0 | flow corners | routed netlist |
+| Slack at slow / fast at 200 MHz, 5 % derate | 0.339 / 0.097 ns | at least 0 | flow corners | routed netlist |
 | Routing and DRC violations | 0 | 0 | none | routed layout |
 
-The search ends with DONE at 495 ns in every run, about 42 cycles after RST_N is released. At tt it settles to
-code 32 at 0 fF, where the null that its own free-running frequencies imply is 31.96, and to code 47 at 5 fF, where
-that null is 47.19. The search bench takes the null from the free-running offsets before and after the search; its
-step per code is measured between mid-code and the code found, or, within four codes of mid-code as at 0 fF, is the
-design's 2.25 % over 32 codes (`f_lsb_nominal_mhz`), whose error scales with an offset that is then small. The sense bench gives a lock range of 33.2 MHz at tt from the phase slope at the centre, with
-K = 19.8 kHz/aF. One search costs 13 to 15 CPU minutes at tt, and the whole `signoff run` took 23 minutes on 8
-cores (179 CPU minutes); see `doc/run_times.md`.
+The search ends with DONE 232 ns after RST_N is released in every run. At tt it settles to code 32 at 0 fF,
+where the null that its own free-running frequencies imply is 32.04, and to code 47 at 5 fF, where that null is
+47.09. The search bench takes the null from the free-running offsets before and after the search; its step per
+code is measured between mid-code and the code found, or, within four codes of mid-code as at 0 fF, is the design's
+2.25 % over 32 codes (`f_lsb_nominal_mhz`), whose error scales with an offset that is then small. The sense bench
+gives a lock range of 33.2 MHz at tt from the phase slope at the centre, with K = 19.8 kHz/aF, and a sensitivity of
+0.0347 deg/aF (`signoff sim signoff/captrim.toml sense --corner tt`, with a 70 ns prefix; the sign-off run above used
+a 64 ns prefix there and read 0.0347 deg/aF and 34.6 MHz). One search at slow with 5 fF costs 349 CPU seconds, and
+the whole `signoff run` took 15.5 minutes on 8 cores (121 CPU minutes); see `doc/run_times.md`.
 
 ## Use
 

@@ -13,7 +13,7 @@ Measured by `make run-cost` (`scripts/run_cost.py`), four runs at a time on 8 co
 | search | slow | 5 fF | 349 | 303 | `signoff sim signoff/captrim.toml search --corner slow --samples 0 -j 1 --at csb=5e-15` |
 | search | tt | 5 fF | 379 | 302 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=5e-15` |
 | search | tt | 0 fF | 306 | 261 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=0` |
-| sense | tt | | 164 | 111 | `signoff sim signoff/captrim.toml sense --corner tt --samples 0 -j 1` |
+| sense | tt | 64 ns prefix | 164 | 111 | `signoff sim signoff/captrim.toml sense --corner tt --samples 0 -j 1 --at tpre=64n` |
 | swing | tt | | 200 | 112 | `signoff sim signoff/captrim.toml swing --corner tt --samples 0 -j 1` |
 | lock | tt | | 70 | 101 | `signoff sim signoff/captrim.toml lock --corner tt --samples 0 -j 1` |
 | trim | tt | | 75 | 101 | `signoff sim signoff/captrim.toml trim --corner tt --samples 0 -j 1` |
@@ -126,6 +126,12 @@ since the last code change comes 10 ns before DONE and the phase settles with a 
 +500 and -500 aF for 30 ns each (at 5 fF only), and ends with 10 ns free-running for the implied null. A run is
 336 ns at 0 fF and 396 ns at 5 fF.
 
+The sense bench keeps its 70 ns prefix. With 64 ns it read the same sensitivity but a lock range of 34.6 MHz in
+place of 33.2 MHz at tt (the whole `signoff run` of captrim.toml in the last table, against `signoff sim signoff/captrim.toml sense --corner tt`). Its
+K comes from the detector's frequency 10 ns apart, before and after the +500 aF step, while the bias still settles
+and the reference's code changes in the same step, so f_L from that bench moves with the prefix by about 4 %. The
+lock-range rows and the model's fit, which read it, need that measurement made apart from the code change.
+
 ## Relative tolerance
 
 One search at tt, both tanks locked, trapezoidal at 4 ps, with the 100 MHz search. The relative tolerance is the
@@ -144,5 +150,6 @@ nodes, far below the 4 ps bound that the tanks need.
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| Whole `signoff run` of captrim.toml, 200 MHz search | 15.5 min | 121 min | `/usr/bin/time -v signoff run signoff/captrim.toml` |
 | Whole `signoff run` of captrim.toml, 100 MHz search | 23 min | 179 min | `time signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone, 100 MHz search | 22.5 min | 174 min | `CI=true HOME=$(mktemp -d) bash .ci/run` |
