@@ -151,5 +151,6 @@ nodes, far below the 4 ps bound that the tanks need.
 | Run | Wall | CPU | Command |
 |---|---|---|---|
 | Whole `signoff run` of captrim.toml, 200 MHz search | 15.5 min | 121 min | `/usr/bin/time -v signoff run signoff/captrim.toml` |
+| `.ci/run` in a fresh clone, 200 MHz search, installs and build included | 16.4 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | Whole `signoff run` of captrim.toml, 100 MHz search | 23 min | 179 min | `time signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone, 100 MHz search | 22.5 min | 174 min | `CI=true HOME=$(mktemp -d) bash .ci/run` |
