@@ -7,6 +7,7 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
 # cmp: the comparator's SR latch, set within 3.5 ns of the clock edge
+# The strobe rises about 0.5 ns after the edge, and the latch decides 100 uV within 2.3 ns of it at slow.
 set_input_delay -max 3.5 -clock clk [get_ports cmp]
 set_input_delay -min 0.5 -clock clk [get_ports cmp]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]

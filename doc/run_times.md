@@ -38,8 +38,9 @@ One search at slow with 5 fF costs 349 CPU seconds, 5.8 minutes, against the pla
 3. The length of the search, the prefix and the windows: 396 ns at 5 fF in place of 645 ns (below).
 
 ngspice's KLU solver was also tried on the sense bench: the same figures and no less CPU, and it ran a second
-thread. Device evaluation takes about 80 % of the CPU (ngspice `rusage` on a hand run of the first 60 ns of the
-search deck), spread over 229 PSP transistors: 100 in the oscillator pair and its two banks, 52 in the logic's kit
+thread. Device evaluation takes about 80 % of the CPU (ngspice `rusage` on hand runs of the first 60 ns of the
+search deck, with either solver; those two runs lacked signoff's one-thread setting, so only the share is taken
+from them), spread over 229 PSP transistors: 100 in the oscillator pair and its two banks, 52 in the logic's kit
 buffers, 37 in the comparator and 40 in the rest. Going further needs fewer transistors in the whole-circuit deck
 or a cheaper transistor model; neither is done.
 
