@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank run-cost settle-plot
+.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot
 
 all: netlists rtl
 
@@ -64,9 +64,13 @@ step-gear:
 step-trap:
 	signoff sim signoff/captrim.toml sense --corner tt --at tmax=4p,5p,6p,8p --at trap=1 -j 4 --out build/step_trap
 
-# Trim bank schematic, written by its generator
+# Trim bank schematic, written by its generator with the floorplan's wire loads
 cap-bank:
 	$(PYTHON) scripts/gen_cap_bank.py xschem/cap_bank.sch
+
+# Bank array floorplan: unit pitch, strip and line lengths, and the wire load of each node
+floorplan:
+	$(PYTHON) scripts/floorplan.py doc/floorplan.md
 
 # CPU time and peak memory of each bench at tt and of the search at slow, four runs at a time
 run-cost: all

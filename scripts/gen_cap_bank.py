@@ -5,6 +5,8 @@ cmims as their own instances. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
 """
 import sys
 
+import floorplan
+
 # Unit coupling cap: smallest cmim
 CU = (1.14, 1.14)
 # Switch finger width per cell; length
@@ -13,17 +15,20 @@ SW_L = 0.13
 # Pull-up PMOS (off bit) and pull-down NMOS (on bit): one finger a unit on each node
 PU = {'w': 0.15, 'l': 1.0, 'scale': True}
 PD = {'w': 0.15, 'l': 0.13, 'scale': True}
-# Switch-node wire, estimated per unit
-WIRE_FF = 0.3
-# Cx per cell (w, l) in um, fitted at tt for equal unit steps
+# Wire loads from the floorplan of the bank array (R19): each switch node, each tank line
+FLOOR = floorplan.loads()
+WIRE_FF = {cell: d['total_ff'] for cell, d in FLOOR['node'].items()}
+TANK_FF = FLOOR['tank_ff']
+# Cx per cell (w, l) in um, fitted at tt for equal unit steps with the floorplan's wire;
+# bit 0 is at the smallest cmim and holds 0.09 fF more than its fit asks
 CX = {
-    '0': (1.16, 1.23),
-    '1': (1.16, 1.285),
-    '2': (1.2, 1.335),
-    '3': (1.21, 1.37),
+    '0': (1.14, 1.14),
+    '1': (1.16, 1.21),
+    '2': (1.2, 1.305),
+    '3': (1.21, 1.36),
     '4': (1.24, 1.36),
-    '5': (1.255, 1.355),
-    'H': (2.355, 2.47),
+    '5': (1.255, 1.36),
+    'H': (2.355, 2.36),
 }
 CELLS = ['0', '1', '2', '3', '4', '5', 'H']
 ROW = 400
@@ -82,7 +87,7 @@ class Sheet:
         self.label(x, y + 30, minus, 0)
 
 
-def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF):
+def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF, tank=TANK_FF):
     sh = Sheet()
     pins = [('iopin', 'P'), ('iopin', 'N')] + [('ipin', f'B{k}') for k in range(6)] + \
         [('ipin', 'HALF'), ('iopin', 'VDD'), ('iopin', 'VSS')]
@@ -97,6 +102,10 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF):
             'on bit: NMOS holds them at VSS.')
     sh.text(0, -440, 'Pull devices have one finger a unit, so every bit holds the same parasitic per unit and '
             'the steps track over corners; Cx is fitted per cell at tt.')
+    if tank:
+        sh.cap(-100, 100, 'CTP', 'P', 'VSS', c=tank)
+        sh.cap(-30, 100, 'CTN', 'N', 'VSS', c=tank)
+        sh.text(-200, 160, f'tank lines: {tank:.3g} fF each, from the floorplan (R19)')
     for r, cell in enumerate(CELLS):
         y0 = -300 + ROW * r
         n = units(cell)
@@ -114,9 +123,9 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF):
         sh.mos(NMOS, 250, y0 + 260, f'MDN{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', sn, g, 'VSS', 'VSS')
         sh.text(295, y0 + 250, 'pull-down: on only where the switch shorts the node differentially, so costs no Q')
         if wire:
-            sh.cap(550, y0, f'CWP{cell}', sp, 'VSS', c=wire * n)
-            sh.cap(620, y0, f'CWN{cell}', sn, 'VSS', c=wire * n)
-            sh.text(500, y0 + 50, f'wire {wire:g} fF a unit, estimated (R19)')
+            sh.cap(550, y0, f'CWP{cell}', sp, 'VSS', c=wire[cell])
+            sh.cap(620, y0, f'CWN{cell}', sn, 'VSS', c=wire[cell])
+            sh.text(500, y0 + 50, f'wire {wire[cell]:.3g} fF, strip and run from the floorplan (R19)')
         w, l = cx[cell]
         sh.text(700, y0 - 80, f'Cx {w:g} x {l:g} um' + (': half a step' if cell == 'H' else ''))
         for i in range(n):

@@ -1,0 +1,39 @@
+"""Floorplan wire loads: known answers from the kit's coefficients, typed in by hand."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'scripts'))
+import floorplan  # noqa: E402
+
+
+def test_plate_known_answer():
+    # 6.23 x 2.81 um of Metal5: 7.136 aF/um2 area and 27.527 aF/um on both long edges
+    want = (7.136 * 6.23 * 2.81 + 27.527 * 2 * 2.81) * 1e-3
+    assert abs(floorplan.plate_ff(6.23, 2.81) - want) < 1e-9
+    assert abs(want - 0.2797) < 1e-3
+
+
+def test_run_known_answer():
+    # 3.0 um of 0.5 um Metal2 under a Metal4 shield: 23.122 aF/um2 and 36.335 aF/um a side
+    assert abs(floorplan.run_ff(3.0) - (23.122 * 0.5 * 3 + 36.335 * 6) * 1e-3) < 1e-9
+
+
+def test_unit_cell_rules():
+    width, pitch, pitch_h = floorplan.unit_cell()
+    # Cu and the half cell's Cx, each under a 1.64 um TopMetal1 line 1.64 um apart, inside 0.6 um of Metal5
+    assert abs(width - (0.6 + 0.57 + 3.28 + 2.355 / 2 + 0.6)) < 1e-9
+    assert abs(pitch - (1.37 + 1.2 + 0.24)) < 1e-9
+    assert pitch_h > pitch
+
+
+def test_loads_follow_the_units():
+    f = floorplan.loads()
+    node = f['node']
+    # a wider bit carries more wire in all, less per unit (its run is shared)
+    assert node['5']['total_ff'] > node['4']['total_ff'] > node['0']['total_ff']
+    assert node['5']['total_ff'] / 32 < node['0']['total_ff']
+    # 64 unit rows (the half cell taller) make the array's height
+    w, h = f['array_um']
+    assert abs(h - (63 * f['pitch_um'] + f['pitch_half_um'])) < 1e-9
+    # the tank line grows with the array: about 0.1 fF/um of TopMetal2 over it
+    assert 15 < f['tank_ff'] < 25
