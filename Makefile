@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot
+.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners tone-cases
 
 all: netlists rtl
 
@@ -80,3 +80,14 @@ run-cost: all
 settle-plot: all
 	signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15 --out build/settle
 	$(PYTHON) scripts/plot_settling.py build/settle/spec/search/slow_csb_5e-15 doc/search_settling.png
+
+# Mismatch at every corner, outside CI: the 8 samples of the CI's tt run, at slow, cold and fast.
+# signoff sim exits 1 here because no sensitivity row reads a 0 fF run; each run's own figures are judged
+MISMATCH_CMD = signoff sim signoff/captrim.toml search --corner slow,cold,fast --samples 8 --at csb=0 -j 4 --out build/mismatch_corners
+mismatch-corners: all
+	$(MISMATCH_CMD) > build/mismatch_corners.log 2>&1 || echo "signoff sim exited $$?; each run is judged below"
+	$(PYTHON) scripts/record_runs.py --runs build/mismatch_corners/spec/search --out doc/mismatch_corners.md \
+	  --title "Residual under mismatch at every corner" --target mismatch-corners --command "$(MISMATCH_CMD)" \
+	  --figures code,null_code,code_error_lsb,residual_deg,offset_pre_ppm,lock_det_ppm,lock_ref_ppm \
+	  --limit residual_deg=-10:10 \
+	  --note "Each corner's first row is its run without mismatch; samples 1 to 8 are the draws that CI runs at tt (residual_mismatch)."

@@ -15,6 +15,10 @@ WAKELOCK-CAPTRIM whole-circuit trim search and sensing
 .param tstep=30n
 .param tfree=10n
 .param inoise=2u
+* The tone: 0 sets it to the detector's free-running frequency from the prefix (R3);
+* tone > 0 holds it at that frequency, and tone_off moves it off either (records, not CI)
+.param tone=0
+.param tone_off=0
 
 * Supply with its package
 Vsup vsup 0 PWL(0 0 2n {vdd})
@@ -71,6 +75,8 @@ Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N CLK RST_N VPH_P VPH_N
 .csparam tfree={tfree}
 .csparam tmax={tmax}
 .csparam trap={trap}
+.csparam tone={tone}
+.csparam tone_off={tone_off}
 
 .control
 set wr_singlescale
@@ -108,6 +114,10 @@ let tfrom = tpre - 6n
 meas tran tfirst when v(CS_P)=v(CS_N) rise=1 from=$&tfrom to=$&tpre
 meas tran tlast when v(CS_P)=v(CS_N) rise=31 from=$&tfrom to=$&tpre
 let finj = 30 / (tlast - tfirst)
+if tone > 0
+  let finj = tone
+end
+let finj = finj + tone_off
 let tsettle = 25n
 echo "vdd = $&vdd" > params.txt
 echo "csb = $&csb" >> params.txt

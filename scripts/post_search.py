@@ -76,6 +76,10 @@ def main():
         print(f"residual_{name}_deg = {residual[name]:.3f}")
         print(f"vph_{name}_mv = {output[name] * 1e3:.3f}")
     print(f"residual_deg = {residual['zero']:.3f}")
+    # Lock in the zero window: each oscillator's mean frequency against the tone
+    for name, wave in (("det", detector), ("ref", reference)):
+        f_lock = wm.frequency(time, wave, t_zero - 5e-9, t_zero, what=f"{name} in the zero window")
+        print(f"lock_{name}_ppm = {(f_lock - f_inj) / f_inj * 1e6:.1f}")
     if csb > 0:
         print(f"sens_deg_per_af = {(residual['plus'] - residual['minus']) / 1000.0:.5f}")
         print(f"vout_uv_per_af = {(output['plus'] - output['minus']) / 1000.0 * 1e6:.3f}")
