@@ -91,3 +91,7 @@ mismatch-corners: all
 	  --figures code,null_code,code_error_lsb,residual_deg,offset_pre_ppm,lock_det_ppm,lock_ref_ppm \
 	  --limit residual_deg=-10:10 \
 	  --note "Each corner's first row is its run without mismatch; samples 1 to 8 are the draws that CI runs at tt (residual_mismatch)."
+
+# The tone away from the detector, outside CI: tt at 10 MHz off, and fast at the typical tone
+tone-cases: all
+	$(PYTHON) scripts/tone_cases.py doc/tone_cases.md
