@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners tone-cases
+.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners tone-cases lock-range
 
 all: netlists rtl
 
@@ -95,3 +95,13 @@ mismatch-corners: all
 # The tone away from the detector, outside CI: tt at 10 MHz off, and fast at the typical tone
 tone-cases: all
 	$(PYTHON) scripts/tone_cases.py doc/tone_cases.md
+
+# Lock range and sensitivity at every corner from the sense bench, outside CI (R10: f_L 28 to 45 MHz)
+LOCK_RANGE_CMD = signoff sim signoff/captrim.toml sense --corner tt,slow,cold,fast -j 4 --out build/lock_range
+lock-range: all
+	$(LOCK_RANGE_CMD) > build/lock_range.log 2>&1 || echo "signoff sim exited $$?; each run is judged below"
+	$(PYTHON) scripts/record_runs.py --runs build/lock_range/spec/sense --out doc/lock_range.md \
+	  --title "Lock range and sensitivity at every corner" --target lock-range --command "$(LOCK_RANGE_CMD)" \
+	  --figures f_det_mhz,code,null_code,residual_zero_deg,sens_deg_per_af,k_khz_per_af,f_lock_mhz,sens_asym_pct \
+	  --limit f_lock_mhz=28:45 \
+	  --note "The plan's window for the sense lock range is 28 to 45 MHz over corners (R10); no row of the specification holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K taken from the detector's free-running shift across the +500 aF step, at the code the deck finds."

@@ -138,8 +138,15 @@ Second review
      - Circuit faults planted in a drawn cell never reach the simulation once its extraction replaces
        the schematic, so the faults check fails.
      - Circuit faults go into cells that stay schematic: the start-up device of ``beta_ref`` and the
-       swapped coupling capacitors of ``inj_net``.
-     - The planted faults (not built yet).
+       swapped coupling capacitors of ``inj_net``. The reference starts from a supply ramp without its
+       start-up in simulation (its zero-current state has a loop gain of about 4 in weak inversion), so
+       a start-up device merely left out is not seen; the planted fault wires the kick device's drain to
+       VSS in place of vp, which holds vn at ground while the start-up is active, and the reference stays
+       off.
+     - ``tests/faults/startup_wrong_node.patch`` (``bias_startup``: start ratio 0.0006 at tt, slow and
+       fast; at cold even the operating point falls to zero current, ratio 1.49) and
+       ``tests/faults/search_wrong_sense.patch`` (``logic_bench``: 6600 failed checks), both
+       ``[[fault]]`` entries of ``signoff/captrim.toml``. The swapped capacitors wait for the model bench.
    * - R18
      - serious
      - The CI budget added up to about 40 minutes on 8 cores.
@@ -152,8 +159,16 @@ Second review
      - serious
      - The drawn array adds switch-node wire that the schematic lacks, enough to use up the margin of
        ``trim_range_down`` at the fast corner.
-     - A floorplan gives each switch node and tank bus its wire load before the corners are closed.
-     - Trim bench on the floorplan's loads and on the extracted core (not built yet).
+     - ``scripts/floorplan.py`` plans the array (columns R_P, R_N, D_N, D_P mirrored about the axis
+       between the tanks; each bit's units in adjacent rows of one Metal5 strip; switches under the P/N
+       boundary) and gives each switch node (0.59 fF for bit 0 to 9.26 fF for bit 5) and each tank line
+       (19.5 fF) its load as cparasitic in ``cap_bank``. Each bit's Cx was refitted and the fixed tank
+       cmim trimmed by the tank lines' 9.75 fF diff, so the frequency holds (8259.9 against 8259.3 MHz).
+       An interdigitated column order was rejected: it needs a 9.3 um run a switch node, 1.1 fF a unit
+       on bit 0.
+     - ``doc/floorplan.md`` (``make floorplan``); bank bench at tt, step 329.6 aF (325.2 before), DNL
+       0.014 LSB; trim bench at fast, 2.392 / 2.169 % (2.391 / 2.171 before), each from ``signoff sim``
+       of that bench; every corner in CI. On the extracted core: not built yet.
    * - R20
      - serious
      - Probes into a drawn cell from a deck that nests it are not renamed after extraction.
