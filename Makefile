@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners tone-cases lock-range
+.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners tone-cases lock-range crossings
 
 all: netlists rtl
 
@@ -105,3 +105,8 @@ lock-range: all
 	  --figures f_det_mhz,code,null_code,residual_zero_deg,sens_deg_per_af,k_khz_per_af,f_lock_mhz,sens_asym_pct \
 	  --limit f_lock_mhz=28:45 \
 	  --note "The plan's window for the sense lock range is 28 to 45 MHz over corners (R10); no row of the specification holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K taken from the detector's free-running shift across the +500 aF step, at the code the deck finds."
+
+# Corner crossings, outside CI: each block's shortest bench at four crossed corners, recorded in
+# doc/crossings.md (about 17 minutes on 2 cores). Exits 1 on a failed run or a missed binding row
+crossings: all
+	$(PYTHON) scripts/crossings.py

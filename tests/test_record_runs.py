@@ -11,6 +11,7 @@ RUNS = os.path.join(os.path.dirname(__file__), 'cases', 'record', 'spec', 'searc
 
 
 def test_post_log_wins_over_the_deck():
+    # garbled numbers (1.2.3, --4) in the same log are not figures
     got = rr.read_figures(os.path.join(RUNS, 'tt_csb_0.0'))
     assert got == {'code': 32.0, 'residual_deg': 0.025}
 
