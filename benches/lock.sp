@@ -46,7 +46,11 @@ Rinjqn sinjqn injqn 50
 * Sensing capacitor: baseline plus a step in aF on node step
 Vstep step 0 0
 Ecopy scopy 0 tdp tdn 1
-Caux scopy ssense 1p
+* Raux damps the trapezoidal rule's point-to-point ringing in the aux capacitor's current
+* (a VCVS straight across a capacitor); 0.1 ps against a 122 ps period leaves the emulated
+* capacitor's phase error at 0.3 deg
+Caux scopy saux 1p
+Raux saux ssense 0.1
 Vsense ssense 0 0
 Bsense tdp tdn I = ({csb} + 1e-18*v(step)) / 1p * i(Vsense)
 

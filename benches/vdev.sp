@@ -7,10 +7,22 @@ WAKELOCK-CAPTRIM device voltages of the locked pair, sense and acquisition
 .param tpre=24n
 .param tsense=15n
 .param tacq=15n
-.param twin=3n
 .param tedge=50p
 .param ton={tpre+tsense}
 .param tstop={ton+tacq}
+* Code edges in each mode: the first 2.5 ns after the mode starts, then every 2.5 ns,
+* which leaves the last 5 ns of each mode at code 32 again
+.param tcode=2.5n
+.param tgap=2.5n
+.param tlogic=60p
+.param s1={tpre+tcode}
+.param s2={s1+tgap}
+.param s3={s2+tgap}
+.param s4={s3+tgap}
+.param a1={ton+tcode}
+.param a2={a1+tgap}
+.param a3={a2+tgap}
+.param a4={a3+tgap}
 
 * Supply with its package, at its operating point from the start:
 * from a ramp the injection gates' bias takes ~100 ns to settle
@@ -34,17 +46,25 @@ Rinjn sinjn INJ_N 50
 Rinjqp sinjqp INJQ_P 50
 Rinjqn sinjqn INJQ_N 50
 
-* Code 32 with the half cell on; acq from ton
-Vlow slo 0 0
-Vb5 sb5 0 {vdd}
+* Code in each mode: 32 with the half cell on, then 31 with it off (every cell toggles),
+* 32, 0 (bit 5 alone), 32. Edges of 60 ps from 50 ohm, like the logic's kit buffers; a buf_2
+* gave bit 5's gates 0.3 ns falling and 0.5 ns rising at fast, so this edge is the harder.
+Vlow slo 0 PWL(0 0 {s1} 0 {s1+tlogic} {vdd} {s2} {vdd} {s2+tlogic} 0
++ {a1} 0 {a1+tlogic} {vdd} {a2} {vdd} {a2+tlogic} 0)
+Vb5 sb5 0 PWL(0 {vdd} {s1} {vdd} {s1+tlogic} 0 {s2} 0 {s2+tlogic} {vdd}
++ {s3} {vdd} {s3+tlogic} 0 {s4} 0 {s4+tlogic} {vdd}
++ {a1} {vdd} {a1+tlogic} 0 {a2} 0 {a2+tlogic} {vdd}
++ {a3} {vdd} {a3+tlogic} 0 {a4} 0 {a4+tlogic} {vdd})
+Vhalf shalf 0 PWL(0 {vdd} {s1} {vdd} {s1+tlogic} 0 {s2} 0 {s2+tlogic} {vdd}
++ {a1} {vdd} {a1+tlogic} 0 {a2} 0 {a2+tlogic} {vdd})
 Vacq sacq 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
-Rb0 slo b0 1k
-Rb1 slo b1 1k
-Rb2 slo b2 1k
-Rb3 slo b3 1k
-Rb4 slo b4 1k
-Rb5 sb5 b5 1k
-Rhalf sb5 bh 1k
+Rb0 slo b0 50
+Rb1 slo b1 50
+Rb2 slo b2 50
+Rb3 slo b3 50
+Rb4 slo b4 50
+Rb5 sb5 b5 50
+Rhalf shalf bh 50
 Racq sacq acq 1k
 
 * Start-up kicks, seeded
@@ -62,7 +82,6 @@ Xir INJQ_P INJQ_N grsp grsn grap gran vbr 0 inj_net
 .csparam vinj={vinj}
 .csparam tpre={tpre}
 .csparam ton={ton}
-.csparam twin={twin}
 .csparam tstop={tstop}
 
 .control
@@ -71,14 +90,15 @@ define hi2(va, vb) ((va) + (vb) + abs((va) - (vb))) / 2
 define lo2(va, vb) ((va) + (vb) - abs((va) - (vb))) / 2
 define span3(va, vb, vc) hi2(hi2(va, vb), vc) - lo2(lo2(va, vb), vc)
 
-* Every terminal of the cores and the banks' switches
+* Every terminal of the cores and of the banks' devices
 save v(VDD) v(acq) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bh)
 foreach osc d r
   save v(t{$osc}p) v(t{$osc}n) v(g{$osc}sp) v(g{$osc}sn) v(g{$osc}ap) v(g{$osc}an) v(vb{$osc}) v(ib{$osc})
   save v(xilo.xo{$osc}.tail) v(xilo.xo{$osc}.ss) v(xilo.xo{$osc}.sa) v(xilo.xo{$osc}.xa)
   save v(xilo.xo{$osc}.vbp) v(xilo.xo{$osc}.vls)
   foreach k 0 1 2 3 4 5 h
-    save v(xilo.xb{$osc}.sp{$k}) v(xilo.xb{$osc}.sn{$k})
+    save v(xilo.xb{$osc}.sp{$k}) v(xilo.xb{$osc}.sn{$k}) v(xilo.xb{$osc}.g{$k})
+    save v(xilo.xb{$osc}.mp{$k}) v(xilo.xb{$osc}.mn{$k})
   end
 end
 
@@ -136,32 +156,27 @@ foreach osc d r
   let vall = hi2(vall, span3(vbi, vbi, vls))
 end
 
-* Trim bank: switch with its gate, and its two pull-downs
-foreach k 0 1 2 3 4 5 h
-  let sp = v(xilo.xbr.sp{$k})
-  let sn = v(xilo.xbr.sn{$k})
-  let vss = 0 * sp
-  let vall = hi2(vall, span3(sp, v(b{$k}), sn))
-  let vall = hi2(vall, span3(sp, v(VDD), vss))
-  let vall = hi2(vall, span3(sn, v(VDD), vss))
+* Both banks, every device at its own terminals, the gate behind the cell's resistor:
+* switch, pull-ups from VDD, cascodes from VDD, pull-downs to VSS
+foreach bank bd br
+  foreach k 0 1 2 3 4 5 h
+    let sp = v(xilo.x{$bank}.sp{$k})
+    let sn = v(xilo.x{$bank}.sn{$k})
+    let mp = v(xilo.x{$bank}.mp{$k})
+    let mn = v(xilo.x{$bank}.mn{$k})
+    let g = v(xilo.x{$bank}.g{$k})
+    let vss = 0 * sp
+    let vall = hi2(vall, span3(sp, g, sn))
+    let vall = hi2(vall, hi2(span3(sp, g, v(VDD)), span3(sn, g, v(VDD))))
+    let vall = hi2(vall, hi2(span3(sp, v(VDD), mp), span3(sn, v(VDD), mn)))
+    let vall = hi2(vall, hi2(span3(mp, g, vss), span3(mn, g, vss)))
+  end
 end
 
-* Dummy bank, gates on either rail
-foreach k 0 1 2 3 4 5 h
-  let sp = v(xilo.xbd.sp{$k})
-  let sn = v(xilo.xbd.sn{$k})
-  let vss = 0 * sp
-  let vall = hi2(vall, hi2(span3(sp, vss, sn), span3(sp, v(VDD), sn)))
-  let vall = hi2(vall, hi2(span3(sp, v(VDD), vss), span3(sn, v(VDD), vss)))
-end
-
-* Last few ns of each mode
-let ta = ton - twin
-meas tran vsense max vall from=$&ta to=$&ton > /dev/null
-let ta = tstop - twin
-meas tran vacq max vall from=$&ta to=$&tstop > /dev/null
-let ta = ton - twin
-meas tran vjmax max vjct from=$&ta to=$&tstop > /dev/null
+* Each mode from its start, code edges and the change of mode included
+meas tran vsense max vall from=$&tpre to=$&ton > /dev/null
+meas tran vacq max vall from=$&ton to=$&tstop > /dev/null
+meas tran vjmax max vjct from=$&tpre to=$&tstop > /dev/null
 let vdev_sense_v = vsense
 let vdev_acq_v = vacq
 let vdev_max_v = hi2(vsense, vacq)

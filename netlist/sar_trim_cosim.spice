@@ -35,8 +35,10 @@ aout [d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_half d_acq d_strobe d_done]
 + input_load=1f t_rise=50p t_fall=50p)
 
 * Bank bit drivers
-* Bit k gates 2^k units, each a switch finger and two pull devices: about 0.2 pF at bit 5.
-* buf_1 for the three small bits, buf_2 above.
+* Bit k gates 2^k units (a switch finger, a pull-up and a pull-down a node), about 0.27 pF
+* at bit 5, behind the bank's own gate resistor (100 kohm over 2^k): the buffer sees the
+* resistor and the wire, and the bank sets the gate edge. buf_1 for the three small bits,
+* buf_2 above, as sized before the resistor; the edge at the port no longer matters.
 xout_b0 B0 b0_in VDD VSS sg13g2_buf_1
 xout_b1 B1 b1_in VDD VSS sg13g2_buf_1
 xout_b2 B2 b2_in VDD VSS sg13g2_buf_1

@@ -30,10 +30,12 @@ run to its switch, 0.84 fF, which is 1.1 fF a unit on bit 0 against the 0.3 fF
 that the bank's Cx is fitted to hold; and a tank line of one oscillator would run
 beside one of the other's alone, which couples the tanks differentially.
 
-Switches and pulls sit under the array (front end), under the boundary between
-their bank's P and N columns, beneath a Metal4 VSS shield; each switch node
-comes down from its strip through a via stack and a Metal2 run of half a
-column's width.
+Switches, pulls, the pull-downs' cascodes and each cell's gate resistor sit
+under the array (front end), under the boundary between their bank's P and N
+columns, beneath a Metal4 VSS shield; each switch node comes down from its
+strip through a via stack and a Metal2 run of half a column's width. The
+devices' own junctions are in their models; the gate lines carry DC and load
+nothing that matters.
 
 Capacitance: the kit's extraction coefficients, nominal corner, from
 $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech (aF/um2 for area,

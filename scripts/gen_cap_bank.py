@@ -12,9 +12,19 @@ CU = (1.14, 1.14)
 # Switch finger width per cell; length
 SW_W = {'0': 1.6, '1': 2.0, '2': 2.0, '3': 2.0, '4': 2.0, '5': 2.0, 'H': 1.6}
 SW_L = 0.13
-# Pull-up PMOS (off bit) and pull-down NMOS (on bit): one finger a unit on each node
+# Pull-up PMOS (off bit) and pull-down NMOS (on bit): one finger a unit on each node.
+# The pull-down has a cascode of its size, gate at VDD, between it and the switch node.
 PU = {'w': 0.15, 'l': 1.0, 'scale': True}
 PD = {'w': 0.15, 'l': 0.13, 'scale': True}
+PC = {'w': 0.15, 'l': 0.13, 'scale': True}
+# Gate resistor of each cell: rhigh of RG_W um from the bit's port to all its gates, 100 kohm /
+# units at 27 C against about 8.4 fF of gate a unit, so every cell's gate edge is alike: 63 % in
+# 0.5-0.7 ns falling, 0.9-1.1 ns rising at fast. The pull-downs, still on, then take the switch's
+# channel charge as it turns off (70 kohm left the pull-up at 1.45 V, 160 kohm 1.40 V, at fast).
+RG_W = 0.5
+RG_UNIT_OHM = 100e3
+RHIGH_SQ = 1360.0                # ohm per square, typical
+RHIGH_HEAD = 2 * 80e-6 / 0.5e-6  # both heads, ohm, at w = 0.5 um
 # Wire loads from the floorplan of the bank array (R19): each switch node, each tank line
 FLOOR = floorplan.loads()
 WIRE_FF = {cell: d['total_ff'] for cell, d in FLOOR['node'].items()}
@@ -37,6 +47,7 @@ PITCH = 160
 NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
 PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
 CMIM = 'sg13g2_pr/cap_cmim.sym'
+RHIGH = 'sg13g2_pr/rhigh.sym'
 CPARA = 'sg13g2_pr/cap_cpara.sym'
 
 
@@ -50,6 +61,13 @@ def gate(cell):
 
 def um(x):
     return f'{round(x, 4):g}u'
+
+
+def rg_len(cell):
+    """rhigh length in um for the cell's gate resistor: heads counted, and the kit's model
+    takes 0.08 um off the drawn width."""
+    ohm = RG_UNIT_OHM / units(cell)
+    return round((ohm - RHIGH_HEAD) / RHIGH_SQ * (RG_W - 0.08), 2)
 
 
 class Sheet:
@@ -76,6 +94,12 @@ class Sheet:
         self.label(x + 20, y + 30, bot, 1)
         self.label(x + 20, y, b, 1)
 
+    def res(self, x, y, name, plus, minus, w, l):
+        self.lines.append(f'C {{{RHIGH}}} {x} {y} 0 0 {{name={name} w={um(w)} l={um(l)} model=rhigh body=VSS '
+                          f'spiceprefix=X b=0 m=1}}')
+        self.label(x, y - 30, plus, 0)
+        self.label(x, y + 30, minus, 0)
+
     def cap(self, x, y, name, plus, minus, w=None, l=None, c=None):
         if c is None:
             self.lines.append(f'C {{{CMIM}}} {x} {y} 0 0 {{name={name} model=cap_cmim w={um(w)} l={um(l)} '
@@ -87,21 +111,28 @@ class Sheet:
         self.label(x, y + 30, minus, 0)
 
 
-def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF, tank=TANK_FF):
+def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
     sh = Sheet()
     pins = [('iopin', 'P'), ('iopin', 'N')] + [('ipin', f'B{k}') for k in range(6)] + \
         [('ipin', 'HALF'), ('iopin', 'VDD'), ('iopin', 'VSS')]
     for i, (kind, net) in enumerate(pins):
         sh.lines.append(f'C {{{kind}.sym}} -200 {-400 + 30 * i} 0 0 {{name=p{i} lab={net}}}')
-    sh.text(0, -620, 'Switched-capacitor trim bank', 0.4)
-    sh.text(0, -560, 'Written by scripts/gen_cap_bank.py.')
-    sh.text(0, -530, 'Unit: Cu from the tank node, Cx to VSS on the switch node; step Cu^2/(2(Cu+Cs)), '
+    sh.text(0, -680, 'Switched-capacitor trim bank', 0.4)
+    sh.text(0, -620, 'Written by scripts/gen_cap_bank.py.')
+    sh.text(0, -590, 'Unit: Cu from the tank node, Cx to VSS on the switch node; step Cu^2/(2(Cu+Cs)), '
             'Cs the whole switch node, about 0.325 fF diff at tt.')
-    sh.text(0, -500, 'Every cmim is its own instance so each draws its own mismatch.')
-    sh.text(0, -470, 'Off bit: PMOS pulls its switch nodes to VDD, reverse-biasing the junctions; '
+    sh.text(0, -560, 'Every cmim is its own instance so each draws its own mismatch.')
+    sh.text(0, -530, 'Off bit: PMOS pulls its switch nodes to VDD, reverse-biasing the junctions; '
             'on bit: NMOS holds them at VSS.')
-    sh.text(0, -440, 'Pull devices have one finger a unit, so every bit holds the same parasitic per unit and '
+    sh.text(0, -500, 'Pull devices have one finger a unit, so every bit holds the same parasitic per unit and '
             'the steps track over corners; Cx is fitted per cell at tt.')
+    sh.text(0, -470, 'R5 at code edges: an off bit\'s switch node rides at VDD plus a third of the tank swing, 1.46 V '
+            'at fast. A 60 ps falling gate dumped the switch\'s channel charge as the pull-downs let go: node at '
+            '-0.4 V, 1.73 V across the pull-up.')
+    sh.text(0, -440, 'A rising gate lifted the node through the switch overlap before the pull-down conducted: '
+            '1.56 V across the pull-down.')
+    sh.text(0, -410, 'So each cell\'s gates sit behind an rhigh (63 % in 0.5 to 1.1 ns at fast) and the pull-downs, '
+            'still on, take the channel charge; a cascode at VDD takes the node\'s rise above VDD off the pull-down.')
     if tank:
         sh.cap(-100, 100, 'CTP', 'P', 'VSS', c=tank)
         sh.cap(-30, 100, 'CTN', 'N', 'VSS', c=tank)
@@ -109,19 +140,29 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, wire=WIRE_FF, tank=TANK_FF):
     for r, cell in enumerate(CELLS):
         y0 = -300 + ROW * r
         n = units(cell)
-        g = gate(cell)
+        port = gate(cell)
+        g = f'G{cell}'
         sp, sn = f'SP{cell}', f'SN{cell}'
+        mp, mn = f'MP{cell}', f'MN{cell}'
+        lg = rg_len(cell)
+        sh.res(-100, y0 + 150, f'RG{cell}', port, g, RG_W, lg)
+        sh.text(-280, y0 + 200, f'gate: rhigh {RG_W:g} x {lg:g} um, {RG_UNIT_OHM / n / 1e3:.3g} kohm for {n} unit(s)')
         sh.mos(NMOS, 100, y0, f'MS{cell}', sw_w[cell] * n, SW_L, n, 'sg13_lv_nmos', sp, g, sn, 'VSS')
         what = 'half cell' if cell == 'H' else f'bit {cell}'
         sh.text(145, y0 - 10, f'{what} switch: {n} finger(s) of {sw_w[cell]:g} um, bank Q at code 63 about 40 at slow')
         npu = n if pu.get('scale') else 1
         npd = n if pd.get('scale') else 1
+        npc = n if pc.get('scale') else 1
         sh.mos(PMOS, 100, y0 + 150, f'MUP{cell}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sp, g, 'VDD', 'VDD')
         sh.mos(PMOS, 250, y0 + 150, f'MUN{cell}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sn, g, 'VDD', 'VDD')
-        sh.text(295, y0 + 140, 'pull-up: l=1 um channel isolates its gate, node Q above 40; settles in 4 ns at slow')
-        sh.mos(NMOS, 100, y0 + 260, f'MDP{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', sp, g, 'VSS', 'VSS')
-        sh.mos(NMOS, 250, y0 + 260, f'MDN{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', sn, g, 'VSS', 'VSS')
-        sh.text(295, y0 + 250, 'pull-down: on only where the switch shorts the node differentially, so costs no Q')
+        sh.text(295, y0 + 140, 'pull-up: l=1 um channel isolates its gate, node Q above 40; 90 % in 5 ns at slow behind the gate resistor')
+        sh.mos(NMOS, 100, y0 + 260, f'MDP{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', mp, g, 'VSS', 'VSS')
+        sh.mos(NMOS, 250, y0 + 260, f'MDN{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', mn, g, 'VSS', 'VSS')
+        sh.mos(NMOS, 400, y0 + 260, f'MCP{cell}', pc['w'] * npc, pc['l'], npc, 'sg13_lv_nmos', sp, 'VDD', mp, 'VSS')
+        sh.mos(NMOS, 550, y0 + 260, f'MCN{cell}', pc['w'] * npc, pc['l'], npc, 'sg13_lv_nmos', sn, 'VDD', mn, 'VSS')
+        sh.text(100, y0 + 305, 'pull-down: on only where the switch shorts the node differentially, so costs no Q')
+        sh.text(100, y0 + 330, 'cascode, gate at VDD, as wide: holds the pull-down below VDD - Vt while the node rides '
+                'above VDD')
         if wire:
             sh.cap(550, y0, f'CWP{cell}', sp, 'VSS', c=wire[cell])
             sh.cap(620, y0, f'CWN{cell}', sn, 'VSS', c=wire[cell])

@@ -39,15 +39,20 @@ def read_figures(folder):
 
 
 def last_error(folder):
+    """The line that tells why a run stopped: a simulator abort before a later error it caused."""
+    found = {}
     for name in ('post.log', 'run.log'):
         path = os.path.join(folder, name)
         if not os.path.exists(path):
             continue
         with open(path, errors='replace') as fh:
-            lines = [ln.strip() for ln in fh if re.search(r'error|fail|abort|too small', ln, re.I)]
-        if lines:
-            return lines[-1][:120]
-    return 'no error line in the logs'
+            for ln in fh:
+                for rank, pattern in enumerate((r'too small|aborted|singular', r'error|fail')):
+                    if re.search(pattern, ln, re.I):
+                        found.setdefault(rank, ln.strip()[:120])
+    if not found:
+        return 'no error line in the logs'
+    return found[min(found)]
 
 
 def parse_limit(text):
