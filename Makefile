@@ -97,14 +97,14 @@ tone-cases: all
 	$(PYTHON) scripts/tone_cases.py doc/tone_cases.md
 
 # Lock range and sensitivity at every corner from the sense bench, outside CI (R10: f_L 28 to 45 MHz)
-LOCK_RANGE_CMD = signoff sim signoff/captrim.toml sense --corner tt,slow,cold,fast -j 4 --out build/lock_range
+LOCK_RANGE_CMD = signoff sim signoff/captrim.toml sense --corner tt,slow,cold,fast --at tpre=120n -j 4 --out build/lock_range
 lock-range: all
 	$(LOCK_RANGE_CMD) > build/lock_range.log 2>&1 || echo "signoff sim exited $$?; each run is judged below"
 	$(PYTHON) scripts/record_runs.py --runs build/lock_range/spec/sense --out doc/lock_range.md \
 	  --title "Lock range and sensitivity at every corner" --target lock-range --command "$(LOCK_RANGE_CMD)" \
 	  --figures f_det_mhz,code,null_code,residual_zero_deg,sens_deg_per_af,k_khz_per_af,f_lock_mhz,sens_asym_pct \
 	  --limit f_lock_mhz=28:45 \
-	  --note "The plan's window for the sense lock range is 28 to 45 MHz over corners (R10); no row of the specification holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K taken from the detector's free-running shift across the +500 aF step, at the code the deck finds."
+	  --note "The plan's window for the sense lock range is 28 to 45 MHz over corners (R10); no row of the specification holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K taken from the detector's free-running shift across the +500 aF step, at the code the deck finds. The prefix is 120 ns here, against the 70 ns of the CI's run at tt: with 70 ns the sense bench's oscillators had not started at slow (2 mV at 60 ns) or cold (none at 70 ns), and both runs failed; they reach full swing by 100 ns."
 
 # Corner crossings, outside CI: each block's shortest bench at four crossed corners, recorded in
 # doc/crossings.md (about 17 minutes on 2 cores). Exits 1 on a failed run or a missed binding row

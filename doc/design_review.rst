@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the design by reviewers who had no part in it and who were
+The plan was reviewed three times before and during the design by reviewers who had no part in it and who were
 given only the specification and the plan. They worked concrete cases through it by hand and reported only
 faults that they could show with a failing case. The table keeps each finding, its severity, the fix that
 was made (or the reason for none) and the test, bench or run that covers it. Where the covering part is
@@ -41,7 +41,8 @@ First review
        detector by about 94 MHz, far outside the sense lock range.
      - The user scans the tone after a search and centres it in the range where VPH is DC, then
        searches again. The benches' sense-mode prefix stands in for that scan.
-     - The model's tone scan (not built yet) and a search run with the tone 10 MHz off (not run yet).
+     - Searches at tt with the tone 10 MHz above and below the detector's frequency (``make
+       tone-cases``, ``doc/tone_cases.md``); the model's tone scan (not built yet).
    * - R4
      - serious
      - The frequency shift between acquisition and sense mode was judged against the acquisition lock
@@ -57,7 +58,7 @@ First review
        bounds drain-source, gate-source and gate-drain voltages; the drain-bulk junctions reach the tank
        peak, 1.80 V at fast, far below the kit's 12 V junction breakdown, and are printed apart.
      - Device-voltage bench (``vdev.vdev_max_v``, project row ``device_voltage`` at fast), injection on,
-       acquisition on and off.
+       acquisition on and off, with the code stepped in each mode (R25).
    * - R6
      - serious
      - A noiseless transient never starts the symmetric oscillators, and the NAND latch settles at
@@ -77,7 +78,8 @@ First review
      - Bits drawn as one device with m = 2^k share one mismatch draw, so the DNL at the 31 to 32 step is
        four times too large and the residual under mismatch reaches 10.3 deg.
      - Every unit's cmims are separate instances; one switch per bit.
-     - ``residual_mismatch`` (8 samples, search bench); bank DNL under mismatch (not run yet).
+     - ``residual_mismatch`` (8 samples at tt, search bench), the same samples at slow, cold and fast
+       (``doc/mismatch_corners.md``); bank DNL under mismatch (not run yet).
    * - R9
      - serious
      - A full save of a search run is about 3 GB; a varying step moves both tanks by up to 2000 ppm.
@@ -88,7 +90,8 @@ First review
      - Lock range that follows swing and threshold spreads 26.7 to 40 MHz, leaving little margin for
        the sensitivity and residual rows.
      - Class-A sense injection biased in proportion to the tail.
-     - Sense bench ``sense.f_lock_mhz`` at tt; at the other corners with the corners work (not run yet).
+     - Sense bench ``sense.f_lock_mhz`` at tt in CI, and at every corner in ``doc/lock_range.md``
+       (``make lock-range``).
    * - R11
      - serious
      - A model with the lock range from the lock edge misses agreement by about 3 deg at +500 aF.
@@ -186,3 +189,47 @@ Second review
      - The injection level is set once for every bench, 0.115 V EMF a source (57.5 mV on each pad),
        for a lock range near 33 MHz at tt with the real bias and the multiplier's load.
      - Sense bench ``sense.f_lock_mhz``; ``residual_mismatch``.
+
+Third review
+------------
+
+Three cases were worked by hand from the plan and the specification, without simulation, and each was then
+run on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - serious
+     - A user who starts at the nominal tone on a fast die is about 360 MHz from the detector, outside even
+       the acquisition range. Neither oscillator locks, the search ends at an arbitrary code, and the
+       reference is then so far from the detector that no tone gives a common sense lock range: the scan
+       has no centre to find. The benches set the tone at the detector's frequency and never see it.
+     - The user's procedure is a fresh search at each tone step of at most 30 MHz across the process
+       spread, then centring where VPH is DC and searching again. It belongs to the model's tone scan,
+       which is not built yet (``tone_scan`` in ``signoff/pending``).
+     - ``doc/tone_cases.md`` (``make tone-cases``): at fast with the typical tone, FAST_TONE_RESULT.
+   * - R24
+     - serious
+     - The residual under mismatch was budgeted and sampled at tt alone, while the locked row names no
+       corner. At the lowest lock range of the plan's window, 28 MHz, quantisation alone is 6.4 deg, and
+       with DNL, offsets and port asymmetry the case reaches 11 deg.
+     - The same 8 mismatch samples run at slow, cold and fast outside CI; CI keeps the samples at tt,
+       where the row's samples run.
+     - ``doc/mismatch_corners.md`` (``make mismatch-corners``): MISMATCH_RESULT. ``doc/lock_range.md``:
+       LOCK_RESULT.
+   * - R25
+     - serious
+     - The swing bench, which measures device voltage, has no injection and runs only at slow, 1.08 V, so
+       an overstress at 1.32 V in acquisition mode, with the two currents adding at the centre of the
+       lock range, would pass.
+     - Already measured: the device-voltage bench runs at fast with injection in both modes (1.448 V).
+       Stepping the code in each mode there found 1.735 V across the bank's pull devices at code edges;
+       a gate resistor a cell and a cascode on each pull-down bring it to 1.461 V (``doc/failures.md``).
+     - Project row ``device_voltage`` at fast.

@@ -85,6 +85,11 @@ d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with 
 | `make -j2 step-compare` | The sense bench at tt with gear at 1, 2 and 4 ps and trapezoidal integration at 4 to 8 ps (`doc/run_times.md`) |
 | `make run-cost` | CPU time and peak memory of each bench at tt and of the search at slow (`doc/run_times.md`) |
 | `make settle-plot` | A search at slow with 5 fF and the comparator's input at each strobe (`doc/search_settling.png`) |
+| `make floorplan` | The bank array's floorplan and the wire load it gives each switch node and tank line (`doc/floorplan.md`); `make cap-bank` writes those loads into the bank |
+| `make mismatch-corners` | The 8 mismatch samples of the search at slow, cold and fast, outside CI (`doc/mismatch_corners.md`, about 40 minutes on 4 cores) |
+| `make crossings` | Each block's shortest bench at four crossed corners, outside CI (`doc/crossings.md`, about 17 minutes on 2 cores) |
+| `make tone-cases` | Searches with the tone 10 MHz off at tt and with the typical tone at fast, outside CI (`doc/tone_cases.md`) |
+| `make lock-range` | The sense bench at every corner: lock range and sensitivity, outside CI (`doc/lock_range.md`) |
 
 `signoff` is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -97,7 +102,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group |
-| scripts/ | Waveform measurement, the benches' post-processing and the trim bank's schematic generator |
+| scripts/ | Waveform measurement, the benches' post-processing, the bank's floorplan and schematic generator, and the records made outside CI |
 | signoff/ | Configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement module, with their cases |
-| doc/ | Design review, design failures and run times |
+| tests/ | Tests of the measurement, floorplan and record scripts, with their cases; planted faults (`tests/faults/`) |
+| doc/ | Design review, design failures, run times, the floorplan and the records made outside CI |

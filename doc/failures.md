@@ -69,3 +69,28 @@ With the search clock raised from 100 to 200 MHz, the flow's slow corner missed 
 `cmp` through the trial arithmetic to the code register, because the comparator's decision arrives 3.5 ns into the
 5 ns cycle. The logic now forms the next code for both outcomes from registered state, and `cmp` only selects
 between them, which leaves 0.34 ns of slack at slow.
+
+## Bank devices over 1.5 V at code edges
+A whole-circuit search at the fast corner showed the bank's pull devices near 1.7 V for under a nanosecond at code
+edges, and the device-voltage bench, which held the code at 32, could not see it. With the code stepped in both modes
+(32 to 31, every cell toggling, and 32 to 0, bit 5 alone, 60 ps edges), the bench read 1.735 V at fast. An off bit's
+switch node rides at VDD plus a third of the tank swing, 1.46 V, so any kick above 45 mV breaks the limit. A falling
+gate dumped the switch's channel charge into its nodes just as the pull-downs on the same gate let go, and the node
+fell to -0.4 V, putting 1.73 V across the 1 um pull-up; a rising gate lifted the node through the switch's overlap
+before the pull-down conducted, 1.56 V across the pull-down. Each cell's gates now sit behind an rhigh resistor
+(100 kohm over its unit count), so the pull-downs, still on, take the channel charge, and each pull-down has a
+cascode with its gate at VDD. Neither alone was enough (1.52 V and 1.71 V). The bench reads 1.461 V at fast; the step
+moved by 0.6 aF and the range by 0.01 %.
+
+## Search run stopped at cold under mismatch
+In the mismatch record at every corner (`make mismatch-corners`), sample 5 at the cold corner stopped 12.5 ns into
+start-up with "timestep too small" at the current branch of the emulated sensing capacitor. That emulation drives a
+1 pF capacitor straight from a VCVS copy of the tank voltage, and the trapezoidal rule's point-to-point ringing in its
+current is undamped. A 0.1 ohm resistor in series (0.3 deg of phase at 8 GHz) damps it, in the search, sense and
+lock benches; the same run then ends at code 32 with a residual of 2.97 deg.
+
+## Start-up fault that nothing caught
+The planted start-up fault was first aimed at a start-up device wired where it does nothing. The reference still
+started from the supply ramp, because its zero-current state has a loop gain of about 4 in weak inversion, and the
+start ratio stayed at 1. The planted fault now wires the kick device's drain to VSS, which holds vn at ground while
+the start-up is active, so the reference stays off and `bias_startup` fails at every corner.
