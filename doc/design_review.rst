@@ -214,7 +214,10 @@ run on the design as it stands.
      - The user's procedure is a fresh search at each tone step of at most 30 MHz across the process
        spread, then centring where VPH is DC and searching again. It belongs to the model's tone scan,
        which is not built yet (``tone_scan`` in ``signoff/pending``).
-     - ``doc/tone_cases.md`` (``make tone-cases``): at fast with the typical tone, FAST_TONE_RESULT.
+     - ``doc/tone_cases.md`` (``make tone-cases``): at fast with the typical tone
+       the search ends at code 60 against a null of 32.02, with the detector 43,400 ppm and the reference
+       23,500 ppm from the tone (neither locked). At tt with the tone 10 MHz above or below the detector,
+       the search still ends at code 32, residual -0.06 and -0.07 deg.
    * - R24
      - serious
      - The residual under mismatch was budgeted and sampled at tt alone, while the locked row names no
@@ -222,8 +225,11 @@ run on the design as it stands.
        with DNL, offsets and port asymmetry the case reaches 11 deg.
      - The same 8 mismatch samples run at slow, cold and fast outside CI; CI keeps the samples at tt,
        where the row's samples run.
-     - ``doc/mismatch_corners.md`` (``make mismatch-corners``): MISMATCH_RESULT. ``doc/lock_range.md``:
-       LOCK_RESULT.
+     - ``doc/mismatch_corners.md`` (``make mismatch-corners``): every one of the 24 samples
+       within 10 deg, the worst -8.51 deg at cold, one code from a null 3.8 codes below mid-code, where
+       the multiplier's offset (``pd_offset``, open) tips the last decision. ``doc/lock_range.md``
+       (``make lock-range``): f_L 30.3 MHz at tt, 35.1 at slow, 42.0 at cold and 32.7 at fast, inside 28
+       to 45 MHz, so the case's 28 MHz is not reached; its lowest is at tt, where CI samples.
    * - R25
      - serious
      - The swing bench, which measures device voltage, has no injection and runs only at slow, 1.08 V, so

@@ -40,18 +40,20 @@ and samples that the row names.
 
 | Figure | Worst | Limit | Corners | Source |
 |---|---|---|---|---|
-| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 3.76 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
-| Residual under mismatch, 8 samples at 0 fF | 6.59 deg | within +-10 deg | tt | schematic |
-| Offset before trim under mismatch (reported) | -5 to 383 ppm | none | tt | schematic |
+| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 4.35 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
+| Residual under mismatch, 8 samples at 0 fF | 3.56 deg | within +-10 deg | tt | schematic |
+| The same samples at the other corners, outside CI (`doc/mismatch_corners.md`) | 8.51 deg (cold) | within +-10 deg | slow, cold, fast | schematic |
+| Offset before trim under mismatch (reported) | -706 to 850 ppm | none | tt | schematic |
 | Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0347 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
 | Sensitivity after the search at 5 fF | 0.0338 deg/aF | at least 0.02 | tt | schematic |
-| Output per attofarad off chip (reported) | 176 uV/aF | none | tt | schematic |
+| Output per attofarad off chip (reported) | 175 uV/aF | none | tt | schematic |
+| Sense lock range, outside CI (`doc/lock_range.md`, 120 ns prefix) | 30.3 to 42.0 MHz | plan: 28 to 45 MHz | tt, slow, cold, fast | schematic |
 | Supply current | 3.40 mA | at most 8 mA | tt | schematic |
-| Tank swing after start-up from rest | 770 mVpp | at least 300 mVpp | slow | schematic |
-| Trim range above / below mid-code | 2.39 / 2.17 % | at least 2 % | every corner (worst at fast) | schematic |
-| Largest trim step | 325 aF | at most 350 aF | tt | schematic |
+| Tank swing after start-up from rest | 768 mVpp | at least 300 mVpp | slow | schematic |
+| Trim range above / below mid-code | 2.38 / 2.16 % | at least 2 % | every corner (worst at fast) | schematic |
+| Largest trim step | 329 aF | at most 350 aF | tt | schematic, with the floorplan's wire loads |
 | Reference start-up ratio / loop gain | 1.000 / 0.498 | 0.95 to 1.05 / at most 0.9 | every corner | schematic |
-| Device voltage (drain-source, gate-source, gate-drain) | 1.448 V | at most 1.5 V | fast | schematic |
+| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.461 V | at most 1.5 V | fast | schematic |
 | Comparator offset, 3 sigma of 8 samples | 2.32 mV | at most 2.5 mV | tt | schematic |
 | Smallest input resolved in one 5 ns cycle | 200 uV | at most 500 uV | every corner | schematic |
 | Multiplier gain | 0.225 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
@@ -63,13 +65,21 @@ and samples that the row names.
 
 The search ends with DONE 232 ns after RST_N is released in every run. At tt it settles to code 32 at 0 fF,
 where the null that its own free-running frequencies imply is 32.04, and to code 47 at 5 fF, where that null is
-47.09. The search bench takes the null from the free-running offsets before and after the search; its step per
+47.14. The search bench takes the null from the free-running offsets before and after the search; its step per
 code is measured between mid-code and the code found, or, within four codes of mid-code as at 0 fF, is the design's
 2.25 % over 32 codes (`f_lsb_nominal_mhz`), whose error scales with an offset that is then small. The sense bench
-gives a lock range of 33.2 MHz at tt from the phase slope at the centre, with K = 19.8 kHz/aF, and a sensitivity of
-0.0347 deg/aF (`signoff sim signoff/captrim.toml sense --corner tt`, with a 70 ns prefix; the sign-off run above used
-a 64 ns prefix there and read 0.0347 deg/aF and 34.6 MHz). One search at slow with 5 fF costs 349 CPU seconds, and
-the whole `signoff run` took 15.5 minutes on 8 cores (121 CPU minutes); see `doc/run_times.md`.
+gives a lock range of 32.8 MHz at tt from the phase slope at the centre, with K = 19.5 kHz/aF, and a sensitivity of
+0.0347 deg/aF. Its K comes from the detector's shift across the +500 aF step 10 ns after the prefix, and moves with
+the prefix: with 120 ns (`make lock-range`) the same bench reads K = 18.1 kHz/aF and 30.3 MHz at tt. The whole
+`signoff run` took 18.2 minutes on 8 cores; one search at slow with 5 fF costs more than the plan's 5 CPU minutes
+(`doc/run_times.md`).
+
+The bank's wire loads come from a floorplan of the array (`doc/floorplan.md`). The corner crossings
+(`doc/crossings.md`) meet every binding row; there the largest step reaches 369 aF with slow capacitors (the row
+names tt, where it is 329 aF), and the comparator resolves 500 uV at slow MOS with fast resistors, on its limit.
+With the tone 10 MHz off the detector at tt the search still ends at code 32; with the typical tone on a fast die
+neither oscillator locks and the search ends at code 60 (`doc/tone_cases.md`), which is why the tone scan (not
+built yet) runs a fresh search at each tone step.
 
 ## Use
 

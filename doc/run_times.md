@@ -6,29 +6,34 @@ is signoff itself.
 
 ## Cost of each run
 
-Measured by `make run-cost` (`scripts/run_cost.py`), four runs at a time on 8 cores, with the 200 MHz search.
+Measured by `make run-cost` (`scripts/run_cost.py`), four runs at a time on 8 cores, with the 200 MHz search and
+the bank with its gate resistors and pull-down cascodes. The searches shared the machine with three to seven
+other runs (the mismatch record, then a whole `signoff run`), so their CPU times may read high. Before the bank's
+mend the same target, run alone, gave 349, 379 and 306 s for the three searches, 164 s for sense, 200 s for swing
+and 70 to 80 s for lock, trim and vdev.
 
 | Bench | Corner | Parameters | CPU (s) | Peak memory (MB) | Command |
 |---|---|---|---|---|---|
-| search | slow | 5 fF | 349 | 303 | `signoff sim signoff/captrim.toml search --corner slow --samples 0 -j 1 --at csb=5e-15` |
-| search | tt | 5 fF | 379 | 302 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=5e-15` |
-| search | tt | 0 fF | 306 | 261 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=0` |
-| sense | tt | 64 ns prefix | 164 | 111 | `signoff sim signoff/captrim.toml sense --corner tt --samples 0 -j 1 --at tpre=64n` |
-| swing | tt | | 200 | 112 | `signoff sim signoff/captrim.toml swing --corner tt --samples 0 -j 1` |
-| lock | tt | | 70 | 101 | `signoff sim signoff/captrim.toml lock --corner tt --samples 0 -j 1` |
-| trim | tt | | 75 | 101 | `signoff sim signoff/captrim.toml trim --corner tt --samples 0 -j 1` |
-| vdev | tt | | 80 | 101 | `signoff sim signoff/captrim.toml vdev --corner tt --samples 0 -j 1` |
-| pd | tt | | 72 | 214 | `signoff sim signoff/captrim.toml pd --corner tt --samples 0 -j 1` |
+| search | slow | 5 fF | 453 | 302 | `signoff sim signoff/captrim.toml search --corner slow --samples 0 -j 1 --at csb=5e-15` |
+| search | tt | 5 fF | 476 | 303 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=5e-15` |
+| search | tt | 0 fF | 421 | 261 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=0` |
+| sense | tt | 70 ns prefix | 247 | 113 | `signoff sim signoff/captrim.toml sense --corner tt --samples 0 -j 1` |
+| swing | tt | | 247 | 113 | `signoff sim signoff/captrim.toml swing --corner tt --samples 0 -j 1` |
+| lock | tt | | 101 | 101 | `signoff sim signoff/captrim.toml lock --corner tt --samples 0 -j 1` |
+| trim | tt | | 101 | 101 | `signoff sim signoff/captrim.toml trim --corner tt --samples 0 -j 1` |
+| vdev | tt | code stepped | 97 | 101 | `signoff sim signoff/captrim.toml vdev --corner tt --samples 0 -j 1` |
+| pd | tt | | 69 | 213 | `signoff sim signoff/captrim.toml pd --corner tt --samples 0 -j 1` |
 | comp | tt | | 14 | 101 | `signoff sim signoff/captrim.toml comp --corner tt --samples 0 -j 1` |
-| bias | tt | | 2 | 101 | `signoff sim signoff/captrim.toml bias --corner tt --samples 0 -j 1` |
-| bank | tt | | 2 | 101 | `signoff sim signoff/captrim.toml bank --corner tt --samples 0 -j 1` |
+| bias | tt | | 1 | 101 | `signoff sim signoff/captrim.toml bias --corner tt --samples 0 -j 1` |
+| bank | tt | | 3 | 101 | `signoff sim signoff/captrim.toml bank --corner tt --samples 0 -j 1` |
 | logic | | | about 3 s wall | | `make logic-bench` |
 | flow | slow and fast | | 98 to 108 s wall, 2 cores | | `make flow` |
 
 `signoff sim` exits with 1 on the 0 fF search, because the sensitivity rows cannot read a run without steps. The
 run itself printed every figure of its own, and `run_cost.py` judges a run by that line.
 
-One search at slow with 5 fF costs 349 CPU seconds, 5.8 minutes, against the plan's 5. Before this work it cost
+One search at slow with 5 fF cost 349 CPU seconds, 5.8 minutes, against the plan's 5, before the bank's mend,
+and 453 s after it, in the shared run above. Before the 200 MHz search it cost
 608 s (`/usr/bin/time -v signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15`, the
 100 MHz search, 645 ns). The levers tried, in the plan's order:
 
@@ -40,8 +45,10 @@ One search at slow with 5 fF costs 349 CPU seconds, 5.8 minutes, against the pla
 ngspice's KLU solver was also tried on the sense bench: the same figures and no less CPU, and it ran a second
 thread. Device evaluation takes about 80 % of the CPU (ngspice `rusage` on hand runs of the first 60 ns of the
 search deck, with either solver; those two runs lacked signoff's one-thread setting, so only the share is taken
-from them), spread over 229 PSP transistors: 100 in the oscillator pair and its two banks, 52 in the logic's kit
-buffers, 37 in the comparator and 40 in the rest. Going further needs fewer transistors in the whole-circuit deck
+from them), spread over what were then 229 PSP transistors: 100 in the oscillator pair and its two banks, 52 in the logic's kit
+buffers, 37 in the comparator and 40 in the rest. The bank's mend against overstress at code edges (a cascode on
+each pull-down and a gate resistor a cell, `doc/failures.md`) adds 28 transistors and 14 rhigh resistors to the
+pair's banks, which every bench that holds the pair carries. Going further needs fewer transistors in the whole-circuit deck
 or a cheaper transistor model; neither is done.
 
 ## Maximum step
@@ -151,6 +158,7 @@ nodes, far below the 4 ps bound that the tanks need.
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| Whole `signoff run` of captrim.toml, mended bank, with the two planted faults (5 s) | 18.2 min | not measured | `signoff run signoff/captrim.toml` |
 | Whole `signoff run` of captrim.toml, 200 MHz search | 15.5 min | 121 min | `/usr/bin/time -v signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone, 200 MHz search, installs and build included | 16.4 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | Whole `signoff run` of captrim.toml, 100 MHz search | 23 min | 179 min | `time signoff run signoff/captrim.toml` |
