@@ -23,33 +23,32 @@ class RecordError(Exception):
     pass
 
 
+def log_lines(folder, names):
+    """Lines of the named logs of a run folder, in that order; a log not written is skipped."""
+    for name in names:
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            with open(path, errors='replace') as fh:
+                yield from fh
+
+
 def read_figures(folder):
     """Figures printed in a run folder's logs; the post script's win over the deck's."""
     figures = {}
-    for name in ('run.log', 'post.log'):
-        path = os.path.join(folder, name)
-        if not os.path.exists(path):
-            continue
-        with open(path, errors='replace') as fh:
-            for line in fh:
-                m = LINE.match(line)
-                if m:
-                    figures[m.group(1)] = float(m.group(2))
+    for line in log_lines(folder, ('run.log', 'post.log')):
+        m = LINE.match(line)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
     return figures
 
 
 def last_error(folder):
     """The line that tells why a run stopped: a simulator abort before a later error it caused."""
     found = {}
-    for name in ('post.log', 'run.log'):
-        path = os.path.join(folder, name)
-        if not os.path.exists(path):
-            continue
-        with open(path, errors='replace') as fh:
-            for ln in fh:
-                for rank, pattern in enumerate((r'too small|aborted|singular', r'error|fail')):
-                    if re.search(pattern, ln, re.I):
-                        found.setdefault(rank, ln.strip()[:120])
+    for line in log_lines(folder, ('post.log', 'run.log')):
+        for rank, pattern in enumerate((r'too small|aborted|singular', r'error|fail')):
+            if re.search(pattern, line, re.I):
+                found.setdefault(rank, line.strip()[:120])
     if not found:
         return 'no error line in the logs'
     return found[min(found)]
