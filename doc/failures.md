@@ -94,3 +94,10 @@ The planted start-up fault was first aimed at a start-up device wired where it d
 started from the supply ramp, because its zero-current state has a loop gain of about 4 in weak inversion, and the
 start ratio stayed at 1. The planted fault now wires the kick device's drain to VSS, which holds vn at ground while
 the start-up is active, so the reference stays off and `bias_startup` fails at every corner.
+
+## Sense bench prefix too short at slow and cold
+Run at every corner for the lock-range record, the sense bench failed at slow and cold: its oscillators had 2 mV of
+swing at 60 ns at slow and none at 70 ns at cold, so the prefix's frequencies, the null estimate and K were wrong
+(residual at the chosen code -42 and -51 deg). They reach full swing by 100 ns. The search deck, with the same core
+and kicks, reaches full swing by 44 ns at slow and 54 ns at cold; why the sense deck starts later was not found. The
+record (`make lock-range`) uses a 120 ns prefix; the CI's sense run is at tt, where the swing is full by 60 ns.
