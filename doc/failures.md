@@ -99,5 +99,6 @@ the start-up is active, so the reference stays off and `bias_startup` fails at e
 Run at every corner for the lock-range record, the sense bench failed at slow and cold: its oscillators had 2 mV of
 swing at 60 ns at slow and none at 70 ns at cold, so the prefix's frequencies, the null estimate and K were wrong
 (residual at the chosen code -42 and -51 deg). They reach full swing by 100 ns. The search deck, with the same core
-and kicks, reaches full swing by 44 ns at slow and 54 ns at cold; why the sense deck starts later was not found. The
+and kicks, reaches full swing by 45 ns at slow and 55 ns at cold (the 0 fF runs of the whole sign-off run with the
+mended bank); why the sense deck starts later was not found. The
 record (`make lock-range`) uses a 120 ns prefix; the CI's sense run is at tt, where the swing is full by 60 ns.
