@@ -33,7 +33,8 @@ and 70 to 80 s for lock, trim and vdev.
 run itself printed every figure of its own, and `run_cost.py` judges a run by that line.
 
 One search at slow with 5 fF cost 349 CPU seconds, 5.8 minutes, against the plan's 5, before the bank's mend,
-and 453 s after it, in the shared run above. Before the 200 MHz search it cost
+and 453 s after it, in the shared run above; run alone after it (`/usr/bin/time signoff sim signoff/captrim.toml
+search --corner slow --samples 0 -j 1 --at csb=5e-15`), 429 s. Before the 200 MHz search it cost
 608 s (`/usr/bin/time -v signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15`, the
 100 MHz search, 645 ns). The levers tried, in the plan's order:
 
@@ -159,6 +160,7 @@ nodes, far below the 4 ps bound that the tanks need.
 | Run | Wall | CPU | Command |
 |---|---|---|---|
 | Whole `signoff run` of captrim.toml, mended bank, with the two planted faults (5 s) | 18.2 min | not measured | `signoff run signoff/captrim.toml` |
+| `.ci/run` in a fresh clone, mended bank, installs and build included | 17.7 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | Whole `signoff run` of captrim.toml, 200 MHz search | 15.5 min | 121 min | `/usr/bin/time -v signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone, 200 MHz search, installs and build included | 16.4 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | Whole `signoff run` of captrim.toml, 100 MHz search | 23 min | 179 min | `time signoff run signoff/captrim.toml` |
