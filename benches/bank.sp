@@ -8,7 +8,7 @@ Vn sn 0 dc {vdd} ac 0.5 180
 Rp sp P 50
 Rn sn N 50
 
-* Code and half cell through 1 kohm
+* Code, half and quarter cells through 1 kohm
 Vb0 sb0 0 0
 Vb1 sb1 0 0
 Vb2 sb2 0 0
@@ -16,6 +16,7 @@ Vb3 sb3 0 0
 Vb4 sb4 0 0
 Vb5 sb5 0 0
 Vhalf shalf 0 0
+Vquarter squarter 0 0
 Rb0 sb0 B0 1k
 Rb1 sb1 B1 1k
 Rb2 sb2 B2 1k
@@ -23,8 +24,9 @@ Rb3 sb3 B3 1k
 Rb4 sb4 B4 1k
 Rb5 sb5 B5 1k
 Rhalf shalf HALF 1k
+Rquarter squarter QUARTER 1k
 
-Xbank P N B0 B1 B2 B3 B4 B5 HALF VDD 0 cap_bank
+Xbank P N B0 B1 B2 B3 B4 B5 HALF QUARTER VDD 0 cap_bank
 Vdd VDD 0 {vdd}
 
 .csparam vdd={vdd}
@@ -34,8 +36,11 @@ Vdd VDD 0 {vdd}
 let w = 2 * pi * fac
 let cdiff = vector(64)
 let qbank = vector(64)
+* Code 32 with the half cell on, then the quarter cell on
+let coffset = vector(2)
+let qoffset = vector(2)
 
-* Every code, half cell off
+* Every code, half and quarter cells off
 let code = 0
 repeat 64
   let bit = 0
@@ -64,8 +69,18 @@ alter vb5 dc = $&vdd
 alter vhalf dc = $&vdd
 ac lin 1 $&fac $&fac
 let yd = (i(vn) - i(vp)) / 2 / (v(P) - v(N))
-let chalf = imag(yd) / w
-let qhalf = imag(yd) / real(yd)
+let coffset[0] = imag(yd) / w
+let qoffset[0] = imag(yd) / real(yd)
+destroy
+
+* Code 32 with the quarter cell on
+alter vhalf dc = 0
+alter vquarter dc = $&vdd
+ac lin 1 $&fac $&fac
+let yd = (i(vn) - i(vp)) / 2 / (v(P) - v(N))
+let coffset[1] = imag(yd) / w
+let qoffset[1] = imag(yd) / real(yd)
+destroy
 
 * Steps and their spread
 let steps = cdiff[1,63] - cdiff[0,62]
@@ -76,17 +91,20 @@ let step_min_af = 1e18 * vecmin(steps)
 let step_mean_af = 1e18 * mean
 let dnl_max_lsb = vecmax(dnl)
 let dnl_max_af = dnl_max_lsb * step_mean_af
-let half_af = 1e18 * (chalf - cdiff[32])
+let half_af = 1e18 * (coffset[0] - cdiff[32])
+let quarter_af = 1e18 * (coffset[1] - cdiff[32])
+let half_lsb = half_af / step_mean_af
+let quarter_lsb = quarter_af / step_mean_af
 let q_min = vecmin(qbank)
-if qhalf < q_min
-  let q_min = qhalf
+if vecmin(qoffset) < q_min
+  let q_min = vecmin(qoffset)
 end
 let c0_ff = 1e15 * cdiff[0]
 let c32_ff = 1e15 * cdiff[32]
-let c32h_ff = 1e15 * chalf
+let c32h_ff = 1e15 * coffset[0]
 let c63_ff = 1e15 * cdiff[63]
 let q0 = qbank[0]
 let q63 = qbank[63]
-print step_max_af step_min_af step_mean_af dnl_max_lsb dnl_max_af half_af q_min q0 q63 c0_ff c32_ff c32h_ff c63_ff
+print step_max_af step_min_af step_mean_af dnl_max_lsb dnl_max_af half_af half_lsb quarter_af quarter_lsb q_min q0 q63 c0_ff c32_ff c32h_ff c63_ff
 .endc
 .end

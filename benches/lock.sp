@@ -16,14 +16,14 @@ Ibd VDD ibd 20u
 Ibr VDD ibr 20u
 
 * Oscillator pair with its inductors and injection networks
-Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 half ibd ibr
+Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 half quarter ibd ibr
 + gdsp gdsn gdap gdan vbd grsp grsn grap gran vbr ilo_pair
 Xid injp injn gdsp gdsn gdap gdan vbd 0 inj_net
 Xir injqp injqn grsp grsn grap gran vbr 0 inj_net
 Xld tdp tdn VDD ind_diff
 Xlr trp trn VDD ind_diff
 
-* Code 32, half cell on, sense mode
+* Code 32, half and quarter cells on, sense mode
 Racq acq 0 1k
 Rb0 b0 0 1k
 Rb1 b1 0 1k
@@ -32,6 +32,7 @@ Rb3 b3 0 1k
 Rb4 b4 0 1k
 Rb5 b5 VDD 1k
 Rhalf half VDD 1k
+Rquarter quarter VDD 1k
 
 * Injection tone, off until the prefix has measured the detector
 Vinjp sinjp 0 SIN(0 0 8.2e9 0 0 0)

@@ -10,7 +10,7 @@ WAKELOCK-CAPTRIM whole-circuit trim search and sensing
 .param trap=1
 .param tpre=64n
 .param trst={tpre+2n}
-.param tdone={trst+235n}
+.param tdone={trst+265n}
 .param tzone=25n
 .param tstep=30n
 .param tfree=10n
@@ -94,7 +94,7 @@ end
 * The 4 ps step bounds the tanks' error; a relative tolerance of 1e-4 cut every step to
 * about 1.5 ps on the latch and logic nodes and doubled the run
 option reltol=1e-3
-save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) v(xdut.xcore.vpd_p) v(xdut.xcore.vpd_n) v(xdut.strobe) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+save v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) v(xdut.xcore.vpd_p) v(xdut.xcore.vpd_n) v(xdut.strobe) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(xdut.half) v(xdut.quarter)
 
 * Windows after the search: zero step, then +500 and -500 aF with a baseline
 let tzero = tdone + tzone
@@ -156,6 +156,6 @@ alter vinjn sin = [ 0 0 $&finj 0 0 180 ]
 alter vinjqp sin = [ 0 0 $&finj 0 0 90 ]
 alter vinjqn sin = [ 0 0 $&finj 0 0 270 ]
 resume
-wrdata waves.txt v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) v(xdut.xcore.vpd_p) v(xdut.xcore.vpd_n) v(xdut.strobe) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+wrdata waves.txt v(CS_P) v(CS_N) v(xdut.xcore.trp) v(xdut.xcore.trn) v(VPH_P) v(VPH_N) v(xdut.xcore.vpd_p) v(xdut.xcore.vpd_n) v(xdut.strobe) i(Vsup) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(xdut.half) v(xdut.quarter)
 .endc
 .end

@@ -31,7 +31,7 @@ Rinjn sinjn INJ_N 50
 Rinjqp sinjqp INJQ_P 50
 Rinjqn sinjqn INJQ_N 50
 
-* Trim code, sense mode, half cell on
+* Trim code, sense mode, half and quarter cells on
 Vb0 sb0 0 0
 Vb1 sb1 0 0
 Vb2 sb2 0 0
@@ -39,6 +39,7 @@ Vb3 sb3 0 0
 Vb4 sb4 0 0
 Vb5 sb5 0 {vdd}
 Vhalf shalf 0 {vdd}
+Vquarter squarter 0 {vdd}
 Vacq sacq 0 0
 Rb0 sb0 B0 1k
 Rb1 sb1 B1 1k
@@ -47,6 +48,7 @@ Rb3 sb3 B3 1k
 Rb4 sb4 B4 1k
 Rb5 sb5 B5 1k
 Rhalf shalf HALF 1k
+Rquarter squarter QUARTER 1k
 Racq sacq ACQ 1k
 
 * Comparator idle, out of reset
@@ -75,7 +77,7 @@ Cphn VPH_N 0 2p
 Rphn VPH_N 0 1meg
 
 Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N VPH_P VPH_N
-+ B0 B1 B2 B3 B4 B5 HALF ACQ STROBE RST_N CMP captrim_core
++ B0 B1 B2 B3 B4 B5 HALF QUARTER ACQ STROBE RST_N CMP captrim_core
 
 .csparam vdd={vdd}
 .csparam csb={csb}
@@ -130,8 +132,10 @@ let fref40 = 30 / (tref2 - tref1)
 let fdetplus = 30 / (tdet2 - tdet1)
 alter vstep dc = 0
 let flsb = (fref32 - fref40) / 8
-let null = 32 + (fref32 - fdet) / flsb
-let centre = floor(null + 0.5)
+* Null in LSB with the offset cells counted: code 32 with both on is 32.75;
+* the codes tried keep both on, so the nearest is the null less 0.75, rounded
+let null = 32.75 + (fref32 - fdet) / flsb
+let centre = floor(null - 0.25)
 if centre < 1
   let centre = 1
 end

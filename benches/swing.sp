@@ -20,7 +20,7 @@ Rinjn INJ_N 0 50
 Rinjqp INJQ_P 0 50
 Rinjqn INJQ_N 0 50
 
-* Logic outputs in reset: code 32, half cell on, acq off
+* Logic outputs in reset: code 32, half and quarter cells on, acq off
 Rb0 B0 0 1k
 Rb1 B1 0 1k
 Rb2 B2 0 1k
@@ -28,6 +28,7 @@ Rb3 B3 0 1k
 Rb4 B4 0 1k
 Rb5 B5 VDD 1k
 Rhalf HALF VDD 1k
+Rquarter QUARTER VDD 1k
 Racq ACQ 0 1k
 Rstrobe STROBE 0 1k
 Rrstn RST_N VDD 1k
@@ -44,7 +45,7 @@ Cphn VPH_N 0 2p
 Rphn VPH_N 0 1meg
 
 Xdut VDD 0 INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N VPH_P VPH_N
-+ B0 B1 B2 B3 B4 B5 HALF ACQ STROBE RST_N CMP captrim_core
++ B0 B1 B2 B3 B4 B5 HALF QUARTER ACQ STROBE RST_N CMP captrim_core
 
 .csparam tstop={tstop}
 

@@ -35,10 +35,11 @@ Rinjn sinjn INJ_N 50
 Rinjqp sinjqp INJQ_P 50
 Rinjqn sinjqn INJQ_N 50
 
-* Code 32, then 0, then 63, then 32 with acq on; half cell on
+* Code 32, then 0, then 63, then 32 with acq on; half and quarter cells on
 Vlow slo 0 PWL(0 0 {t1} 0 {t1+tedge} 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0)
 Vb5 sb5 0 PWL(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t2} 0 {t2+tedge} {vdd})
 Vhalf shalf 0 {vdd}
+Vquarter squarter 0 {vdd}
 Vacq sacq 0 PWL(0 0 {t3} 0 {t3+tedge} {vdd})
 Rb0 slo B0 1k
 Rb1 slo B1 1k
@@ -47,6 +48,7 @@ Rb3 slo B3 1k
 Rb4 slo B4 1k
 Rb5 sb5 B5 1k
 Rhalf shalf HALF 1k
+Rquarter squarter QUARTER 1k
 Racq sacq ACQ 1k
 
 * Start-up kicks, seeded
@@ -54,7 +56,7 @@ Ikickd TDP TDN dc 0 trrandom(2 10p 0 {inoise})
 Ikickr TRP TRN dc 0 trrandom(2 10p 0 {inoise})
 
 * Oscillator pair with its inductors and injection networks
-Xilo VDD 0 TDP TDN TRP TRN ACQ B0 B1 B2 B3 B4 B5 HALF IBD IBR
+Xilo VDD 0 TDP TDN TRP TRN ACQ B0 B1 B2 B3 B4 B5 HALF QUARTER IBD IBR
 + GDSP GDSN GDAP GDAN VBD GRSP GRSN GRAP GRAN VBR ilo_pair
 Xld TDP TDN VDD ind_diff
 Xlr TRP TRN VDD ind_diff

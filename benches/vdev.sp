@@ -46,7 +46,7 @@ Rinjn sinjn INJ_N 50
 Rinjqp sinjqp INJQ_P 50
 Rinjqn sinjqn INJQ_N 50
 
-* Code in each mode: 32 with the half cell on, then 31 with it off (every cell toggles),
+* Code in each mode: 32 with the offset cells on, then 31 with them off (every cell toggles),
 * 32, 0 (bit 5 alone), 32. Edges of 60 ps from 50 ohm, like the logic's kit buffers; a buf_2
 * gave bit 5's gates 0.3 ns falling and 0.5 ns rising at fast, so this edge is the harder.
 Vlow slo 0 PWL(0 0 {s1} 0 {s1+tlogic} {vdd} {s2} {vdd} {s2+tlogic} 0
@@ -57,6 +57,8 @@ Vb5 sb5 0 PWL(0 {vdd} {s1} {vdd} {s1+tlogic} 0 {s2} 0 {s2+tlogic} {vdd}
 + {a3} {vdd} {a3+tlogic} 0 {a4} 0 {a4+tlogic} {vdd})
 Vhalf shalf 0 PWL(0 {vdd} {s1} {vdd} {s1+tlogic} 0 {s2} 0 {s2+tlogic} {vdd}
 + {a1} {vdd} {a1+tlogic} 0 {a2} 0 {a2+tlogic} {vdd})
+Vquarter squarter 0 PWL(0 {vdd} {s1} {vdd} {s1+tlogic} 0 {s2} 0 {s2+tlogic} {vdd}
++ {a1} {vdd} {a1+tlogic} 0 {a2} 0 {a2+tlogic} {vdd})
 Vacq sacq 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
 Rb0 slo b0 50
 Rb1 slo b1 50
@@ -65,6 +67,7 @@ Rb3 slo b3 50
 Rb4 slo b4 50
 Rb5 sb5 b5 50
 Rhalf shalf bh 50
+Rquarter squarter bq 50
 Racq sacq acq 1k
 
 * Start-up kicks, seeded
@@ -72,7 +75,7 @@ Ikickd tdp tdn dc 0 trrandom(2 10p 0 {inoise})
 Ikickr trp trn dc 0 trrandom(2 10p 0 {inoise})
 
 * Oscillator pair at the top, with its inductors and injection networks
-Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 bh ibd ibr
+Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 bh bq ibd ibr
 + gdsp gdsn gdap gdan vbd grsp grsn grap gran vbr ilo_pair
 Xld tdp tdn VDD ind_diff
 Xlr trp trn VDD ind_diff
@@ -91,12 +94,12 @@ define lo2(va, vb) ((va) + (vb) - abs((va) - (vb))) / 2
 define span3(va, vb, vc) hi2(hi2(va, vb), vc) - lo2(lo2(va, vb), vc)
 
 * Every terminal of the cores and of the banks' devices
-save v(VDD) v(acq) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bh)
+save v(VDD) v(acq) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bh) v(bq)
 foreach osc d r
   save v(t{$osc}p) v(t{$osc}n) v(g{$osc}sp) v(g{$osc}sn) v(g{$osc}ap) v(g{$osc}an) v(vb{$osc}) v(ib{$osc})
   save v(xilo.xo{$osc}.tail) v(xilo.xo{$osc}.ss) v(xilo.xo{$osc}.sa) v(xilo.xo{$osc}.xa)
   save v(xilo.xo{$osc}.vbp) v(xilo.xo{$osc}.vls)
-  foreach k 0 1 2 3 4 5 h
+  foreach k 0 1 2 3 4 5 h q
     save v(xilo.xb{$osc}.sp{$k}) v(xilo.xb{$osc}.sn{$k}) v(xilo.xb{$osc}.g{$k})
     save v(xilo.xb{$osc}.mp{$k}) v(xilo.xb{$osc}.mn{$k})
   end
@@ -159,7 +162,7 @@ end
 * Both banks, every device at its own terminals, the gate behind the cell's resistor:
 * switch, pull-ups from VDD, cascodes from VDD, pull-downs to VSS
 foreach bank bd br
-  foreach k 0 1 2 3 4 5 h
+  foreach k 0 1 2 3 4 5 h q
     let sp = v(xilo.x{$bank}.sp{$k})
     let sn = v(xilo.x{$bank}.sn{$k})
     let mp = v(xilo.x{$bank}.mp{$k})

@@ -2,10 +2,10 @@
 
 * Analog front end with the trim code as inputs
 .subckt captrim_core VDD VSS INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N VPH_P VPH_N
-+ B0 B1 B2 B3 B4 B5 HALF ACQ STROBE RST_N CMP
++ B0 B1 B2 B3 B4 B5 HALF QUARTER ACQ STROBE RST_N CMP
 
 * Oscillator pair, drawn core
-Xilo VDD VSS CS_P CS_N trp trn ACQ B0 B1 B2 B3 B4 B5 HALF iod ior
+Xilo VDD VSS CS_P CS_N trp trn ACQ B0 B1 B2 B3 B4 B5 HALF QUARTER iod ior
 + gdsp gdsn gdap gdan vbd grsp grsn grap gran vbr ilo_pair
 
 * Injection inputs: terminations, coupling and gate bias
@@ -35,6 +35,7 @@ Xbias VDD VSS iod ior ipd ipa isf1 isf2 beta_ref
 .subckt captrim VDD VSS INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N CLK RST_N VPH_P VPH_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE
 Xcore VDD VSS INJ_P INJ_N INJQ_P INJQ_N CS_P CS_N VPH_P VPH_N
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 half acq strobe RST_N cmp captrim_core
-Xlogic VDD VSS CLK RST_N cmp CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 half acq strobe DONE sar_trim_cosim
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 half quarter acq strobe RST_N cmp captrim_core
+Xlogic VDD VSS CLK RST_N cmp CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 half quarter acq strobe DONE
++ sar_trim_cosim
 .ends captrim

@@ -7,17 +7,26 @@ module sar_trim #(
     parameter int COARSE_SETTLE = 4,  // coarse trial settle, then one strobe cycle
     parameter int RELOCK_CYCLES = 2,  // sense-mode relock after acquisition
     parameter int FINE_SETTLE   = 5,  // fine trial settle, then one strobe cycle
-    parameter int HALF_SETTLE   = 2   // half cell to its after-search state
+    parameter int HALF_SETTLE   = 2   // quarter cell to its after-search state
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
     output logic [5:0] code,
     output logic       half,
+    output logic       quarter,
     output logic       acq,
     output logic       strobe,
     output logic       done
 );
+
+    // Offset cells, in LSB: half 0.5, quarter 0.25; the detector's dummy bank holds
+    // 32 + 0.5 + 0.25 = 32.75. The search runs with quarter off and finds the largest
+    // code + 0.5 half below the null (seven trials, the half cell last), then turns the
+    // quarter cell on: truncation at half-LSB steps becomes rounding, error +-0.25 LSB.
+    // Matched tanks, zero baseline: the null is 32.75, trial 32.5 is kept and 33 cleared,
+    // each 0.25 LSB from it, and the search ends at 32.75, zero error. Reset holds the
+    // same 32.75, so the free-running prefix sees the matched pair (R13).
 
     // Wait counter width
     localparam int MAX_A    = (LOCK_CYCLES > RELOCK_CYCLES) ? LOCK_CYCLES : RELOCK_CYCLES;
@@ -37,7 +46,7 @@ module sar_trim #(
         SETTLE,  // trial code applied, tanks and filter settling
         STROBE,  // comparator evaluating
         RELOCK,  // sense mode, first fine trial applied
-        FINISH,  // half cell in its after-search state
+        FINISH,  // quarter cell to its after-search state
         HOLD     // code held until reset
     } state_t;
 
@@ -45,6 +54,7 @@ module sar_trim #(
     logic [WAIT_BITS-1:0] wait_count;
     logic [2:0]           bit_index;   // bit under trial: 5..2 coarse, 2..0 fine offset
     logic                 fine;
+    logic                 half_trial;  // seventh trial: the half cell
     logic [1:0]           release_sync;
 
     // Reset release synchroniser
@@ -96,8 +106,10 @@ module sar_trim #(
             wait_count <= '0;
             bit_index  <= 3'd5;
             fine       <= 1'b0;
+            half_trial <= 1'b0;
             code       <= 6'd32;
             half       <= 1'b1;
+            quarter    <= 1'b1;
             acq        <= 1'b0;
             strobe     <= 1'b0;
             done       <= 1'b0;
@@ -109,6 +121,7 @@ module sar_trim #(
                         wait_count <= WAIT_BITS'(LOCK_CYCLES - 1);
                         acq        <= 1'b1;
                         half       <= 1'b0;
+                        quarter    <= 1'b0;
                     end
                 end
 
@@ -134,24 +147,33 @@ module sar_trim #(
                 // SR latch holds its decision from then on.
                 STROBE: begin
                     strobe <= 1'b0;
-                    code   <= cmp ? next_if_set : next_if_clear;
-                    if (!fine && bit_index == 3'd2) begin
-                        // Coarse done: sense mode, first fine trial at offset 4
-                        state      <= RELOCK;
-                        wait_count <= WAIT_BITS'(RELOCK_CYCLES - 1);
-                        acq        <= 1'b0;
-                        fine       <= 1'b1;
-                    end else if (fine && bit_index == 3'd0) begin
-                        // Fine done: truncation becomes rounding with the half cell
+                    if (half_trial) begin
+                        // Half cell kept on cmp; quarter cell to its after-search state
+                        half       <= cmp;
+                        quarter    <= 1'b1;
                         state      <= FINISH;
                         wait_count <= WAIT_BITS'(HALF_SETTLE - 1);
-                        half       <= 1'b1;
                     end else begin
-                        // Next trial bit
-                        state      <= SETTLE;
-                        wait_count <= fine ? WAIT_BITS'(FINE_SETTLE - 1)
-                                           : WAIT_BITS'(COARSE_SETTLE - 1);
-                        bit_index  <= bit_index - 3'd1;
+                        code       <= cmp ? next_if_set : next_if_clear;
+                        if (!fine && bit_index == 3'd2) begin
+                            // Coarse done: sense mode, first fine trial at offset 4
+                            state      <= RELOCK;
+                            wait_count <= WAIT_BITS'(RELOCK_CYCLES - 1);
+                            acq        <= 1'b0;
+                            fine       <= 1'b1;
+                        end else if (fine && bit_index == 3'd0) begin
+                            // Fine bits done: the half cell is the last trial
+                            state      <= SETTLE;
+                            wait_count <= WAIT_BITS'(FINE_SETTLE - 1);
+                            half       <= 1'b1;
+                            half_trial <= 1'b1;
+                        end else begin
+                            // Next trial bit
+                            state      <= SETTLE;
+                            wait_count <= fine ? WAIT_BITS'(FINE_SETTLE - 1)
+                                               : WAIT_BITS'(COARSE_SETTLE - 1);
+                            bit_index  <= bit_index - 3'd1;
+                        end
                     end
                 end
 

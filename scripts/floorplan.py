@@ -60,25 +60,33 @@ AREA = {'m2_m4': 23.122, 'm5_sub': 7.136, 'tm2_sub': 3.233, 'tm2_m5': 6.425, 'tm
 FRINGE = {'m2_m4': 36.335, 'm5_sub': 27.527, 'tm2_sub': 31.175, 'tm2_m5': 37.206}
 VIA_STACK_FF = 0.05     # Via1..Via4 stack with its landing pads, one a switch node
 
-# Bits from the array's foot: (cell, units); rows follow this order
-BITS = [('5', 32), ('4', 16), ('3', 8), ('2', 4), ('1', 2), ('0', 1), ('H', 1)]
+# Bits from the array's foot: (cell, units); rows follow this order.
+# H and Q are the half-LSB and quarter-LSB offset cells, one unit each with a larger Cx.
+BITS = [('5', 32), ('4', 16), ('3', 8), ('2', 4), ('1', 2), ('0', 1), ('H', 1), ('Q', 1)]
 COLUMNS = ['R_P', 'R_N', 'D_N', 'D_P']
 CU = MIM_MIN
-CX_MAX_W = {'H': 2.355}     # the half cell's Cx is the widest; others are at most 1.26 um
-CX_H = {'H': 2.47}          # and the tallest; others at most 1.37 um
+# Offset cells' Cx: the widest sets the column; the quarter cell's is as wide as the
+# half cell's and taller, so the column keeps its width. Others at most 1.26 x 1.37 um.
+CX_MAX_W = {'H': 2.355, 'Q': 2.355}
+CX_H = {'H': 2.47, 'Q': 5.71}
 CX_H_UNIT = 1.37
 M2_RUN_W = 0.5              # switch-node run under the shield
 TANK_LEAD_UM = 20.0         # from the array's end to the core, each tank line
 
 
 def unit_cell():
-    """Column width and row pitch of a unit cell, um."""
+    """Column width, row pitch of a unit cell, and row pitch of each offset cell, um."""
     cx_w = max(CX_MAX_W.values())
     # Cu and Cx centres at least one TopMetal1 width plus space apart
     width = M5_ENC_MIM + CU / 2 + (TM1_W + TM1_S) + cx_w / 2 + M5_ENC_MIM
     pitch = max(CU, CX_H_UNIT) + 2 * M5_ENC_MIM + M5_SPACE_WIDE
-    pitch_h = max(CU, CX_H['H']) + 2 * M5_ENC_MIM + M5_SPACE_WIDE
-    return width, pitch, pitch_h
+    offset = {cell: max(CU, h) + 2 * M5_ENC_MIM + M5_SPACE_WIDE for cell, h in CX_H.items()}
+    return width, pitch, offset
+
+
+def rows_um(cell, n, pitch, offset):
+    """Strip length of a cell: its units' rows, or an offset cell's own row."""
+    return offset[cell] if cell in offset else n * pitch
 
 
 def plate_ff(width, length):
@@ -100,18 +108,19 @@ def tank_line_ff(length):
 
 def loads():
     """Wire load of each switch node (fF, per side) and each tank line (fF)."""
-    width, pitch, pitch_h = unit_cell()
+    width, pitch, offset = unit_cell()
     span = width / 2                           # from the strip to the P/N boundary
     node = {}
     for cell, n in BITS:
-        rows = pitch_h if cell == 'H' else n * pitch
+        rows = rows_um(cell, n, pitch, offset)
         plate = plate_ff(width, rows)
         run = run_ff(span) + VIA_STACK_FF
         node[cell] = {'units': n, 'strip_um': rows, 'plate_ff': plate, 'run_ff': run,
                       'total_ff': plate + run}
-    height = sum(pitch_h if c == 'H' else n * pitch for c, n in BITS)
+    height = sum(rows_um(c, n, pitch, offset) for c, n in BITS)
     tank = tank_line_ff(height)
-    return {'width_um': width, 'pitch_um': pitch, 'pitch_half_um': pitch_h,
+    return {'width_um': width, 'pitch_um': pitch, 'pitch_half_um': offset['H'],
+            'pitch_quarter_um': offset['Q'],
             'array_um': (len(COLUMNS) * width, height), 'run_um': span,
             'node': node, 'tank_ff': tank}
 
@@ -124,7 +133,7 @@ def report():
            'docstring. These are estimates from line lengths, before the array is drawn; the loads go into '
            'xschem/cap_bank.sch through scripts/gen_cap_bank.py.', '',
            f'- Unit cell: {f["width_um"]:.2f} um wide, row pitch {f["pitch_um"]:.2f} um '
-           f'({f["pitch_half_um"]:.2f} um for the half cell)',
+           f'({f["pitch_half_um"]:.2f} um for the half cell, {f["pitch_quarter_um"]:.2f} um for the quarter cell)',
            f'- Array: columns {", ".join(COLUMNS)}; {w:.1f} x {h:.1f} um',
            f'- Switch-node run to its switch: {f["run_um"]:.2f} um of Metal2 under a Metal4 VSS shield, '
            f'plus a via stack ({VIA_STACK_FF} fF)',

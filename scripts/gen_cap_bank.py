@@ -1,7 +1,7 @@
 """Trim bank schematic generator.
 
-Writes xschem/cap_bank.sch: six binary bits and a half-LSB cell, every unit's
-cmims as their own instances. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
+Writes xschem/cap_bank.sch: six binary bits, a half-LSB cell and a quarter-LSB
+offset cell, every unit's cmims as their own instances. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
 """
 import sys
 
@@ -10,7 +10,7 @@ import floorplan
 # Unit coupling cap: smallest cmim
 CU = (1.14, 1.14)
 # Switch finger width per cell; length
-SW_W = {'0': 1.6, '1': 2.0, '2': 2.0, '3': 2.0, '4': 2.0, '5': 2.0, 'H': 1.6}
+SW_W = {'0': 1.6, '1': 2.0, '2': 2.0, '3': 2.0, '4': 2.0, '5': 2.0, 'H': 1.6, 'Q': 1.6}
 SW_L = 0.13
 # Pull-up PMOS (off bit) and pull-down NMOS (on bit): one finger a unit on each node.
 # The pull-down has a cascode of its size, gate at VDD, between it and the switch node.
@@ -30,7 +30,8 @@ FLOOR = floorplan.loads()
 WIRE_FF = {cell: d['total_ff'] for cell, d in FLOOR['node'].items()}
 TANK_FF = FLOOR['tank_ff']
 # Cx per cell (w, l) in um, fitted at tt for equal unit steps with the floorplan's wire;
-# bit 0 is at the smallest cmim and holds 0.09 fF more than its fit asks
+# bit 0 is at the smallest cmim and holds 0.09 fF more than its fit asks.
+# H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
 CX = {
     '0': (1.14, 1.14),
     '1': (1.16, 1.21),
@@ -39,8 +40,10 @@ CX = {
     '4': (1.24, 1.36),
     '5': (1.255, 1.36),
     'H': (2.355, 2.36),
+    'Q': (2.355, 5.71),
 }
-CELLS = ['0', '1', '2', '3', '4', '5', 'H']
+CELLS = ['0', '1', '2', '3', '4', '5', 'H', 'Q']
+OFFSET = {'H': ('HALF', 'half cell', 'half a step'), 'Q': ('QUARTER', 'quarter cell', 'a quarter step')}
 ROW = 400
 PITCH = 160
 
@@ -52,11 +55,11 @@ CPARA = 'sg13g2_pr/cap_cpara.sym'
 
 
 def units(cell):
-    return 1 if cell == 'H' else 2 ** int(cell)
+    return 1 if cell in OFFSET else 2 ** int(cell)
 
 
 def gate(cell):
-    return 'HALF' if cell == 'H' else 'B' + cell
+    return OFFSET[cell][0] if cell in OFFSET else 'B' + cell
 
 
 def um(x):
@@ -114,7 +117,7 @@ class Sheet:
 def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
     sh = Sheet()
     pins = [('iopin', 'P'), ('iopin', 'N')] + [('ipin', f'B{k}') for k in range(6)] + \
-        [('ipin', 'HALF'), ('iopin', 'VDD'), ('iopin', 'VSS')]
+        [('ipin', 'HALF'), ('ipin', 'QUARTER'), ('iopin', 'VDD'), ('iopin', 'VSS')]
     for i, (kind, net) in enumerate(pins):
         sh.lines.append(f'C {{{kind}.sym}} -200 {-400 + 30 * i} 0 0 {{name=p{i} lab={net}}}')
     sh.text(0, -680, 'Switched-capacitor trim bank', 0.4)
@@ -148,7 +151,7 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
         sh.res(-100, y0 + 150, f'RG{cell}', port, g, RG_W, lg)
         sh.text(-280, y0 + 200, f'gate: rhigh {RG_W:g} x {lg:g} um, {RG_UNIT_OHM / n / 1e3:.3g} kohm for {n} unit(s)')
         sh.mos(NMOS, 100, y0, f'MS{cell}', sw_w[cell] * n, SW_L, n, 'sg13_lv_nmos', sp, g, sn, 'VSS')
-        what = 'half cell' if cell == 'H' else f'bit {cell}'
+        what = OFFSET[cell][1] if cell in OFFSET else f'bit {cell}'
         sh.text(145, y0 - 10, f'{what} switch: {n} finger(s) of {sw_w[cell]:g} um, bank Q at code 63 about 40 at slow')
         npu = n if pu.get('scale') else 1
         npd = n if pd.get('scale') else 1
@@ -168,7 +171,7 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
             sh.cap(620, y0, f'CWN{cell}', sn, 'VSS', c=wire[cell])
             sh.text(500, y0 + 50, f'wire {wire[cell]:.3g} fF, strip and run from the floorplan (R19)')
         w, l = cx[cell]
-        sh.text(700, y0 - 80, f'Cx {w:g} x {l:g} um' + (': half a step' if cell == 'H' else ''))
+        sh.text(700, y0 - 80, f'Cx {w:g} x {l:g} um' + (f': {OFFSET[cell][2]}' if cell in OFFSET else ''))
         for i in range(n):
             x = 700 + PITCH * i
             sh.cap(x, y0, f'CUP{cell}_{i}', 'P', sp, *CU)

@@ -11,6 +11,7 @@ import wavemeas as wm
 LOOKBACK = 5e-9
 COARSE_TRIALS = 4
 FINE_TRIALS = 3
+HALF_TRIALS = 1
 
 
 def main():
@@ -24,18 +25,24 @@ def main():
     comparator = wm.differential(waves, "v(xdut.xcore.vpd_p)", "v(xdut.xcore.vpd_n)")
     if "v(xdut.strobe)" not in waves:
         raise wm.MeasureError("vector 'v(xdut.strobe)' missing")
-    code = sum((waves[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(6))
+    for name in ("v(xdut.half)", "v(xdut.quarter)"):
+        if name not in waves:
+            raise wm.MeasureError(f"vector '{name}' missing")
+    # Trim setting in LSB: code, half cell 0.5, quarter cell 0.25
+    code = sum((waves[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(6)) \
+        + 0.5 * (waves["v(xdut.half)"] > vdd / 2) + 0.25 * (waves["v(xdut.quarter)"] > vdd / 2)
 
     # Value and drift at each strobe
     edges, at, drift = wm.strobe_samples(time, waves["v(xdut.strobe)"], comparator, vdd / 2, LOOKBACK)
-    if edges.size != COARSE_TRIALS + FINE_TRIALS:
-        raise wm.MeasureError(f"{edges.size} strobes, a search has {COARSE_TRIALS + FINE_TRIALS}")
+    trials = COARSE_TRIALS + FINE_TRIALS + HALF_TRIALS
+    if edges.size != trials:
+        raise wm.MeasureError(f"{edges.size} strobes, a search has {trials}")
     print(f"run: {folder}")
-    print("trial  mode    time_ns  code  input_mv  drift_last_5ns_mv")
+    print("trial  mode    time_ns   code  input_mv  drift_last_5ns_mv")
     for index, (edge, value, change) in enumerate(zip(edges, at, drift)):
-        mode = "coarse" if index < COARSE_TRIALS else "fine"
+        mode = "coarse" if index < COARSE_TRIALS else "fine" if index < COARSE_TRIALS + FINE_TRIALS else "half"
         trial_code = code[np.searchsorted(time, edge) - 1]
-        print(f"{index + 1:5d}  {mode:6s}  {edge * 1e9:7.2f}  {trial_code:4d}  {value * 1e3:8.2f}  {change * 1e3:8.2f}")
+        print(f"{index + 1:5d}  {mode:6s}  {edge * 1e9:7.2f}  {trial_code:5.2f}  {value * 1e3:8.2f}  {change * 1e3:8.2f}")
 
     # Plot
     import matplotlib
@@ -55,7 +62,7 @@ def main():
     upper.legend(loc="upper right", fontsize=8)
     upper.grid(alpha=0.3)
     lower.step(time[shown] * 1e9, code[shown], where="post", lw=0.8)
-    lower.set_ylabel("code")
+    lower.set_ylabel("setting (LSB)")
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
     upper.set_title(os.path.basename(os.path.normpath(folder)), fontsize=9)

@@ -11,6 +11,12 @@ import wavemeas as wm
 NULL_CODES = 4
 RANGE_NOMINAL = 0.0225
 
+# Trim setting in LSB: code, half cell 0.5, quarter cell 0.25. Reset and the
+# detector's dummy bank hold code 32 with both cells on.
+HALF_LSB = 0.5
+QUARTER_LSB = 0.25
+RESET_LSB = 32 + HALF_LSB + QUARTER_LSB
+
 # The deck sets the tone from the same last 6 ns of the prefix
 PREFIX_WINDOW = 6e-9
 
@@ -55,12 +61,20 @@ def main():
     if high.size == 0 or time[high[0]] > t_done_window:
         raise wm.MeasureError("DONE did not rise before the sensing window")
     t_done = time[high[0]]
-    code = 0
-    for bit in range(6):
-        if level_at(time, waves[f"v(code{bit})"], t_done_window) > vdd / 2:
-            code |= 1 << bit
+    def state(name):
+        if name not in waves:
+            raise wm.MeasureError(f"vector '{name}' missing")
+        return int(level_at(time, waves[name], t_done_window) > vdd / 2)
+
+    code = sum(state(f"v(code{bit})") << bit for bit in range(6))
+    half = state("v(xdut.half)")
+    quarter = state("v(xdut.quarter)")
+    setting = code + HALF_LSB * half + QUARTER_LSB * quarter
     print(f"t_done_ns = {t_done * 1e9:.2f}")
     print(f"code = {code}")
+    print(f"half = {half}")
+    print(f"quarter = {quarter}")
+    print(f"setting_lsb = {setting:.2f}")
 
     # Phase and output in each window
     windows = [("zero", t_done_window, t_zero)]
@@ -84,18 +98,19 @@ def main():
         print(f"sens_deg_per_af = {(residual['plus'] - residual['minus']) / 1000.0:.5f}")
         print(f"vout_uv_per_af = {(output['plus'] - output['minus']) / 1000.0 * 1e6:.3f}")
 
-    # Null from both free-running windows, before and after the search
+    # Null from both free-running windows, before and after the search, in LSB of
+    # trim capacitance with the offset cells counted; the prefix holds the reset setting
     f_det_post = wm.frequency(time, detector, t_stop - 5e-9, t_stop, what="detector after")
     f_ref_post = wm.frequency(time, reference, t_stop - 5e-9, t_stop, what="reference after")
-    if abs(code - 32) >= NULL_CODES:
-        f_lsb = (f_ref - f_ref_post) / (code - 32)
+    if abs(setting - RESET_LSB) >= NULL_CODES:
+        f_lsb = (f_ref - f_ref_post) / (setting - RESET_LSB)
         print(f"f_lsb_mhz = {f_lsb / 1e6:.4f}")
     else:
         f_lsb = f_ref * RANGE_NOMINAL / 32
         print(f"f_lsb_nominal_mhz = {f_lsb / 1e6:.4f}")
     if not f_lsb > 0:
         raise wm.MeasureError(f"reference frequency does not fall with the code ({f_lsb:.4g} Hz per step)")
-    null = 32 + (f_ref - f_det) / f_lsb
+    null = RESET_LSB + (f_ref - f_det) / f_lsb
     print(f"offset_post_ppm = {(f_ref_post - f_det_post) / f_det_post * 1e6:.1f}")
     print(f"null_code = {null:.2f}")
     print(f"code_error_lsb = {(f_ref_post - f_det_post) / f_lsb:.2f}")

@@ -10,7 +10,7 @@ module sar_trim_reset_tb;
     localparam real PERIOD_NS      = 5.0;
     localparam int  TIMEOUT_CYCLES = 200;
     localparam int  HOLD_CYCLES    = 10;
-    localparam int  NULL_TENTHS    = 234;
+    localparam int  NULL_HUNDREDTHS = 2340;
 
     logic clk;
     logic rst_n;
@@ -20,7 +20,7 @@ module sar_trim_reset_tb;
     logic cmp;
 
     logic [5:0] code;
-    logic       half, acq, strobe, done;
+    logic       half, quarter, acq, strobe, done;
 
     // Clock held at 0 until started
     initial clk = 1'b0;
@@ -31,26 +31,26 @@ module sar_trim_reset_tb;
     always @(posedge strobe) cmp_known = 1'b1;
 
     sar_trim dut (
-        .clk, .rst_n, .cmp, .code, .half, .acq, .strobe, .done
+        .clk, .rst_n, .cmp, .code, .half, .quarter, .acq, .strobe, .done
     );
 
     trim_plant plant (
-        .rst_n, .code, .half, .acq, .strobe,
-        .null_tenths(NULL_TENTHS), .offset_acq_tenths(0), .offset_sense_tenths(0),
+        .rst_n, .code, .half, .quarter, .acq, .strobe,
+        .null_hundredths(NULL_HUNDREDTHS), .offset_acq_hundredths(0), .offset_sense_hundredths(0),
         .cmp(plant_cmp)
     );
 
     // Output bits ever unknown, sampled every 0.5 ns from the first reset on
-    logic [9:0] unknown_bits = '0;
+    logic [10:0] unknown_bits = '0;
     logic       watching = 1'b0;
     integer     samples = 0;
 
-    logic [9:0] outputs;
-    assign outputs = {code, half, acq, strobe, done};
+    logic [10:0] outputs;
+    assign outputs = {code, half, quarter, acq, strobe, done};
 
     always #0.5 begin
         if (watching) begin
-            for (int bit_number = 0; bit_number < 10; bit_number++)
+            for (int bit_number = 0; bit_number < 11; bit_number++)
                 if ($isunknown(outputs[bit_number]))
                     unknown_bits[bit_number] = 1'b1;
             samples = samples + 1;
@@ -98,7 +98,7 @@ module sar_trim_reset_tb;
             $finish;
         end
         unknown_count = 0;
-        for (int bit_number = 0; bit_number < 10; bit_number++)
+        for (int bit_number = 0; bit_number < 11; bit_number++)
             unknown_count += unknown_bits[bit_number];
         $display("reset test complete: %0d samples, %0d output bits ever unknown (mask %b)",
                  samples, unknown_count, unknown_bits);

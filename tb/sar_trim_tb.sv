@@ -1,10 +1,10 @@
 // Trim search bench
 `timescale 1ns / 1ps
 
-// Sweeps the plant's null from -1 to 64.9 LSB in 0.1 LSB steps, with and without comparator
-// offsets, and checks each search: result, reset state, timing of every trial, cycles to
-// done, and the code held after done until RST_N falls. Prints a line for each sweep and a
-// summary line.
+// Sweeps the plant's null from -1 to 64.9 LSB in 0.05 LSB steps, with and without comparator
+// offsets, and checks each search: result within 0.25 LSB of the null seen in sense mode
+// (saturating at the ends), reset state, timing of every trial, cycles to done, and the
+// outputs held after done until RST_N falls. Prints a line for each sweep and a summary line.
 module sar_trim_tb;
 
     // Search timing, as in the RTL
@@ -15,13 +15,16 @@ module sar_trim_tb;
     localparam int HALF_SETTLE   = 2;
     localparam int START_EDGES   = 3;   // two synchroniser edges, then acq on
     localparam int DONE_CYCLES   = START_EDGES + LOCK_CYCLES + 4 * (COARSE_SETTLE + 1)
-                                 + RELOCK_CYCLES + 3 * (FINE_SETTLE + 1) + HALF_SETTLE;
+                                 + RELOCK_CYCLES + 4 * (FINE_SETTLE + 1) + HALF_SETTLE;
 
     // Bench limits
     localparam int    TIMEOUT_CYCLES = 4 * DONE_CYCLES;
     localparam int    HOLD_CYCLES    = 24;
-    localparam int    NULL_FIRST     = -10;   // tenths of an LSB
-    localparam int    NULL_LAST      = 649;
+    localparam int    NULL_FIRST     = -100;  // hundredths of an LSB
+    localparam int    NULL_LAST      = 6490;
+    localparam int    NULL_STEP      = 5;
+    localparam int    ERROR_MAX      = 25;    // rounding at half-LSB steps
+    localparam int    TOP            = 6375;  // code 63, half and quarter cells on
     localparam int    CASES          = 9;
     localparam int    FAIL_PRINTS    = 30;
     localparam real   PERIOD_NS      = 5.0;
@@ -31,9 +34,9 @@ module sar_trim_tb;
     logic rst_n;           // unknown until the first reset, as at power-up
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    integer null_tenths = 0;
-    integer offset_acq_tenths = 0;
-    integer offset_sense_tenths = 0;
+    integer null_hundredths = 0;
+    integer offset_acq_hundredths = 0;
+    integer offset_sense_hundredths = 0;
 
     // cmp scrambled after done, to show that the code no longer follows the comparator
     logic plant_cmp;
@@ -43,7 +46,7 @@ module sar_trim_tb;
     assign cmp = scramble ? scramble_value : plant_cmp;
 
     logic [5:0] code;
-    logic       half, acq, strobe, done;
+    logic       half, quarter, acq, strobe, done;
 
     sar_trim #(
         .LOCK_CYCLES  (LOCK_CYCLES),
@@ -52,12 +55,12 @@ module sar_trim_tb;
         .FINE_SETTLE  (FINE_SETTLE),
         .HALF_SETTLE  (HALF_SETTLE)
     ) dut (
-        .clk, .rst_n, .cmp, .code, .half, .acq, .strobe, .done
+        .clk, .rst_n, .cmp, .code, .half, .quarter, .acq, .strobe, .done
     );
 
     trim_plant plant (
-        .rst_n, .code, .half, .acq, .strobe,
-        .null_tenths, .offset_acq_tenths, .offset_sense_tenths,
+        .rst_n, .code, .half, .quarter, .acq, .strobe,
+        .null_hundredths, .offset_acq_hundredths, .offset_sense_hundredths,
         .cmp(plant_cmp)
     );
 
@@ -78,20 +81,20 @@ module sar_trim_tb;
         if (!ok) begin
             failures = failures + 1;
             if (failures <= FAIL_PRINTS)
-                $display("FAIL at %0t, null %0d tenths, offsets %0d/%0d tenths: %s",
-                         $time, null_tenths, offset_acq_tenths, offset_sense_tenths, what);
+                $display("FAIL at %0t, null %0d hundredths, offsets %0d/%0d hundredths: %s",
+                         $time, null_hundredths, offset_acq_hundredths, offset_sense_hundredths, what);
         end
     endtask
 
     // Trial monitor, sampled at the falling edge
-    // stable: falling edges since code, half or acq last moved
+    // stable: falling edges since code, half, quarter or acq last moved
     integer     stable = 0;
     integer     strobes = 0;
     integer     acq_strobes = 0;
     integer     edges = 0;           // rising edges since the release of RST_N
     integer     done_edge = -1;
     logic       strobe_seen = 1'b0;
-    logic [7:0] trial_last = 8'h00;
+    logic [8:0] trial_last = 9'h000;
 
     always @(posedge clk)
         if (rst_n)
@@ -99,15 +102,19 @@ module sar_trim_tb;
 
     always @(negedge clk) begin
         if (rst_n) begin
-            if ({code, half, acq} !== trial_last)
+            if ({code, half, quarter, acq} !== trial_last)
                 stable = 0;
             else
                 stable = stable + 1;
-            trial_last = {code, half, acq};
+            trial_last = {code, half, quarter, acq};
 
             if (strobe === 1'b1) begin
                 check(!strobe_seen, "strobe high longer than one cycle");
-                check(half === 1'b0, "half cell out of its search state at a strobe");
+                check(quarter === 1'b0, "quarter cell out of its search state at a strobe");
+                if (strobes < 7)
+                    check(half === 1'b0, "half cell on before its own trial");
+                else
+                    check(half === 1'b1 && acq === 1'b0, "half cell not under trial at the last strobe");
                 check(!done, "strobe after done");
                 if (acq === 1'b1)
                     check(stable >= COARSE_SETTLE, "coarse trial strobed before it settled");
@@ -128,6 +135,7 @@ module sar_trim_tb;
     task automatic check_reset_state(input string when);
         check(code === 6'd32, {"code not 32 ", when});
         check(half === 1'b1, {"half cell not in its after-search state ", when});
+        check(quarter === 1'b1, {"quarter cell not in its after-search state ", when});
         check(acq === 1'b0, {"acq on ", when});
         check(strobe === 1'b0, {"strobe high ", when});
         check(done === 1'b0, {"done high ", when});
@@ -155,7 +163,7 @@ module sar_trim_tb;
         strobe_seen = 1'b0;
         done_edge = -1;
         edges = 0;
-        trial_last = {code, half, acq};
+        trial_last = {code, half, quarter, acq};
         rst_n = 1'b1;
     endtask
 
@@ -167,11 +175,11 @@ module sar_trim_tb;
         integer     error;
         integer     cycle;
         integer     expected;
-        logic [9:0] final_outputs;
+        logic [10:0] final_outputs;
 
-        null_tenths = null_value;
-        offset_acq_tenths = offset_acq;
-        offset_sense_tenths = offset_sense;
+        null_hundredths = null_value;
+        offset_acq_hundredths = offset_acq;
+        offset_sense_hundredths = offset_sense;
         enter_reset(2);
         release_reset();
         searches = searches + 1;
@@ -185,37 +193,41 @@ module sar_trim_tb;
         end
         check(done === 1'b1, "no done within the time-out");
         check(done_edge == DONE_CYCLES, $sformatf("%0d cycles to done, planned %0d", done_edge, DONE_CYCLES));
-        check(strobes == 7, "not seven comparisons");
+        check(strobes == 8, "not eight comparisons");
         check(acq_strobes == 4, "not four comparisons in acquisition mode");
         check(acq === 1'b0, "acq on after done");
-        check(half === 1'b1, "half cell not in its after-search state after done");
+        check(quarter === 1'b1, "quarter cell not in its after-search state after done");
 
-        // Result against the null seen in sense mode
+        // Result against the null seen in sense mode, saturating at the ends
         effective = null_value + offset_sense;
-        capacitance = 10 * code + 5 * half;
+        capacitance = 100 * code + 50 * half + 25 * quarter;
         error = capacitance - effective;
         if (effective <= 0)
-            check(code === 6'd0, "null below the range and code not 0");
-        else if (effective > 630)
-            check(code === 6'd63, "null above the range and code not 63");
+            check(code === 6'd0 && half === 1'b0, "null below the range and not at the bottom");
+        else if (effective > TOP + ERROR_MAX)
+            check(code === 6'd63 && half === 1'b1, "null above the range and not at the top");
         else
-            check(error >= -5 && error <= 5, "final capacitance more than 0.5 LSB from the null");
+            check(error >= -ERROR_MAX && error <= ERROR_MAX,
+                  $sformatf("final capacitance %0d hundredths from the null", error));
 
-        // Without offsets the result is exact: truncation to c with the null in (c, c + 1]
+        // Without offsets the result is exact: truncation at half-LSB steps to h halves
+        // with the null in (h/2, h/2 + 1/2], then the quarter cell on
         if (offset_acq == 0 && offset_sense == 0) begin
-            expected = (null_value <= 0) ? 0 : (null_value - 1) / 10;
-            if (expected > 63)
-                expected = 63;
-            check(code === expected[5:0], $sformatf("code %0d, expected %0d", code, expected));
+            expected = (null_value <= 0) ? 0 : (null_value - 1) / 50;
+            if (expected > 127)
+                expected = 127;
+            check({code, half} === expected[6:0],
+                  $sformatf("code %0d half %0d, expected %0d half %0d", code, half, expected / 2,
+                            expected % 2));
         end
 
-        // Code held after done whatever the comparator does
-        final_outputs = {code, half, acq, strobe, done};
+        // Outputs held after done whatever the comparator does
+        final_outputs = {code, half, quarter, acq, strobe, done};
         scramble = 1'b1;
         for (cycle = 0; cycle < HOLD_CYCLES; cycle = cycle + 1) begin
             scramble_value = draw(2);
             @(negedge clk);
-            check({code, half, acq, strobe, done} === final_outputs, "outputs moved after done");
+            check({code, half, quarter, acq, strobe, done} === final_outputs, "outputs moved after done");
         end
     endtask
 
@@ -231,11 +243,12 @@ module sar_trim_tb;
         check_reset_state("with RST_N held low after an interrupted search");
     endtask
 
-    // Sweep cases: acquisition offset, sense offset (tenths of an LSB)
+    // Sweep cases: acquisition offset, sense offset (hundredths of an LSB)
     integer case_index;
     integer null_value;
-    integer case_offset_acq [CASES] = '{0, 3, -3, 20, -20, 3, -3, 20, -20};
-    integer case_offset_sense [CASES] = '{0, 0, 0, 0, 0, 3, -3, 3, -3};
+    integer null_index;
+    integer case_offset_acq [CASES] = '{0, 30, -30, 200, -200, 30, -30, 200, -200};
+    integer case_offset_sense [CASES] = '{0, 0, 0, 0, 0, 30, -30, 30, -30};
     integer case_failures;
     integer interrupts = 0;
 
@@ -247,15 +260,16 @@ module sar_trim_tb;
 
         for (case_index = 0; case_index < CASES; case_index = case_index + 1) begin
             case_failures = failures;
-            for (null_value = NULL_FIRST; null_value <= NULL_LAST; null_value = null_value + 1) begin
+            for (null_value = NULL_FIRST; null_value <= NULL_LAST; null_value = null_value + NULL_STEP) begin
                 // An interrupted search every 37 nulls; the next search must still be whole
-                if ((null_value - NULL_FIRST) % 37 == 5) begin
-                    interrupt_search(1 + (null_value % DONE_CYCLES + DONE_CYCLES) % DONE_CYCLES);
+                null_index = (null_value - NULL_FIRST) / NULL_STEP;
+                if (null_index % 37 == 5) begin
+                    interrupt_search(1 + (null_index % DONE_CYCLES + DONE_CYCLES) % DONE_CYCLES);
                     interrupts = interrupts + 1;
                 end
                 run_search(null_value, case_offset_acq[case_index], case_offset_sense[case_index]);
             end
-            $display("sweep with offsets %0d/%0d tenths of an LSB (acquisition/sense): %0d failed checks",
+            $display("sweep with offsets %0d/%0d hundredths of an LSB (acquisition/sense): %0d failed checks",
                      case_offset_acq[case_index], case_offset_sense[case_index],
                      failures - case_failures);
         end

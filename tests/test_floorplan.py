@@ -19,11 +19,13 @@ def test_run_known_answer():
 
 
 def test_unit_cell_rules():
-    width, pitch, pitch_h = floorplan.unit_cell()
-    # Cu and the half cell's Cx, each under a 1.64 um TopMetal1 line 1.64 um apart, inside 0.6 um of Metal5
+    width, pitch, offset = floorplan.unit_cell()
+    # Cu and the offset cells' Cx, each under a 1.64 um TopMetal1 line 1.64 um apart, inside 0.6 um of Metal5
     assert abs(width - (0.6 + 0.57 + 3.28 + 2.355 / 2 + 0.6)) < 1e-9
     assert abs(pitch - (1.37 + 1.2 + 0.24)) < 1e-9
-    assert pitch_h > pitch
+    # the quarter cell's Cx is the tallest, as wide as the half cell's
+    assert offset['Q'] > offset['H'] > pitch
+    assert abs(offset['Q'] - (floorplan.CX_H['Q'] + 1.2 + 0.24)) < 1e-9
 
 
 def test_loads_follow_the_units():
@@ -32,8 +34,10 @@ def test_loads_follow_the_units():
     # a wider bit carries more wire in all, less per unit (its run is shared)
     assert node['5']['total_ff'] > node['4']['total_ff'] > node['0']['total_ff']
     assert node['5']['total_ff'] / 32 < node['0']['total_ff']
-    # 64 unit rows (the half cell taller) make the array's height
+    # 63 unit rows and the two offset cells' taller rows make the array's height
     w, h = f['array_um']
-    assert abs(h - (63 * f['pitch_um'] + f['pitch_half_um'])) < 1e-9
+    assert abs(h - (63 * f['pitch_um'] + f['pitch_half_um'] + f['pitch_quarter_um'])) < 1e-9
+    # each offset cell's node holds its own, longer strip
+    assert node['Q']['strip_um'] > node['H']['strip_um'] > node['0']['strip_um']
     # the tank line grows with the array: about 0.1 fF/um of TopMetal2 over it
     assert 15 < f['tank_ff'] < 25
