@@ -41,3 +41,12 @@ def test_loads_follow_the_units():
     assert node['Q']['strip_um'] > node['H']['strip_um'] > node['0']['strip_um']
     # the tank line grows with the array: about 0.1 fF/um of TopMetal2 over it
     assert 15 < f['tank_ff'] < 25
+
+
+def test_offset_cells_fit_their_rows():
+    # the generator's Cx of each offset cell fits the floorplan's row for it
+    import gen_cap_bank
+    for cell in ('H', 'Q'):
+        w, l = gen_cap_bank.CX[cell]
+        assert w <= floorplan.CX_MAX_W[cell] + 1e-9
+        assert l <= floorplan.CX_H[cell] + 1e-9
