@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners tone-cases lock-range crossings
+.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
 
 all: netlists rtl
 
@@ -81,32 +81,85 @@ settle-plot: all
 	signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15 --out build/settle
 	$(PYTHON) scripts/plot_settling.py build/settle/spec/search/slow_csb_5e-15 doc/search_settling.png
 
-# Mismatch at every corner, outside CI: the 8 samples of the CI's tt run, at slow, cold and fast.
-# signoff sim exits 1 here because no sensitivity row reads a 0 fF run; each run's own figures are judged
-MISMATCH_CMD = signoff sim signoff/captrim.toml search --corner slow,cold,fast --samples 8 --at csb=0 -j 4 --out build/mismatch_corners
-mismatch-corners: all
-	$(MISMATCH_CMD) > build/mismatch_corners.log 2>&1 || echo "signoff sim exited $$?; each run is judged below"
-	$(PYTHON) scripts/record_runs.py --runs build/mismatch_corners/spec/search --out doc/mismatch_corners.md \
-	  --title "Residual under mismatch at every corner" --target mismatch-corners --command "$(MISMATCH_CMD)" \
-	  --figures code,null_code,code_error_lsb,residual_deg,offset_pre_ppm,lock_det_ppm,lock_ref_ppm \
-	  --limit residual_deg=-10:10 \
-	  --note "Each corner's first row is its run without mismatch; samples 1 to 8 are the draws that CI runs at tt (residual_mismatch)."
+# Records outside CI: each runs signoff sim on a configuration in records/ and copies signoff's table
+# into its doc under the command and the commit. signoff sim exits 1 when a row misses (the doc shows
+# it); any other exit, no table or a row not measured (a failed run) fails the target, doc untouched.
+# A small trial: make lock-range RECORD_RUNS=/tmp/r RECORD_DOCS=/tmp/r RECORD_OPTIONS='--corner tt'
+RECORD_RUNS ?= build/records
+RECORD_DOCS ?= doc
+RECORD_CORES ?= 8
+RECORD_OPTIONS ?=
 
-# The tone away from the detector, outside CI: tt at 10 MHz off, and fast at the typical tone
-tone-cases: all
-	$(PYTHON) scripts/tone_cases.py doc/tone_cases.md
+# $(call record,TARGET,PREFIX): runs PREFIX_CMD, then writes PREFIX_DOC titled PREFIX_TITLE with PREFIX_NOTE
+define record
+	@mkdir -p $(RECORD_RUNS) $(RECORD_DOCS)
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ', tree dirty')"; \
+	echo "$($(2)_CMD)"; echo "log in $(RECORD_RUNS)/$(1).log"; \
+	$($(2)_CMD) > $(RECORD_RUNS)/$(1).log 2>&1; code=$$?; \
+	$(PYTHON) scripts/record_doc.py --runs $(RECORD_RUNS)/$(1) --exit $$code --command "$($(2)_CMD)" \
+	  --commit "$$commit" --title "$($(2)_TITLE)" --target $(1) --values --note "$($(2)_NOTE)" \
+	  $(RECORD_DOCS)/$($(2)_DOC)
+endef
 
-# Lock range and sensitivity at every corner from the sense bench, outside CI (R10: f_L 28 to 45 MHz)
-LOCK_RANGE_CMD = signoff sim signoff/captrim.toml sense --corner tt,slow,cold,fast --at tpre=120n -j 4 --out build/lock_range
-lock-range: all
-	$(LOCK_RANGE_CMD) > build/lock_range.log 2>&1 || echo "signoff sim exited $$?; each run is judged below"
-	$(PYTHON) scripts/record_runs.py --runs build/lock_range/spec/sense --out doc/lock_range.md \
-	  --title "Lock range and sensitivity at every corner" --target lock-range --command "$(LOCK_RANGE_CMD)" \
-	  --figures f_det_mhz,code,null_code,residual_zero_deg,sens_deg_per_af,k_khz_per_af,f_lock_mhz,sens_asym_pct \
-	  --limit f_lock_mhz=28:45 \
-	  --note "The plan's window for the sense lock range is 28 to 45 MHz over corners (R10); no row of the specification holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K taken from the detector's free-running shift across the +500 aF step, at the code the deck finds. The prefix is 120 ns here, against the 70 ns of the CI's run at tt: with 70 ns the sense bench's oscillators had not started at slow (2 mV at 60 ns) or cold (none at 70 ns), and both runs failed; they reach full swing by 100 ns."
-
-# Corner crossings, outside CI: each block's shortest bench at four crossed corners, recorded in
-# doc/crossings.md (about 17 minutes on 2 cores). Exits 1 on a failed run or a missed binding row
+# Corner crossings: each block's shortest bench at four crossed corners, no mismatch (about 10 minutes)
+CROSSINGS_BENCHES ?= bank trim swing vdev bias pd comp lock
+CROSSINGS_CMD = signoff sim records/crossings.toml $(CROSSINGS_BENCHES) --samples 0 -j $(RECORD_CORES) \
+  --out $(RECORD_RUNS)/crossings $(RECORD_OPTIONS)
+CROSSINGS_DOC = crossings.md
+CROSSINGS_TITLE = Corner crossings
+CROSSINGS_NOTE = Each block's shortest bench, without mismatch, at the locked corners and at three crossed \
+  ones that records/crossings.toml adds: ff_70c_108 (ff MOS, bcs passives, 1.08 V, 70 C), ss_bcs (ss MOS, bcs \
+  passives, 1.08 V, 70 C) and ff_wcs (ff MOS, wcs passives, 1.32 V, 0 C). The locked cold corner (ss MOS, wcs \
+  passives, 1.08 V, 0 C) is the fourth crossing. Rows with no corners list are judged at every corner; rows \
+  that name theirs are re-stated as stretch rows at the four crossings, as are the lock bench's figures.
 crossings: all
-	$(PYTHON) scripts/crossings.py
+	$(call record,crossings,CROSSINGS)
+
+# Mismatch at every corner: the 8 samples of the CI's tt run at slow, cold and fast, 0 fF (about 40 minutes)
+MISMATCH_CMD = signoff sim records/mismatch_corners.toml search -j $(RECORD_CORES) \
+  --out $(RECORD_RUNS)/mismatch-corners $(RECORD_OPTIONS)
+MISMATCH_DOC = mismatch_corners.md
+MISMATCH_TITLE = Residual under mismatch at every corner
+MISMATCH_NOTE = The search bench with its locked rows, and the 8 mismatch samples of the CI's tt run \
+  (residual_mismatch) drawn again at slow, cold and fast with 0 fF (records/mismatch_corners.toml). The \
+  locked residual row gives each corner's run without mismatch.
+mismatch-corners: all
+	$(call record,mismatch-corners,MISMATCH)
+
+# Spread under mismatch: 30 samples at tt and at cold, 0 fF, mean and 3 sigma (about an hour)
+SPREAD_CMD = signoff sim records/mismatch_spread.toml search -j $(RECORD_CORES) \
+  --out $(RECORD_RUNS)/mismatch-spread $(RECORD_OPTIONS)
+SPREAD_DOC = mismatch_spread.md
+SPREAD_TITLE = Spread of the residual under mismatch
+SPREAD_NOTE = The search bench with its locked rows, and 30 mismatch samples at tt and at cold with 0 fF \
+  (records/mismatch_spread.toml). The aim is the mean +- 3 sigma of the residual within +-10 deg; a 3 sigma \
+  row gives the mean - 3 sigma as least and the mean + 3 sigma as greatest.
+mismatch-spread: all
+	$(call record,mismatch-spread,SPREAD)
+
+# The tone away from the detector: tt with the tone 10 MHz off, fast with the typical tone (about 15 minutes)
+TONE_TYPICAL ?=
+TONE_CMD = signoff sim records/tone_cases.toml search --samples 0 -j $(RECORD_CORES) \
+  $(if $(TONE_TYPICAL),-D tone_typical=$(TONE_TYPICAL) )--out $(RECORD_RUNS)/tone-cases $(RECORD_OPTIONS)
+TONE_DOC = tone_cases.md
+TONE_TITLE = The tone away from the detector
+TONE_NOTE = The search bench with its locked rows (the residual at tt with 0 fF is the run with the tone at \
+  the detector's own frequency), with the tone 10 MHz above and below the detector's free-running frequency \
+  at tt, and at fast with the tone held at the typical detector frequency (tone_typical in \
+  records/tone_cases.toml). lock_det_ppm and lock_ref_ppm are each oscillator's mean frequency against the \
+  tone over the last 5 ns of the zero window: a few ppm is locked, hundreds or more is beating.
+tone-cases: all
+	$(call record,tone-cases,TONE)
+
+# Lock range and sensitivity from the sense bench at every corner, 120 ns prefix (about 6 minutes)
+LOCK_RANGE_CMD = signoff sim records/lock_range.toml sense --samples 0 -j $(RECORD_CORES) \
+  --out $(RECORD_RUNS)/lock-range $(RECORD_OPTIONS)
+LOCK_RANGE_DOC = lock_range.md
+LOCK_RANGE_TITLE = Lock range and sensitivity at every corner
+LOCK_RANGE_NOTE = The sense bench at every corner with a 120 ns prefix (records/lock_range.toml), against \
+  the 70 ns of the CI's run at tt: with 70 ns the oscillators have not started at slow or cold. The plan's \
+  window for the lock range is 28 to 45 MHz over corners (R10); no locked row holds it. f_lock_mhz is K \
+  over the phase slope at the centre (R11), with K (k_khz_per_af) the detector's free-running shift across \
+  the +500 aF step, at the code the deck finds.
+lock-range: all
+	$(call record,lock-range,LOCK_RANGE)
