@@ -94,9 +94,9 @@ RECORD_OPTIONS ?=
 define record
 	@mkdir -p $(RECORD_RUNS) $(RECORD_DOCS)
 	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ', tree dirty')"; \
-	echo "$($(2)_CMD)"; echo "log in $(RECORD_RUNS)/$(1).log"; \
-	$($(2)_CMD) > $(RECORD_RUNS)/$(1).log 2>&1; code=$$?; \
-	$(PYTHON) scripts/record_doc.py --runs $(RECORD_RUNS)/$(1) --exit $$code --command "$($(2)_CMD)" \
+	echo "$(strip $($(2)_CMD))"; echo "log in $(RECORD_RUNS)/$(1).log"; \
+	$(strip $($(2)_CMD)) > $(RECORD_RUNS)/$(1).log 2>&1; code=$$?; \
+	$(PYTHON) scripts/record_doc.py --runs $(RECORD_RUNS)/$(1) --exit $$code --command "$(strip $($(2)_CMD))" \
 	  --commit "$$commit" --title "$($(2)_TITLE)" --target $(1) --values --note "$($(2)_NOTE)" \
 	  $(RECORD_DOCS)/$($(2)_DOC)
 endef
