@@ -9,21 +9,24 @@ StrongARM comparator sees zero, so the sensor starts at the centre of its linear
 
 ```
 INJ_P/N  (0 deg)  -> inj_net -+   +---------------- ilo_pair (core) ----------------+
-INJQ_P/N (90 deg) -> inj_net -+-> | osc_core D + cap_bank dummy (code 32, half on)  |--> CS_P/N
-                                  | osc_core R + cap_bank trim (CODE, HALF)         |--> reference tank
+INJQ_P/N (90 deg) -> inj_net -+-> | osc_core D + cap_bank dummy (32, half, quarter) |--> CS_P/N
+                                  | osc_core R + cap_bank trim (CODE, HALF, QUARTER)|--> reference tank
       ind_diff D, R (lumped) ---> +-------------------------------------------------+
 both tanks -> gilbert_pd -> 2-pole RC -> sf_out x2 -> VPH_P/N
                                     +--> preamp -> strongarm + SR latch -> cmp
-CLK, RST_N -> sar_trim (RTL) -> CODE[5:0], HALF, ACQ, STROBE, DONE      beta_ref -> every block
+CLK, RST_N -> sar_trim (RTL) -> CODE[5:0], HALF, QUARTER, ACQ, STROBE, DONE      beta_ref -> every block
 ```
 
 ## Operation
 
 After RST_N is released, the search switches both oscillators into acquisition mode, decides the four coarse
-bits, returns to sense mode, runs three fine comparisons over an eight-code window and sets the half-LSB cell.
-DONE then rises 232 ns (47 cycles of the 200 MHz clock) after the release, and the code is held until RST_N
-falls again. The output settles within 25 ns of DONE. You set the injection tone at the detector's free-running frequency, or scan it after a search and centre
-it where VPH is DC, then search again.
+bits, returns to sense mode, runs three fine comparisons over an eight-code window and a fourth on the half-LSB
+cell, then turns the quarter-LSB cell on. The quarter cell is off during the search and on after it, so the
+search rounds to a quarter of a step rather than truncating to a half. DONE then rises 262 ns (53 cycles of the
+200 MHz clock) after the release, and the setting is held until RST_N falls again. In reset, and in the
+detector's dummy bank, the setting is code 32 with both offset cells on (32.75 steps), so a matched pair needs
+no trim. The output settles within 25 ns of DONE. You set the injection tone at the detector's free-running
+frequency, or scan it after a search and centre it where VPH is DC, then search again.
 
 The injection level is 0.115 V EMF from each 50 ohm source (57.5 mV on each pad), in quadrature between
 INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
@@ -113,7 +116,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group |
-| scripts/ | Waveform measurement, the benches' post-processing, the bank's floorplan and schematic generator, and the records made outside CI |
+| scripts/ | Waveform measurement, the benches' post-processing, the bank's floorplan and schematic generator, and the writer that copies a record's table into its doc |
+| records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement, floorplan and record scripts, with their cases; planted faults (`tests/faults/`) |
+| tests/ | Tests of the measurement, floorplan and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
 | doc/ | Design review, design failures, run times, the floorplan and the records made outside CI |

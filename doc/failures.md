@@ -102,3 +102,12 @@ swing at 60 ns at slow and none at 70 ns at cold, so the prefix's frequencies, t
 and kicks, reaches full swing by 45 ns at slow and 55 ns at cold (the 0 fF runs of the whole sign-off run with the
 mended bank); why the sense deck starts later was not found. The
 record (`make lock-range`) uses a 120 ns prefix; the CI's sense run is at tt, where the swing is full by 60 ns.
+
+## Bank bench lost a figure between analyses
+The first bank bench with the quarter cell stopped with "RHS invalid": a vector made with `let` after an `ac`
+run lives in that run's plot, and the next analysis left it behind. The bench now stores each cell's
+capacitance in vectors made before the first analysis, which stay in the constant plot.
+
+## Seventh trial longer than planned
+The half cell's trial was planned at 25 ns, but a fine trial is the settle count (5 cycles) plus its strobe
+cycle at 200 MHz, so the trial costs 30 ns and DONE rises 262 ns after release, not 257.
