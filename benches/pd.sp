@@ -16,10 +16,15 @@ Bdp sdp 0 V={vdd} + amp*sin(2*pi*fosc*time - pi/180*v(lagd))
 Bdn sdn 0 V={vdd} - amp*sin(2*pi*fosc*time - pi/180*v(lagd))
 Vrp srp 0 SIN({vdd} {amp} {fosc} 0 0 90)
 Vrn srn 0 SIN({vdd} {amp} {fosc} 0 0 270)
-Rdp sdp dp 50
-Rdn sdn dn 50
-Rrp srp rp 50
-Rrn srn rn 50
+Rdp sdp dpx 50
+Rdn sdn dnx 50
+Rrp srp rpx 50
+Rrn srn rnx 50
+* Small-signal probes for the input admittance (zero in the transients)
+Vadp dpx dp DC 0 AC 0
+Vadn dnx dn DC 0 AC 0 180
+Varp rpx rp DC 0 AC 0
+Varn rnx rn DC 0 AC 0 180
 
 * Multiplier, wired as in the top: detector on DP/DN, reference on RP/RN
 Xpd VDD 0 dp dn rp rn vpd_p vpd_n ipd gilbert_pd
@@ -43,7 +48,8 @@ XDOR ior ior 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 .control
 set num_threads=1
-save vpd_p vpd_n vph_p vph_n
+save vpd_p vpd_n vph_p vph_n pa_p pa_n xpa.tail dp dn rp rn i(vadp) i(vadn) i(varp) i(varn)
+
 * Settle 40 ns (about 8 time constants with the preamp's inputs), average 16 periods
 let tper = 1 / 8.2e9
 let tb = 40e-9
@@ -87,6 +93,44 @@ set tauv = "$&tau"
 alterparam lag2=0
 alterparam tstep=1
 
+* Ends of the range that +-500 aF and an off-centre tone give: 30 deg behind
+* and ahead. Follower gain per side over the half range in which that side
+* falls (its tail nearest triode), and the preamp's input pairs' drain-source
+alterparam lag=30
+reset
+tran 2p $&te 0 2p
+meas tran b_pp avg v(vpd_p) from=$&tb to=$&te
+meas tran b_pn avg v(vpd_n) from=$&tb to=$&te
+meas tran b_hp avg v(vph_p) from=$&tb to=$&te
+meas tran b_hn avg v(vph_n) from=$&tb to=$&te
+meas tran b_ap avg v(pa_p) from=$&tb to=$&te
+meas tran b_an avg v(pa_n) from=$&tb to=$&te
+meas tran b_t avg v(xpa.tail) from=$&tb to=$&te
+set bppv = "$&b_pp"
+set bpnv = "$&b_pn"
+set bhpv = "$&b_hp"
+set bhnv = "$&b_hn"
+set bpav = "$&b_ap"
+set bnav = "$&b_an"
+set btv = "$&b_t"
+alterparam lag=-30
+reset
+tran 2p $&te 0 2p
+meas tran f_pp avg v(vpd_p) from=$&tb to=$&te
+meas tran f_pn avg v(vpd_n) from=$&tb to=$&te
+meas tran f_hp avg v(vph_p) from=$&tb to=$&te
+meas tran f_hn avg v(vph_n) from=$&tb to=$&te
+meas tran f_ap avg v(pa_p) from=$&tb to=$&te
+meas tran f_an avg v(pa_n) from=$&tb to=$&te
+meas tran f_t avg v(xpa.tail) from=$&tb to=$&te
+set fppv = "$&f_pp"
+set fpnv = "$&f_pn"
+set fhpv = "$&f_hp"
+set fhnv = "$&f_hn"
+set fpav = "$&f_ap"
+set fnav = "$&f_an"
+set ftv = "$&f_t"
+
 * At quadrature: offset and levels
 alterparam lag=0
 reset
@@ -98,6 +142,71 @@ meas tran avcm_p avg v(vpd_p) from=$&tb to=$&te
 meas tran avcm_n avg v(vpd_n) from=$&tb to=$&te
 meas tran avph_p avg v(vph_p) from=$&tb to=$&te
 meas tran avph_n avg v(vph_n) from=$&tb to=$&te
+
+meas tran apa_p avg v(pa_p) from=$&tb to=$&te
+meas tran apa_n avg v(pa_n) from=$&tb to=$&te
+meas tran atail avg v(xpa.tail) from=$&tb to=$&te
+let pa_cm_v = (apa_p + apa_n) / 2
+
+let b_pp = $bppv
+let b_pn = $bpnv
+let b_hp = $bhpv
+let b_hn = $bhnv
+let b_ap = $bpav
+let b_an = $bnav
+let b_t = $btv
+let f_pp = $fppv
+let f_pn = $fpnv
+let f_hp = $fhpv
+let f_hn = $fhnv
+let f_ap = $fpav
+let f_an = $fnav
+let f_t = $ftv
+let kpd30_v_per_rad = abs((b_pp - b_pn) - (f_pp - f_pn)) / (60 * pi / 180)
+* each side's lower half: from quadrature down to its lower end
+let lo_pp = b_pp * (b_pp le f_pp) + f_pp * (b_pp gt f_pp)
+let lo_hp = b_hp * (b_pp le f_pp) + f_hp * (b_pp gt f_pp)
+let lo_pn = b_pn * (b_pn le f_pn) + f_pn * (b_pn gt f_pn)
+let lo_hn = b_hn * (b_pn le f_pn) + f_hn * (b_pn gt f_pn)
+let g_p = (avph_p - lo_hp) / (avcm_p - lo_pp)
+let g_n = (avph_n - lo_hn) / (avcm_n - lo_pn)
+let sf_gain_lo = g_p * (g_p le g_n) + g_n * (g_p gt g_n)
+let w = vector(2)
+let w[0] = lo_hp
+let w[1] = lo_hn
+let vph_lo_v = vecmin(w)
+let w = vector(4)
+let w[0] = b_hp
+let w[1] = f_hp
+let w[2] = b_hn
+let w[3] = f_hn
+let vph_hi_v = vecmax(w)
+let w[0] = b_pp
+let w[1] = f_pp
+let w[2] = b_pn
+let w[3] = f_pn
+let vpd_lo_v = vecmin(w)
+let vpd_hi_v = vecmax(w)
+let w[0] = b_ap
+let w[1] = f_ap
+let w[2] = b_an
+let w[3] = f_an
+let pa_lo_v = vecmin(w)
+let pa_hi_v = vecmax(w)
+* input pairs' drain-source: each output less the tail, at -30, 0 and +30 deg,
+* and at quadrature alone
+let w = vector(6)
+let w[0] = b_ap - b_t
+let w[1] = b_an - b_t
+let w[2] = f_ap - f_t
+let w[3] = f_an - f_t
+let w[4] = apa_p - atail
+let w[5] = apa_n - atail
+let pa_vds30_v = vecmin(w)
+let w = vector(2)
+let w[0] = apa_p - atail
+let w[1] = apa_n - atail
+let pa_vds_v = vecmin(w)
 
 let dv = $vlagv - $vleadv
 let kpd_v_per_rad = abs(dv) / (20 * pi / 180)
@@ -114,5 +223,40 @@ echo "vph_cm_v = $&vph_cm_v"
 let tau_ns = $tauv
 echo "sf_gain = $&sf_gain"
 echo "tau_ns = $&tau_ns"
+echo "kpd30_v_per_rad = $&kpd30_v_per_rad"
+echo "sf_gain_lo = $&sf_gain_lo"
+echo "vpd_lo_v = $&vpd_lo_v"
+echo "vpd_hi_v = $&vpd_hi_v"
+echo "vph_lo_v = $&vph_lo_v"
+echo "vph_hi_v = $&vph_hi_v"
+echo "pa_cm_v = $&pa_cm_v"
+echo "pa_lo_v = $&pa_lo_v"
+echo "pa_hi_v = $&pa_hi_v"
+echo "pa_vds_v = $&pa_vds_v"
+echo "pa_vds30_v = $&pa_vds30_v"
+
+alterparam lag=0
+reset
+* Load on each tank at 8.2 GHz, at the operating point with the tanks at rest:
+* C = Im(Y)/(2 pi f) of the differential input admittance
+alter @vadp[acmag]=0.5
+alter @vadn[acmag]=0.5
+ac lin 1 8.2e9 8.2e9
+let vdif = v(dp) - v(dn)
+let idif = (i(vadp) - i(vadn)) / 2
+let cin_det_ff = 1e15 * imag(idif / vdif) / (2 * pi * 8.2e9)
+set cdetv = "$&cin_det_ff"
+alter @vadp[acmag]=0
+alter @vadn[acmag]=0
+alter @varp[acmag]=0.5
+alter @varn[acmag]=0.5
+ac lin 1 8.2e9 8.2e9
+let vdif = v(rp) - v(rn)
+let idif = (i(varp) - i(varn)) / 2
+let cin_ref_ff = 1e15 * imag(idif / vdif) / (2 * pi * 8.2e9)
+echo "cin_det_ff = $cdetv"
+echo "cin_ref_ff = $&cin_ref_ff"
+alter @varp[acmag]=0
+alter @varn[acmag]=0
 .endc
 .end
