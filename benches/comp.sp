@@ -7,7 +7,7 @@ WAKELOCK-CAPTRIM comparator: preamp and StrongARM latch
 .param ttrial={3*tper}
 .param tsearch={tper+ntrial*ttrial}
 .param tstop={tsearch+8*ttrial+tper}
-.param vcm={0.833*vdd-0.2}
+.param vcm={0.2*vdd+0.58}
 
 * Supplies, preamp current measured on its own pin
 Vsup VDD 0 {vdd}
