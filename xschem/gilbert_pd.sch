@@ -113,25 +113,25 @@ T {55 fF: the switches see the drain swing, not its DC} 1260 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CXA2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 770 0 0 {name=l59 sig_type=std_logic lab=xa2}
 C {lab_pin.sym} 1200 830 0 0 {name=l60 sig_type=std_logic lab=sa2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l61 sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 1180 960 0 0 {name=l62 sig_type=std_logic lab=qan}
 C {lab_pin.sym} 1220 990 0 1 {name=l63 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1220 960 0 1 {name=l64 sig_type=std_logic lab=vcm}
 T {switch, no DC: its threshold mismatch only moves the window edges} 1260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1120 0 0 {name=MA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1120 0 0 {name=MA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1090 0 1 {name=l65 sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 1180 1120 0 0 {name=l66 sig_type=std_logic lab=qap}
 C {lab_pin.sym} 1220 1150 0 1 {name=l67 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1220 1120 0 1 {name=l68 sig_type=std_logic lab=vcm}
-T {small: less charge, and Ron x output cap sets the settling} 1260 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1280 0 0 {name=MA5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2/0.13: threshold sigma sets the offset, 1/0.13 gave 2.95 mV at 3 sigma, 2/0.13 1.8 mV} 1260 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1280 0 0 {name=MA5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1250 0 1 {name=l69 sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 1180 1280 0 0 {name=l70 sig_type=std_logic lab=qap}
 C {lab_pin.sym} 1220 1310 0 1 {name=l71 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1220 1280 0 1 {name=l72 sig_type=std_logic lab=vcm}
 T {bulk at vcm: no body effect} 1260 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MA6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MA6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 1 {name=l73 sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 1180 1440 0 0 {name=l74 sig_type=std_logic lab=qan}
 C {lab_pin.sym} 1220 1470 0 1 {name=l75 sig_type=std_logic lab=ln}
@@ -143,11 +143,11 @@ T {16 fF: 0.2 V on the gm gate} 1260 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1760 0 0 {name=CGAN model=cap_cmim w=3.21e-6 l=3.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1730 0 0 {name=l79 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1200 1790 0 0 {name=l80 sig_type=std_logic lab=gan}
-C {sg13g2_pr/cap_cmim.sym} 1200 1920 0 0 {name=CQAP model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1920 0 0 {name=CQAP model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1890 0 0 {name=l81 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1200 1950 0 0 {name=l82 sig_type=std_logic lab=qap}
-T {55 fF: 0.26 V of the tank's 0.275 V on the switch gates} 1260 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2080 0 0 {name=CQAN model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {110 fF: 0.26 V of the tank's 0.275 V on the larger switch gates; tank load as before the change} 1260 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2080 0 0 {name=CQAN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2050 0 0 {name=l83 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1200 2110 0 0 {name=l84 sig_type=std_logic lab=qan}
 C {sg13g2_pr/rhigh.sym} 1200 2240 0 0 {name=RGAP w=0.5e-6 l=16.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -188,22 +188,22 @@ C {lab_pin.sym} 1800 670 0 0 {name=l106 sig_type=std_logic lab=sb1}
 C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CXB2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l107 sig_type=std_logic lab=xb2}
 C {lab_pin.sym} 1800 830 0 0 {name=l108 sig_type=std_logic lab=sb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=MB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 930 0 1 {name=l109 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1780 960 0 0 {name=l110 sig_type=std_logic lab=qbn}
 C {lab_pin.sym} 1820 990 0 1 {name=l111 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1820 960 0 1 {name=l112 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=MB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1090 0 1 {name=l113 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1780 1120 0 0 {name=l114 sig_type=std_logic lab=qbp}
 C {lab_pin.sym} 1820 1150 0 1 {name=l115 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1820 1120 0 1 {name=l116 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1280 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1280 0 0 {name=MB5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1250 0 1 {name=l117 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 1780 1280 0 0 {name=l118 sig_type=std_logic lab=qbp}
 C {lab_pin.sym} 1820 1310 0 1 {name=l119 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1820 1280 0 1 {name=l120 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=MB6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=MB6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1410 0 1 {name=l121 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 1780 1440 0 0 {name=l122 sig_type=std_logic lab=qbn}
 C {lab_pin.sym} 1820 1470 0 1 {name=l123 sig_type=std_logic lab=ln}
@@ -214,10 +214,10 @@ C {lab_pin.sym} 1800 1630 0 0 {name=l126 sig_type=std_logic lab=gbp}
 C {sg13g2_pr/cap_cmim.sym} 1800 1760 0 0 {name=CGBN model=cap_cmim w=3.21e-6 l=3.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1730 0 0 {name=l127 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1800 1790 0 0 {name=l128 sig_type=std_logic lab=gbn}
-C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CQBP model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CQBP model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1890 0 0 {name=l129 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1800 1950 0 0 {name=l130 sig_type=std_logic lab=qbp}
-C {sg13g2_pr/cap_cmim.sym} 1800 2080 0 0 {name=CQBN model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 2080 0 0 {name=CQBN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 2050 0 0 {name=l131 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1800 2110 0 0 {name=l132 sig_type=std_logic lab=qbn}
 C {sg13g2_pr/rhigh.sym} 1800 2240 0 0 {name=RGBP w=0.5e-6 l=16.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2400 670 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2400 800 0 0 {name=R2P w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 770 0 0 {name=l151 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2400 830 0 0 {name=l152 sig_type=std_logic lab=OUTP}
-T {0.8 k with the preamp gates: tau 4.2 ns at tt, 4.8 ns at cold} 2460 780 0 0 0.2 0.2 {}
+T {0.8 k with the preamp gates: tau 2.8 ns at tt, 3.1 ns at cold} 2460 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 960 0 0 {name=R2N w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 930 0 0 {name=l153 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2400 990 0 0 {name=l154 sig_type=std_logic lab=OUTN}
