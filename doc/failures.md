@@ -44,8 +44,30 @@ and the DNL at most 8 aF at every corner.
 ## Multiplier offset from its switching quads
 With 0.75/0.13 um quads the multiplier's output offset had a sigma of 15 mV over eight mismatch samples. A quad's
 threshold mismatch sets the duty cycle with which it commutates the gm pair's DC current. Quads of four times the
-area halve it (sigma 8.5 mV), which still misses the 2.5 mV row; larger quads would load the tanks beyond their
-budget. The row stays open.
+area halved it (sigma 8.5 mV, 27 mV at 3 sigma, the first attempt), which still missed the 2.5 mV row, and larger
+quads would have loaded the tanks beyond their budget.
+
+The second attempt took the DC current out of the switches. Each tank's signal is first buffered by an NMOS
+pair with its own rppd loads and then AC-coupled into a PMOS switching quad whose outputs return to a
+common-mode node that carries no DC. With the quad's outputs loaded by 3 kohm the mixer worked in current mode,
+and two samples read +0.32 and +0.14 mV where the Gilbert cell read -15.3 and +8.0 mV, but Kpd fell to 0.065
+V/rad. The tank drives the switch gates with only 0.23 V, so each switch is several kilo-ohms on and the signal
+current divided between the switches and the loads. With the loads raised to 100 kohm the same switches sample
+the buffer's drain swing onto the filter capacitors (voltage mode), which gave Kpd 0.236 V/rad at tt and 0.213 at
+cold, and an offset of 2.95 mV (mean plus 3 sigma over the 8 samples). What remained came from the eight 1/0.13 um
+switches: a switch with a higher threshold conducts less on its peaks, so its share of the sampled wave no longer
+cancels against its partner's (0.36 mV for a 1 sigma threshold step on one switch).
+
+The third attempt drove each core's switch gates from the other core's buffer, so that signal and switching wave
+passed through equal stages. Kpd rose to 0.289 V/rad, but the offset grew to 5.1 mV at 3 sigma, because each
+buffer's load then set the other core's switching amplitude as well.
+
+The design kept is the second attempt with 2/0.13 um switches, which halves their threshold spread by area
+(1.5/0.13 um gave 2.7 mV). The larger gates first cost 7 % of gain (Kpd 0.198 V/rad at cold, under its 0.2)
+because the 55 fF gate coupling no longer delivered the tank's swing, and a larger coupling cap on the buffer
+side did not help. With 110 fF on the gate side the gain is back (0.231 V/rad at tt, 0.206 at cold), the offset is
+within -2.09 to +1.84 mV at 3 sigma over the 8 samples, and each tank sees 5.35 fF at 8.2 GHz, as it did before
+the change (5.31 fF), so the fixed tank capacitance needed no refit.
 
 ## Latch offset too large
 The first StrongARM (pair 16/1 um, cross-coupled 4/0.3 um) added about 1 mV sigma at the preamplifier's input. The
