@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design by reviewers who had no part in it and who were
+The plan was reviewed four times before and during the design by reviewers who had no part in it and who were
 given only the specification and the plan. They worked concrete cases through it by hand and reported only
 faults that they could show with a failing case. The table keeps each finding, its severity, the fix that
 was made (or the reason for none) and the test, bench or run that covers it. Where the covering part is
@@ -239,3 +239,116 @@ run on the design as it stands.
        Stepping the code in each mode there found 1.735 V across the bank's pull devices at code edges;
        a gate resistor a cell and a cascode on each pull-down bring it to 1.461 V (``doc/failures.md``).
      - Project row ``device_voltage`` at fast.
+
+Fourth review
+-------------
+
+The whole circuit on schematics was read after the corners work: a fresh-clone CI run, the search waveforms at
+every corner, every leaf netlist, the records made outside CI and two probe runs of the oscillator pair alone in
+steady state (K = 19.0 kHz/aF, +-500 aF moving the locked phase by +19.4 and -19.5 deg, so f_L = 28.5 MHz at
+tt). A second reader then checked the fixes proposed for that round (R31 to R35). Findings R28, R29, R31, R32,
+R33 and R35 belong to the drawn core and the model, which are not built yet; each of those parts stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - serious
+     - The records made outside CI judged rows themselves: two scripts read the limits, parsed the run logs
+       and marked each figure met or missed, with their own tests on copied logs, while ``signoff sim``
+       already writes every row's verdict.
+     - Each record runs ``signoff sim`` on a configuration in ``records/`` that includes the project's and
+       adds the crossed corners, or stretch rows for the figures that no limit holds (the plan's 28 to 45
+       MHz lock-range window, the residual at corners that the locked row does not name, its mean and 3
+       sigma). ``scripts/record_doc.py`` copies signoff's table under the command and the commit, and
+       refuses a table with a run that was not measured. The old scripts, their tests and their cases are
+       gone.
+     - ``make crossings``, ``make mismatch-corners``, ``make lock-range``, ``make tone-cases`` and
+       ``make mismatch-spread``, each remade on this design ({RECORD_COMMIT}); ``tests/test_record_doc.py``.
+   * - R27
+     - serious
+     - The residual under mismatch passed by the draw, not by design. The multiplier's offset was 27 mV at 3
+       sigma against its 2.5 mV, 6.9 deg of phase at cold on its own, so the 8 samples' spread reached mean
+       +- 3 sigma of about 16 deg at cold. Its switching quads' threshold mismatch sets the duty cycle with
+       which they commutate the gm pairs' DC current.
+     - The multiplier is now two voltage-mode passive mixers. Each tank's signal is buffered by an NMOS
+       pair with rppd loads and AC-coupled into a PMOS switching quad that the other tank drives, and the
+       quad samples it onto the filter capacitors. No DC flows in a switch or a load, so neither a switch's
+       threshold nor a load's mismatch multiplies a DC current. The switches are 2/0.13 um behind 110 fF of
+       gate coupling, and each tank sees 5.35 fF at 8.2 GHz, as before (5.31 fF). Three attempts are in
+       ``doc/failures.md``.
+     - Row ``pd_offset`` (-2.09 to +1.84 mV at 3 sigma at tt in the pd bench run of this change; ``pd_gain`` at least 0.206 V/rad, at cold); ``doc/mismatch_spread.md`` (30 samples at tt and at cold).
+   * - R28
+     - serious
+     - The floorplan keeps each bit's units in adjacent rows, which is not interdigitated, so a gradient
+       along a column moves the large bits against the small ones. Interleaving the two banks with each
+       other instead would run one tank's line beside the other's for the array's length.
+     - Not built yet: each bank's bits in mirrored blocks about its column's centre, dummy rows at the
+       ends, the two banks mirrored about the axis between the tanks (``layout`` in ``signoff/pending``).
+     - The drawn core: DRC, LVS, trim range at every corner on the extraction, tank coupling printed.
+   * - R29
+     - serious
+     - The sense bench takes K across its +500 aF step 10 ns after the prefix, while the bias settles and
+       the code moves: 19.5 kHz/aF with a 70 ns prefix, 18.1 with 120 ns, against 19.0 in steady state on
+       the pair alone. A model fitted to either misses its 1 deg.
+     - Not built yet: the model takes K from two free-running runs at a fixed code and f_L from the locked
+       phase slope at the centre (``model`` in ``signoff/pending``). The sense bench's K is not used.
+     - The model bench at tt (``model_agreement``, pending).
+   * - R30
+     - minor
+     - VPH fell to 60 mV at tt and fast during the search and sat near 0.2 V while sensing, so each
+       follower's tail left saturation and the output's gain and range were not a follower's.
+     - The multiplier's output common mode comes from a replica of one follower finger, so VPH sits one
+       follower Vgs below it: 0.35 V at tt and 0.25 V at cold, and 0.20 to 0.43 V over +-30 deg of phase at
+       every corner in the pd bench. A follower's tail leaves saturation near 0.1 V.
+     - Project row ``follower_gain`` at every corner (0.849 to 0.860 against at least 0.8 in the pd bench runs of this change).
+   * - R31
+     - fatal
+     - Interleaving the bits unit by unit puts about 60 Metal5 plates of different bits side by side in a
+       column, about 1.3 fF a facing pair. That load falls on an off node only when its neighbour is on, so
+       bit 0's step becomes 0.43 fF and trim_range_down at fast falls to about 1.6 %.
+     - Not built yet: bits in mirrored blocks (about 12 boundaries a column), each boundary with a grounded
+       strip or spacing, and the remaining coupling counted in every code state.
+     - The floorplan per code state; step and range on the extraction.
+   * - R32
+     - serious
+     - The planned inj_net fault, the sense and acquisition coupling capacitors swapped, moves f_L only 5 to
+       13 %, inside the model's 28 to 45 MHz window, so the faults check would fail.
+     - Not built yet: the planted slip is a termination ten times too long or the sense cmim typed 2 um,
+       shown to move the fitted f_L out of the window (``faults`` in ``signoff/pending``).
+     - The model bench's f_L row under the fault.
+   * - R33
+     - serious
+     - Once ilo_pair is drawn, the bank bench (which holds cap_bank) and the trim bench (which holds
+       inj_net) name cells that the drawn configuration does not list, and three codes alone would not show
+       a bad step on the drawn array.
+     - Not built yet: the bank bench holds ilo_pair and sweeps all 64 codes and the offset cells by .ac on
+       the reference tank; inj_net is listed as a schematic cell.
+     - ``trim_step`` on the extracted core.
+   * - R34
+     - serious
+     - With the multiplier at its budget the residual at tt still sums to about 10.7 deg at 3 sigma,
+       because the half cell leaves up to 0.5 LSB (3.1 MHz), asin(3.1/28.5) = 6.2 deg at the pair's
+       steady-state f_L. Raising the injection to 33 MHz at tt would take cold past 45 MHz.
+     - The half cell is now searched as a seventh trial, behind a quarter-LSB offset cell (81 aF at tt)
+       that is off during the search and on after it, so the search rounds to +-0.25 LSB. Both banks carry
+       the cell; reset and the dummy bank hold 32.75 LSB. The trial costs 30 ns (DONE 262 ns after
+       release). Budget at tt, 3 sigma: quantisation asin(1.55/28.5) = 3.1 deg, plus the RSS of bank DNL
+       (3.4 deg) and the multiplier's and preamp's offsets (1.0 deg) = 3.5 deg, plus port asymmetry 1.0
+       deg: 7.6 deg.
+     - ``logic_bench`` (null swept in 0.05 LSB steps, error within 0.25 LSB), the search rows at every
+       corner, ``residual_mismatch``, ``doc/mismatch_spread.md``.
+   * - R35
+     - minor
+     - The model bench's block runs (two free-running, five locked, the multiplier) cost about 13 CPU
+       minutes, and the inj_net fault reruns them after everything else, so CI would reach about 33
+       minutes.
+     - Not built yet: the model command starts its block runs side by side, one thread each.
+     - CI wall time in ``doc/run_times.md``, once the model is built.
