@@ -115,14 +115,16 @@ CROSSINGS_NOTE = Each block's shortest bench, without mismatch, at the locked co
 crossings: all
 	$(call record,crossings,CROSSINGS)
 
-# Mismatch at every corner: the 8 samples of the CI's tt run at slow, cold and fast, 0 fF (about 40 minutes)
-MISMATCH_CMD = signoff sim records/mismatch_corners.toml search -j $(RECORD_CORES) \
+# Mismatch at the other corners: the 8 samples of the CI's tt run at slow and fast, 0 fF (about 20 minutes);
+# cold's are the first 8 of the spread record's 30
+MISMATCH_CMD = signoff sim records/mismatch_corners.toml search --corner slow,fast -j $(RECORD_CORES) \
   --out $(RECORD_RUNS)/mismatch-corners $(RECORD_OPTIONS)
 MISMATCH_DOC = mismatch_corners.md
 MISMATCH_TITLE = Residual under mismatch at every corner
-MISMATCH_NOTE = The search bench with its locked rows, and the 8 mismatch samples of the CI's tt run \
-  (residual_mismatch) drawn again at slow, cold and fast with 0 fF (records/mismatch_corners.toml). The \
-  locked residual row gives each corner's run without mismatch.
+MISMATCH_NOTE = The search bench with its locked rows moved to slow and fast, where the 8 mismatch samples \
+  of the CI's tt run (residual_mismatch) are drawn again with 0 fF (records/mismatch_corners.toml). The \
+  locked residual row gives each corner's run without mismatch. The same 8 samples at cold are the first 8 of \
+  the 30 in doc/mismatch_spread.md, and those at tt are the CI's.
 mismatch-corners: all
 	$(call record,mismatch-corners,MISMATCH)
 

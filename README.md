@@ -100,7 +100,7 @@ d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with 
 | `make settle-plot` | A search at slow with 5 fF and the comparator's input at each strobe (`doc/search_settling.png`) |
 | `make floorplan` | The bank array's floorplan and the wire load it gives each switch node and tank line (`doc/floorplan.md`); `make cap-bank` writes those loads into the bank |
 | `make crossings` | Each block's shortest bench at four crossed corners, outside CI, through `records/crossings.toml`; copies signoff's table into `doc/crossings.md` (about 10 minutes on 8 cores) |
-| `make mismatch-corners` | The search with the 8 mismatch samples of the CI's tt run at slow, cold and fast, 0 fF, outside CI, through `records/mismatch_corners.toml` (`doc/mismatch_corners.md`, about 40 minutes on 8 cores) |
+| `make mismatch-corners` | The search with the 8 mismatch samples of the CI's tt run at slow and fast, 0 fF, outside CI, through `records/mismatch_corners.toml` (`doc/mismatch_corners.md`, about 20 minutes on 8 cores); cold's are the first 8 of `make mismatch-spread` |
 | `make mismatch-spread` | The search with 30 mismatch samples at tt and at cold, 0 fF: mean and 3 sigma of the residual, outside CI, through `records/mismatch_spread.toml` (`doc/mismatch_spread.md`, about 65 minutes on 8 cores) |
 | `make tone-cases` | Searches with the tone 10 MHz off at tt and with the typical tone at fast, outside CI, through `records/tone_cases.toml` (`doc/tone_cases.md`, about 15 minutes on 8 cores) |
 | `make lock-range` | The sense bench at every corner with a 120 ns prefix: lock range and sensitivity, outside CI, through `records/lock_range.toml` (`doc/lock_range.md`, about 6 minutes on 8 cores) |
