@@ -37,52 +37,57 @@ The whole circuit is a first cut on schematics, with every analog block as trans
 co-simulation. It is not signed off. Every row not met, and every part of the specification not built yet,
 stands in `signoff/pending` with its reason.
 
-Every figure below comes from one run of `signoff run signoff/captrim.toml` on the schematics (transistors, with
-estimated wire loads and no layout), unless its row names another run. "Worst" is the worst value over the corners
-and samples that the row names.
+Every figure below comes from the `signoff run signoff/captrim.toml` that `.ci/run` made in a fresh clone of
+commit 0b97803 (schematics: transistors, with estimated wire loads and no layout), unless its row names a record
+made outside CI. "Worst" is the worst value over the corners and samples that the row names.
 
 | Figure | Worst | Limit | Corners | Source |
 |---|---|---|---|---|
-| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 4.35 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
-| Residual under mismatch, 8 samples at 0 fF | 3.56 deg | within +-10 deg | tt | schematic |
-| The same samples at the other corners, outside CI (`doc/mismatch_corners.md`) | 8.51 deg (cold) | within +-10 deg | slow, cold, fast | schematic |
-| Offset before trim under mismatch (reported) | -706 to 850 ppm | none | tt | schematic |
-| Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0347 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
-| Sensitivity after the search at 5 fF | 0.0338 deg/aF | at least 0.02 | tt | schematic |
-| Output per attofarad off chip (reported) | 175 uV/aF | none | tt | schematic |
-| Sense lock range, outside CI (`doc/lock_range.md`, 120 ns prefix) | 30.3 to 42.0 MHz | plan: 28 to 45 MHz | tt, slow, cold, fast | schematic |
-| Supply current | 3.40 mA | at most 8 mA | tt | schematic |
-| Tank swing after start-up from rest | 768 mVpp | at least 300 mVpp | slow | schematic |
-| Trim range above / below mid-code | 2.38 / 2.16 % | at least 2 % | every corner (worst at fast) | schematic |
+| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | -2.47 deg (fast, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
+| Residual under mismatch, 8 samples at 0 fF | 2.58 deg | within +-10 deg | tt | schematic |
+| The same samples at slow and fast, outside CI (`doc/mismatch_corners.md`) | {MMC} | within +-10 deg | slow, fast | schematic |
+| Mean and 3 sigma of the residual over 30 samples, outside CI (`doc/mismatch_spread.md`) | {SPREAD} | aim: within +-10 deg | tt, cold | schematic |
+| Offset before trim under mismatch (reported) | -611 to 403 ppm | none | tt | schematic |
+| Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0343 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
+| Sensitivity after the search at 5 fF | 0.0336 deg/aF | at least 0.02 | tt | schematic |
+| Output per attofarad off chip (reported) | 129 uV/aF | none | tt | schematic |
+| Sense lock range, outside CI (`doc/lock_range.md`, 120 ns prefix) | {LOCKR} | plan: 28 to 45 MHz | tt, slow, cold, fast | schematic |
+| Supply current | 3.89 mA | at most 8 mA | tt | schematic |
+| Tank swing after start-up from rest | 730 mVpp | at least 300 mVpp | slow | schematic |
+| Trim range above / below mid-code | 2.37 / 2.15 % | at least 2 % | every corner (worst at fast) | schematic |
 | Largest trim step | 329 aF | at most 350 aF | tt | schematic, with the floorplan's wire loads |
 | Reference start-up ratio / loop gain | 1.000 / 0.498 | 0.95 to 1.05 / at most 0.9 | every corner | schematic |
-| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.461 V | at most 1.5 V | fast | schematic |
-| Comparator offset, 3 sigma of 8 samples | 2.32 mV | at most 2.5 mV | tt | schematic |
+| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.463 V | at most 1.5 V | fast | schematic |
+| Comparator offset, 3 sigma of 8 samples | 2.36 mV | at most 2.5 mV | tt | schematic |
 | Smallest input resolved in one 5 ns cycle | 200 uV | at most 500 uV | every corner | schematic |
-| Multiplier gain | 0.225 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
-| Multiplier offset, 3 sigma of 8 samples | 27.0 mV | at most 2.5 mV | tt | schematic, **not met** |
+| Multiplier gain | 0.206 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
+| Multiplier offset, 3 sigma of 8 samples | -2.09 to +1.84 mV | at most 2.5 mV | tt | schematic |
+| Output follower gain, multiplier output to VPH over +-30 deg | 0.849 | at least 0.8 | every corner (worst slow) | schematic |
 | Model against transistors | not built | at most 1 deg | tt | model, **not built** |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | none | RTL |
-| Slack at slow / fast at 200 MHz, 5 % derate | 0.339 / 0.097 ns | at least 0 | flow corners | routed netlist |
+| Slack at slow / fast at 200 MHz, 5 % derate | 0.293 / 0.099 ns | at least 0 | flow corners | routed netlist |
 | Routing and DRC violations | 0 | 0 | none | routed layout |
 
-The search ends with DONE 232 ns after RST_N is released in every run. At tt it settles to code 32 at 0 fF,
-where the null that its own free-running frequencies imply is 32.04, and to code 47 at 5 fF, where that null is
-47.14. The search bench takes the null from the free-running offsets before and after the search; its step per
-code is measured between mid-code and the code found, or, within four codes of mid-code as at 0 fF, is the design's
-2.25 % over 32 codes (`f_lsb_nominal_mhz`), whose error scales with an offset that is then small. The sense bench
-gives a lock range of 32.8 MHz at tt from the phase slope at the centre, with K = 19.5 kHz/aF, and a sensitivity of
-0.0347 deg/aF. Its K comes from the detector's shift across the +500 aF step 10 ns after the prefix, and moves with
-the prefix: with 120 ns (`make lock-range`) the same bench reads K = 18.1 kHz/aF and 30.3 MHz at tt. The whole
-`signoff run` took 18.2 minutes on 8 cores; one search at slow with 5 fF costs more than the plan's 5 CPU minutes
-(`doc/run_times.md`).
+The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends at code 32 with both offset
+cells on (32.75 steps) at every corner, within 0.01 LSB of a matched pair measured free-running after the search
+(`code_error_lsb`). At 5 fF it ends at 48.25 steps at tt, 46.25 at slow, 46.75 at cold and 50.25 at fast, within
+0.20 LSB. The bench also prints a null estimated from the prefix (`null_code`), taking its step per code between the
+prefix and the window after the search; at 5 fF that estimate sits 1.2 LSB below the setting at tt (47.04), more
+than the error measured after the search, and the cause was not traced. The multiplier's output common mode
+settles through its 100 kohm loads in about 100 ns after power-up, so it is still moving during the prefix,
+which ends 64 ns after the supply ramp.
 
-The bank's wire loads come from a floorplan of the array (`doc/floorplan.md`). The corner crossings
-(`doc/crossings.md`) meet every binding row; there the largest step reaches 369 aF with slow capacitors (the row
-names tt, where it is 329 aF), and the comparator resolves 500 uV at slow MOS with fast resistors, on its limit.
-With the tone 10 MHz off the detector at tt the search still ends at code 32; with the typical tone on a fast die
-neither oscillator locks and the search ends at code 60 (`doc/tone_cases.md`), which is why the tone scan (not
-built yet) runs a fresh search at each tone step.
+The sense bench gives a sensitivity of 0.0343 deg/aF at tt and a lock range of 36.3 MHz from the phase slope at the
+centre, with K = 21.4 kHz/aF. That K comes from the detector's shift across the +500 aF step 10 ns after the prefix,
+while the bias and the multiplier's common mode still settle, and it is not the pair's steady-state K (19.0 kHz/aF
+in a probe run of the pair alone, which gives f_L = 28.5 MHz). The model's fit will take K and f_L from steady-state
+runs.
+
+The bank's wire loads come from a floorplan of the array (`doc/floorplan.md`). {CROSS} {TONE}
+
+The whole `.ci/run` took 33.9 minutes on 8 cores, with the 30-sample record running five searches at a time beside it
+(its spec group 2019 s); one search at slow with 5 fF costs more than the plan's 5 CPU
+minutes (`doc/run_times.md`).
 
 ## Use
 

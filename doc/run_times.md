@@ -95,7 +95,9 @@ value at the strobe, for the trial with the largest step of each kind:
 The counts follow from it: a coarse trial settles 20 ns (within 0.54 LSB, a quarter of the fine window's margin),
 a fine trial 25 ns (within 0.17 LSB), the first fine trial 35 ns after the return to sense mode, and the first
 coarse trial 30 ns after acquisition mode is entered. With one 5 ns strobe cycle a trial and three cycles for the
-reset synchroniser, DONE rises 232 ns after RST_N is released, against 423 ns with the 100 MHz search.
+reset synchroniser, DONE rose 232 ns after RST_N was released, against 423 ns with the 100 MHz search. The half
+cell's trial, the seventh, behind the quarter-LSB offset cell, adds one fine trial and its strobe cycle (30 ns),
+so DONE now rises 262 ns after release.
 
 | Count | 100 MHz | 200 MHz |
 |---|---|---|
@@ -133,7 +135,7 @@ in the search runs of the full sign-off run before this change. The prefix is 64
 free-running offset are both read over its last 6 ns. After DONE the deck waits 25 ns for the zero-step window,
 since the last code change comes 10 ns before DONE and the phase settles with a 5 ns time constant, then holds
 +500 and -500 aF for 30 ns each (at 5 fF only), and ends with 10 ns free-running for the implied null. A run is
-336 ns at 0 fF and 396 ns at 5 fF.
+366 ns at 0 fF and 426 ns at 5 fF with the seventh trial (336 and 396 ns before it).
 
 The sense bench keeps its 70 ns prefix. With 64 ns it read the same sensitivity but a lock range of 34.6 MHz in
 place of 33.2 MHz at tt (the whole `signoff run` of captrim.toml in the last table, against `signoff sim signoff/captrim.toml sense --corner tt`). Its
@@ -159,6 +161,7 @@ nodes, far below the 4 ps bound that the tanks need.
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone, seventh trial and passive mixers, installs and build included, with the 30-sample record running five searches at a time beside it (spec group 2019 s) | 33.9 min | not measured | `CI=true bash .ci/run` with HOME unset |
 | Whole `signoff run` of captrim.toml, mended bank, with the two planted faults (5 s) | 18.2 min | not measured | `signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone, mended bank, installs and build included | 17.7 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | Whole `signoff run` of captrim.toml, 200 MHz search | 15.5 min | 121 min | `/usr/bin/time -v signoff run signoff/captrim.toml` |
