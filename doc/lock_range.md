@@ -1,16 +1,36 @@
 # Lock range and sensitivity at every corner
 
-Written by `make lock-range` (scripts/record_runs.py) from `signoff sim signoff/captrim.toml sense --corner tt,slow,cold,fast --at tpre=120n -j 4 --out build/lock_range`, at commit 5c9a56b-dirty, on 2026-12-23.
+Written by `make lock-range` (scripts/record_doc.py) from `signoff sim records/lock_range.toml sense --samples 0 -j 4 --out build/records/lock-range`, at commit 5aba004, on 2026-12-23. signoff sim exited 0: every row that gates was met. A stretch row is printed and gates nothing. The table is signoff's own (spec/table.md of the run), copied.
 
-The plan's window for the sense lock range is 28 to 45 MHz over corners (R10); no row of the specification holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K taken from the detector's free-running shift across the +500 aF step, at the code the deck finds. The prefix is 120 ns here, against the 70 ns of the CI's run at tt: with 70 ns the sense bench's oscillators had not started at slow (2 mV at 60 ns) or cold (none at 70 ns), and both runs failed; they reach full swing by 100 ns.
+The sense bench at every corner with a 120 ns prefix (records/lock_range.toml), against the 70 ns of the CI's run at tt: with 70 ns the oscillators have not started at slow or cold. The plan's window for the lock range is 28 to 45 MHz over corners (R10); no locked row holds it. f_lock_mhz is K over the phase slope at the centre (R11), with K (k_khz_per_af) the detector's free-running shift across the +500 aF step, at the code the deck finds.
 
-Limits: f_lock_mhz at least 28 and at most 45.
+## signoff's table
 
-| run | f_det_mhz | code | null_code | residual_zero_deg | sens_deg_per_af | k_khz_per_af | f_lock_mhz | sens_asym_pct | result |
-|---|---|---|---|---|---|---|---|---|---|
-| tt tpre 120n | 8134 | 35 | 35.21 | 0.991 | 0.03467 | 18.06 | 30.31 | -0.08 | within limits |
-| slow tpre 120n | 7804 | 35 | 34.78 | -2.467 | 0.02671 | 16.22 | 35.12 | 1.03 | within limits |
-| cold tpre 120n | 7797 | 35 | 34.72 | -2.073 | 0.02279 | 16.6 | 42.02 | 1.39 | within limits |
-| fast tpre 120n | 8495 | 35 | 35.27 | 5.232 | 0.03867 | 21.62 | 32.65 | -0.18 | within limits |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| sensitivity over a +-500 aF step, extracted core | at least 0.02 | 0.03428 | deg/aF | tt | 0.03428 | 0.03428 | met on the schematic |
+| stretch sensitivity over a +-500 aF step, extracted core | at least 0.03 | 0.03428 | deg/aF | tt | 0.03428 | 0.03428 | met on the schematic (stretch) |
+| sense lock range, K over the phase slope at the centre, every corner, 120 ns prefix | at least 28, at most 45 | 26.805 | MHz | fast tpre=1.2e-07 | 26.805 | 44.324 | missed on the schematic (stretch) |
+| sensitivity over a +-500 aF step, every corner, 120 ns prefix (sensitivity names tt) | at least 0.02 | 0.02254 | deg/aF | cold tpre=1.2e-07 | 0.02254 | 0.0396 | met on the schematic (stretch) |
+| detector free-running shift per attofarad (K), every corner, 120 ns prefix | no limit | 19.7 | kHz/aF | tt tpre=1.2e-07 | 17.32 | 19.7 | measured on the schematic (stretch) |
 
-4 runs: 0 failed, 0 outside a limit.
+## Each value
+
+Every value that signoff read for a row, as it wrote them (spec/values.csv of the run).
+
+| row | where | value | unit |
+|---|---|---|---|
+| sensitivity | tt | 0.03428 | deg/aF |
+| sensitivity_stretch | tt | 0.03428 | deg/aF |
+| lock_range_corners | tt tpre=1.2e-07 | 33.766 | MHz |
+| lock_range_corners | slow tpre=1.2e-07 | 39.016 | MHz |
+| lock_range_corners | cold tpre=1.2e-07 | 44.324 | MHz |
+| lock_range_corners | fast tpre=1.2e-07 | 26.805 | MHz |
+| sensitivity_corners | tt tpre=1.2e-07 | 0.03392 | deg/aF |
+| sensitivity_corners | slow tpre=1.2e-07 | 0.02629 | deg/aF |
+| sensitivity_corners | cold tpre=1.2e-07 | 0.02254 | deg/aF |
+| sensitivity_corners | fast tpre=1.2e-07 | 0.0396 | deg/aF |
+| pull_corners | tt tpre=1.2e-07 | 19.7 | kHz/aF |
+| pull_corners | slow tpre=1.2e-07 | 17.74 | kHz/aF |
+| pull_corners | cold tpre=1.2e-07 | 17.32 | kHz/aF |
+| pull_corners | fast tpre=1.2e-07 | 18.16 | kHz/aF |
