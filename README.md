@@ -51,7 +51,7 @@ made outside CI. "Worst" is the worst value over the corners and samples that th
 | Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0343 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
 | Sensitivity after the search at 5 fF | 0.0336 deg/aF | at least 0.02 | tt | schematic |
 | Output per attofarad off chip (reported) | 129 uV/aF | none | tt | schematic |
-| Sense lock range, outside CI (`doc/lock_range.md`, 120 ns prefix) | {LOCKR} | plan: 28 to 45 MHz | tt, slow, cold, fast | schematic |
+| Sense lock range, outside CI (`doc/lock_range.md`, 120 ns prefix) | 26.8 to 44.3 MHz (fast below the plan's 28 MHz) | plan: 28 to 45 MHz | tt, slow, cold, fast | schematic |
 | Supply current | 3.89 mA | at most 8 mA | tt | schematic |
 | Tank swing after start-up from rest | 730 mVpp | at least 300 mVpp | slow | schematic |
 | Trim range above / below mid-code | 2.37 / 2.15 % | at least 2 % | every corner (worst at fast) | schematic |
@@ -83,7 +83,12 @@ while the bias and the multiplier's common mode still settle, and it is not the 
 in a probe run of the pair alone, which gives f_L = 28.5 MHz). The model's fit will take K and f_L from steady-state
 runs.
 
-The bank's wire loads come from a floorplan of the array (`doc/floorplan.md`). {CROSS} {TONE}
+The bank's wire loads come from a floorplan of the array (`doc/floorplan.md`). The corner crossings (`doc/crossings.md`) meet every
+binding row at the three crossed corners that the record adds; there the largest step reaches 369 aF with slow
+capacitors on fast MOS (the row names tt, where it is 329 aF), and the comparator resolves 200 uV or better at
+every corner. The sense bench's lock range (`doc/lock_range.md`, 120 ns prefix) is 33.8 MHz at tt, 39.0 at slow,
+44.3 at cold and 26.8 at fast, so the fast corner falls below the plan's 28 to 45 MHz window; those figures come
+from the sense bench's K taken across its step, not from steady-state runs. {TONE}
 
 The whole `.ci/run` took 33.9 minutes on 8 cores, with the 30-sample record running five searches at a time beside it
 (its spec group 2019 s); one search at slow with 5 fF costs more than the plan's 5 CPU
