@@ -88,7 +88,11 @@ binding row at the three crossed corners that the record adds; there the largest
 capacitors on fast MOS (the row names tt, where it is 329 aF), and the comparator resolves 200 uV or better at
 every corner. The sense bench's lock range (`doc/lock_range.md`, 120 ns prefix) is 33.8 MHz at tt, 39.0 at slow,
 44.3 at cold and 26.8 at fast, so the fast corner falls below the plan's 28 to 45 MHz window; those figures come
-from the sense bench's K taken across its step, not from steady-state runs. {TONE}
+from the sense bench's K taken across its step, not from steady-state runs. With the tone 10 MHz above or below the detector at tt the search
+still ends at code 32 (residual -0.02 and +0.004 deg). With the tone at 8155.3 MHz on a fast die (the tt
+detector's frequency before the quarter cell and the passive mixers; it is now 8133.0 MHz) neither oscillator
+locks and the search ends at code 5 (`doc/tone_cases.md`), which is why the tone scan (not built yet) runs a fresh
+search at each tone step.
 
 The whole `.ci/run` took 33.9 minutes on 8 cores, with the 30-sample record running five searches at a time beside it
 (its spec group 2019 s); one search at slow with 5 fF costs more than the plan's 5 CPU
