@@ -271,7 +271,7 @@ R33 and R35 belong to the drawn core and the model, which are not built yet; eac
        refuses a table with a run that was not measured. The old scripts, their tests and their cases are
        gone.
      - ``make crossings``, ``make mismatch-corners``, ``make lock-range``, ``make tone-cases`` and
-       ``make mismatch-spread``, each remade on this design ({RECORD_COMMIT}); ``tests/test_record_doc.py``.
+       ``make mismatch-spread``, each remade on this design (the commit is named in each doc); ``tests/test_record_doc.py``.
    * - R27
      - serious
      - The residual under mismatch passed by the draw, not by design. The multiplier's offset was 27 mV at 3
@@ -284,7 +284,8 @@ R33 and R35 belong to the drawn core and the model, which are not built yet; eac
        threshold nor a load's mismatch multiplies a DC current. The switches are 2/0.13 um behind 110 fF of
        gate coupling, and each tank sees 5.35 fF at 8.2 GHz, as before (5.31 fF). Three attempts are in
        ``doc/failures.md``.
-     - Row ``pd_offset`` (-2.09 to +1.84 mV at 3 sigma at tt in the pd bench run of this change; ``pd_gain`` at least 0.206 V/rad, at cold); ``doc/mismatch_spread.md`` (30 samples at tt and at cold).
+     - Row ``pd_offset`` (-2.09 to +1.84 mV at 3 sigma at tt in the pd bench run of this change; ``pd_gain`` at least 0.206 V/rad, at cold); ``doc/mismatch_spread.md``: over 30 samples the
+       residual's mean +- 3 sigma is -5.43 to +5.25 deg at tt and -4.59 to +4.97 deg at cold.
    * - R28
      - serious
      - The floorplan keeps each bit's units in adjacent rows, which is not interdigitated, so a gradient
