@@ -1,39 +1,87 @@
 # Residual under mismatch at every corner
 
-Written by `make mismatch-corners` (scripts/record_runs.py) from `signoff sim signoff/captrim.toml search --corner slow,cold,fast --samples 8 --at csb=0 -j 4 --out build/mismatch_corners`, at commit fdfce4c, on 2026-12-23.
+Written by `make mismatch-corners` (scripts/record_doc.py) from `signoff sim records/mismatch_corners.toml search --corner slow,fast -j 4 --out build/records/mismatch-corners`, at commit ea38781, on 2026-12-23. signoff sim exited 0: every row that gates was met. A stretch row is printed and gates nothing. The table is signoff's own (spec/table.md of the run), copied.
 
-Each corner's first row is its run without mismatch; samples 1 to 8 are the draws that CI runs at tt (residual_mismatch).
+The search bench with its locked rows moved to slow and fast, where the 8 mismatch samples of the CI's tt run (residual_mismatch) are drawn again with 0 fF (records/mismatch_corners.toml). The locked residual row gives each corner's run without mismatch. The same 8 samples at cold are the first 8 of the 30 in doc/mismatch_spread.md, and those at tt are the CI's.
 
-Limits: residual_deg at least -10 and at most 10.
+## signoff's table
 
-| run | code | null_code | code_error_lsb | residual_deg | offset_pre_ppm | lock_det_ppm | lock_ref_ppm | result |
-|---|---|---|---|---|---|---|---|---|
-| slow csb 0.0 | 32 | 31.93 | -0 | -0.035 | -51.6 | 1.3 | 2.4 | within limits |
-| slow csb 0.0 sample 1 | 32 | 31.41 | -0.71 | -6.069 | -415.4 | 0.4 | -7 | within limits |
-| slow csb 0.0 sample 2 | 31 | 30.96 | -0.01 | 0.256 | -727.6 | 5.3 | 3.3 | within limits |
-| slow csb 0.0 sample 3 | 33 | 33.28 | 0.25 | 2.587 | 899.4 | 3.7 | 4.6 | within limits |
-| slow csb 0.0 sample 4 | 33 | 32.43 | -0.58 | -5.288 | 301.7 | -1.2 | -7 | within limits |
-| slow csb 0.0 sample 5 | 32 | 31.88 | -0.15 | -0.985 | -82.3 | -3.8 | 2.5 | within limits |
-| slow csb 0.0 sample 6 | 32 | 31.88 | -0.27 | -1.712 | -87.5 | -0.2 | 0.1 | within limits |
-| slow csb 0.0 sample 7 | 32 | 31.66 | -0.34 | -2.976 | -237.7 | -2.2 | 1.4 | within limits |
-| slow csb 0.0 sample 8 | 32 | 32.38 | 0.49 | 4.772 | 264.1 | 2.1 | -0.5 | within limits |
-| cold csb 0.0 | 32 | 31.94 | 0.01 | 0.083 | -40.7 | 9.9 | -3.6 | within limits |
-| cold csb 0.0 sample 1 | 32 | 28.21 | -1.06 | -8.507 | -2656 | -1.2 | 4.8 | within limits |
-| cold csb 0.0 sample 2 | 31 | 31.44 | 0.04 | 0.972 | -392.5 | -1.8 | -3.6 | within limits |
-| cold csb 0.0 sample 3 | 33 | 33.98 | 0.73 | 7.195 | 1392 | 2.3 | -5.5 | within limits |
-| cold csb 0.0 sample 4 | 33 | 32.75 | -0.21 | -0.322 | 525.3 | -0.6 | -1.1 | within limits |
-| cold csb 0.0 sample 5 | 31 | 31.28 | 0.63 | 4.757 | -505.1 | 1 | 5.2 | within limits |
-| cold csb 0.0 sample 6 | 31 | 31.21 | 0.21 | 1.451 | -554 | 6 | -3.7 | within limits |
-| cold csb 0.0 sample 7 | 32 | 31.75 | -0.27 | -2.405 | -177.9 | -5 | -11.4 | within limits |
-| cold csb 0.0 sample 8 | 32 | 32.72 | 0.72 | 6.427 | 503.4 | -2.6 | 0.9 | within limits |
-| fast csb 0.0 | 32 | 32.02 | 0 | -0.056 | 13.8 | 1.5 | 1.6 | within limits |
-| fast csb 0.0 sample 1 | 33 | 32.61 | -0.46 | -0.242 | 427.7 | -0.7 | 4.4 | within limits |
-| fast csb 0.0 sample 2 | 31 | 30.8 | -0.22 | -3.543 | -844 | 0.1 | 4 | within limits |
-| fast csb 0.0 sample 3 | 31 | 31.64 | 0.78 | 3.804 | -251.7 | -1.5 | 0.3 | within limits |
-| fast csb 0.0 sample 4 | 31 | 31.05 | 0.17 | -1.785 | -665.5 | -1 | -2 | within limits |
-| fast csb 0.0 sample 5 | 34 | 32.92 | -0.75 | -5.342 | 644.9 | 1.8 | 1.9 | within limits |
-| fast csb 0.0 sample 6 | 35 | 34.07 | -0.82 | -3.436 | 1460 | 4.6 | 1.3 | within limits |
-| fast csb 0.0 sample 7 | 32 | 31.87 | -0.13 | -1.3 | -89.3 | 2.7 | 1.3 | within limits |
-| fast csb 0.0 sample 8 | 32 | 31.71 | -0.23 | -4.821 | -203.7 | -1.6 | -0.3 | within limits |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| detector-to-reference phase after the whole search, 0 and 5 fF sensing baseline | at least -10, at most 10 | -2.465 | deg | fast csb=5e-15 | -2.465 | 2.185 | met on the schematic |
+| detector-to-reference phase after the whole search, under mismatch at the code it settles to | at least -10, at most 10 | -2.972 | deg | fast csb=0.0 sample 1 | -2.972 | 1.415 | met on the schematic |
+| free-running detector-to-reference offset at mid-code before trim, under mismatch (reported) | no limit | -697.9 | ppm | slow csb=0.0 sample 1 | -697.9 | 975.5 | measured on the schematic (stretch) |
+| whole circuit: sensitivity over a +-500 aF step after its own search | at least 0.02 | 0.02633 | deg/aF | slow csb=5e-15 | 0.02633 | 0.03899 | met on the schematic |
+| whole circuit: filtered phase voltage off chip per attofarad (reported) | no limit | 70.003 | uV/aF | slow csb=5e-15 | 70.003 | 195.1 | measured on the schematic (stretch) |
+| supply current, the larger of search and sensing averages | at most 8 | 4.696 | mA | fast csb=5e-15 | 3.301 | 4.696 | met on the schematic |
+| detector-to-reference phase after the whole search at the typical corner, 0 and 5 fF sensing baseline | at least -10, at most 10 | -2.465 | deg | fast csb=5e-15 | -2.465 | 2.185 | met on the schematic |
+| detector-to-reference phase after the whole search, under mismatch, 0 fF, at slow and fast | at least -10, at most 10 | -2.972 | deg | fast csb=0.0 sample 1 | -2.972 | 1.415 | met on the schematic (stretch) |
 
-27 runs: 0 failed, 0 outside a limit.
+## Each value
+
+Every value that signoff read for a row, as it wrote them (spec/values.csv of the run).
+
+| row | where | value | unit |
+|---|---|---|---|
+| residual | slow csb=0.0 | 0.013 | deg |
+| residual | slow csb=5e-15 | 2.185 | deg |
+| residual | fast csb=0.0 | -0.023 | deg |
+| residual | fast csb=5e-15 | -2.465 | deg |
+| residual_mismatch | slow csb=0.0 sample 1 | -1.58 | deg |
+| residual_mismatch | slow csb=0.0 sample 2 | -2.52 | deg |
+| residual_mismatch | slow csb=0.0 sample 3 | 0.908 | deg |
+| residual_mismatch | slow csb=0.0 sample 4 | 1.386 | deg |
+| residual_mismatch | slow csb=0.0 sample 5 | 0.567 | deg |
+| residual_mismatch | slow csb=0.0 sample 6 | -0.901 | deg |
+| residual_mismatch | slow csb=0.0 sample 7 | 0.478 | deg |
+| residual_mismatch | slow csb=0.0 sample 8 | -1.674 | deg |
+| residual_mismatch | fast csb=0.0 sample 1 | -2.972 | deg |
+| residual_mismatch | fast csb=0.0 sample 2 | -1.422 | deg |
+| residual_mismatch | fast csb=0.0 sample 3 | -0.298 | deg |
+| residual_mismatch | fast csb=0.0 sample 4 | -0.239 | deg |
+| residual_mismatch | fast csb=0.0 sample 5 | -1.354 | deg |
+| residual_mismatch | fast csb=0.0 sample 6 | 1.189 | deg |
+| residual_mismatch | fast csb=0.0 sample 7 | 1.415 | deg |
+| residual_mismatch | fast csb=0.0 sample 8 | -0.374 | deg |
+| offset_before_trim | slow csb=0.0 sample 1 | -697.9 | ppm |
+| offset_before_trim | slow csb=0.0 sample 2 | 129.4 | ppm |
+| offset_before_trim | slow csb=0.0 sample 3 | 367.9 | ppm |
+| offset_before_trim | slow csb=0.0 sample 4 | -256.8 | ppm |
+| offset_before_trim | slow csb=0.0 sample 5 | 44.5 | ppm |
+| offset_before_trim | slow csb=0.0 sample 6 | 254.4 | ppm |
+| offset_before_trim | slow csb=0.0 sample 7 | 53.8 | ppm |
+| offset_before_trim | slow csb=0.0 sample 8 | -197.5 | ppm |
+| offset_before_trim | fast csb=0.0 sample 1 | -605.3 | ppm |
+| offset_before_trim | fast csb=0.0 sample 2 | -483.4 | ppm |
+| offset_before_trim | fast csb=0.0 sample 3 | 268.0 | ppm |
+| offset_before_trim | fast csb=0.0 sample 4 | -124.2 | ppm |
+| offset_before_trim | fast csb=0.0 sample 5 | 166.6 | ppm |
+| offset_before_trim | fast csb=0.0 sample 6 | 975.5 | ppm |
+| offset_before_trim | fast csb=0.0 sample 7 | 349.6 | ppm |
+| offset_before_trim | fast csb=0.0 sample 8 | 170.3 | ppm |
+| main_sensitivity | slow csb=5e-15 | 0.02633 | deg/aF |
+| main_sensitivity | fast csb=5e-15 | 0.03899 | deg/aF |
+| main_output | slow csb=5e-15 | 70.003 | uV/aF |
+| main_output | fast csb=5e-15 | 195.105 | uV/aF |
+| supply_current | slow csb=5e-15 | 3.301 | mA |
+| supply_current | fast csb=5e-15 | 4.696 | mA |
+| residual_tt | slow csb=0.0 | 0.013 | deg |
+| residual_tt | slow csb=5e-15 | 2.185 | deg |
+| residual_tt | fast csb=0.0 | -0.023 | deg |
+| residual_tt | fast csb=5e-15 | -2.465 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 1 | -1.58 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 2 | -2.52 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 3 | 0.908 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 4 | 1.386 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 5 | 0.567 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 6 | -0.901 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 7 | 0.478 | deg |
+| residual_mismatch_corners | slow csb=0.0 sample 8 | -1.674 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 1 | -2.972 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 2 | -1.422 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 3 | -0.298 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 4 | -0.239 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 5 | -1.354 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 6 | 1.189 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 7 | 1.415 | deg |
+| residual_mismatch_corners | fast csb=0.0 sample 8 | -0.374 | deg |
