@@ -45,7 +45,7 @@ made outside CI. "Worst" is the worst value over the corners and samples that th
 |---|---|---|---|---|
 | Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | -2.47 deg (fast, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
 | Residual under mismatch, 8 samples at 0 fF | 2.58 deg | within +-10 deg | tt | schematic |
-| The same samples at slow and fast, outside CI (`doc/mismatch_corners.md`) | {MMC} | within +-10 deg | slow, fast | schematic |
+| The same samples at slow and fast, outside CI (`doc/mismatch_corners.md`) | -2.97 deg (fast) | within +-10 deg | slow, fast | schematic |
 | Mean and 3 sigma of the residual over 30 samples, outside CI (`doc/mismatch_spread.md`) | tt: -5.43 to +5.25 deg (mean -0.09); cold: -4.59 to +4.97 deg (mean +0.19) | aim: within +-10 deg | tt, cold | schematic |
 | Offset before trim under mismatch (reported) | -611 to 403 ppm | none | tt | schematic |
 | Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0343 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
