@@ -94,8 +94,8 @@ detector's frequency before the quarter cell and the passive mixers; it is now 8
 locks and the search ends at code 5 (`doc/tone_cases.md`), which is why the tone scan (not built yet) runs a fresh
 search at each tone step.
 
-The whole `.ci/run` took 33.9 minutes on 8 cores, with the 30-sample record running five searches at a time beside it
-(its spec group 2019 s); one search at slow with 5 fF costs more than the plan's 5 CPU
+The whole `.ci/run` took 33.9 minutes on 8 cores with the 30-sample record running five searches at a time beside it
+(its spec group 2019 s), and 21.7 minutes alone in a fresh clone of commit e370b81 (spec group 1288 s); one search at slow with 5 fF costs more than the plan's 5 CPU
 minutes (`doc/run_times.md`).
 
 ## Use

@@ -161,6 +161,7 @@ nodes, far below the 4 ps bound that the tanks need.
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of e370b81, seventh trial and passive mixers, installs and build included, alone on 8 cores (spec group 1288 s) | 21.7 min | not measured | `CI=true bash .ci/run` with HOME unset |
 | `.ci/run` in a fresh clone, seventh trial and passive mixers, installs and build included, with the 30-sample record running five searches at a time beside it (spec group 2019 s) | 33.9 min | not measured | `CI=true bash .ci/run` with HOME unset |
 | Whole `signoff run` of captrim.toml, mended bank, with the two planted faults (5 s) | 18.2 min | not measured | `signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone, mended bank, installs and build included | 17.7 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
