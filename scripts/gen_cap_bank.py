@@ -1,14 +1,17 @@
 """Trim bank schematic generator.
 
 Writes xschem/cap_bank.sch: six binary bits, a half-LSB cell and a quarter-LSB
-offset cell, every unit's cmims as their own instances. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
+offset cell, every unit's cmims as their own instances. Each bit of more than one unit is
+two blocks of half its units, as the floorplan places them about the column's centre
+(scripts/floorplan.py): each block has its own switch, pulls and cascodes, and the two share
+the bit's gate resistor. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
 """
 import sys
 
 import floorplan
 
-# Unit coupling cap: smallest cmim
-CU = (1.14, 1.14)
+# Unit coupling cap: the smallest cmim that meets MIM.f
+CU = floorplan.CU
 # Switch finger width per cell; length
 SW_W = {'0': 1.6, '1': 2.0, '2': 2.0, '3': 2.0, '4': 2.0, '5': 2.0, 'H': 1.6, 'Q': 1.6}
 SW_L = 0.13
@@ -26,23 +29,25 @@ RG_UNIT_OHM = 100e3
 RHIGH_SQ = 1360.0                # ohm per square, typical
 RHIGH_HEAD = 2 * 80e-6 / 0.5e-6  # both heads, ohm, at w = 0.5 um
 # Wire loads from the floorplan of the bank array (R19): each switch node, each tank line
-FLOOR = floorplan.loads()
-WIRE_FF = {cell: d['total_ff'] for cell, d in FLOOR['node'].items()}
-TANK_FF = FLOOR['tank_ff']
+BLOCKS = floorplan.blocks()
 # Cx per cell (w, l) in um, fitted at tt for equal unit steps with the floorplan's wire;
 # bit 0 is at the smallest cmim and holds 0.09 fF more than its fit asks.
 # H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
 CX = {
-    '0': (1.14, 1.14),
-    '1': (1.16, 1.21),
-    '2': (1.2, 1.305),
-    '3': (1.21, 1.36),
-    '4': (1.24, 1.36),
-    '5': (1.255, 1.36),
-    'H': (2.355, 2.36),
-    'Q': (2.355, 5.71),
+    '0': (2.2, 1.14),
+    '1': (2.3, 1.14),
+    '2': (2.4, 1.14),
+    '3': (2.45, 1.14),
+    '4': (2.5, 1.14),
+    '5': (2.5, 1.14),
+    'H': (2.8, 2.75),
+    'Q': (2.8, 7.7),
 }
 CELLS = ['0', '1', '2', '3', '4', '5', 'H', 'Q']
+FLOOR = floorplan.loads(CX)
+WIRE_FF = {name: d['total_ff'] for name, d in FLOOR['node'].items()}
+TANK_NODE_FF = {name: d['tank_ff'] for name, d in FLOOR['node'].items()}
+TANK_FF = FLOOR['tank_ff']
 OFFSET = {'H': ('HALF', 'half cell', 'half a step'), 'Q': ('QUARTER', 'quarter cell', 'a quarter step')}
 ROW = 400
 PITCH = 160
@@ -114,7 +119,7 @@ class Sheet:
         self.label(x, y + 30, minus, 0)
 
 
-def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
+def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF, tank_node=TANK_NODE_FF):
     sh = Sheet()
     pins = [('iopin', 'P'), ('iopin', 'N')] + [('ipin', f'B{k}') for k in range(6)] + \
         [('ipin', 'HALF'), ('ipin', 'QUARTER'), ('iopin', 'VDD'), ('iopin', 'VSS')]
@@ -123,8 +128,9 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
     sh.text(0, -680, 'Switched-capacitor trim bank', 0.4)
     sh.text(0, -620, 'Written by scripts/gen_cap_bank.py.')
     sh.text(0, -590, 'Unit: Cu from the tank node, Cx to VSS on the switch node; step Cu^2/(2(Cu+Cs)), '
-            'Cs the whole switch node, about 0.325 fF diff at tt.')
-    sh.text(0, -560, 'Every cmim is its own instance so each draws its own mismatch.')
+            'Cu with the tank line over its plate, Cs the whole switch node, about 0.325 fF diff at tt.')
+    sh.text(0, -560, 'Every cmim is its own instance so each draws its own mismatch. Bits of more than one unit are '
+            'two blocks (a, b) placed about the column centre, each with its own switch (floorplan, R28).')
     sh.text(0, -530, 'Off bit: PMOS pulls its switch nodes to VDD, reverse-biasing the junctions; '
             'on bit: NMOS holds them at VSS.')
     sh.text(0, -500, 'Pull devices have one finger a unit, so every bit holds the same parasitic per unit and '
@@ -141,43 +147,50 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF):
         sh.cap(-30, 100, 'CTN', 'N', 'VSS', c=tank)
         sh.text(-200, 160, f'tank lines: {tank:.3g} fF each, from the floorplan (R19)')
     for r, cell in enumerate(CELLS):
-        y0 = -300 + ROW * r
         n = units(cell)
         port = gate(cell)
         g = f'G{cell}'
-        sp, sn = f'SP{cell}', f'SN{cell}'
-        mp, mn = f'MP{cell}', f'MN{cell}'
         lg = rg_len(cell)
+        y0 = -300 + 2 * ROW * r
         sh.res(-100, y0 + 150, f'RG{cell}', port, g, RG_W, lg)
         sh.text(-280, y0 + 200, f'gate: rhigh {RG_W:g} x {lg:g} um, {RG_UNIT_OHM / n / 1e3:.3g} kohm for {n} unit(s)')
-        sh.mos(NMOS, 100, y0, f'MS{cell}', sw_w[cell] * n, SW_L, n, 'sg13_lv_nmos', sp, g, sn, 'VSS')
-        what = OFFSET[cell][1] if cell in OFFSET else f'bit {cell}'
-        sh.text(145, y0 - 10, f'{what} switch: {n} finger(s) of {sw_w[cell]:g} um, bank Q at code 63 about 40 at slow')
-        npu = n if pu.get('scale') else 1
-        npd = n if pd.get('scale') else 1
-        npc = n if pc.get('scale') else 1
-        sh.mos(PMOS, 100, y0 + 150, f'MUP{cell}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sp, g, 'VDD', 'VDD')
-        sh.mos(PMOS, 250, y0 + 150, f'MUN{cell}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sn, g, 'VDD', 'VDD')
-        sh.text(295, y0 + 140, 'pull-up: l=1 um channel isolates its gate, node Q above 40; 90 % in 5 ns at slow behind the gate resistor')
-        sh.mos(NMOS, 100, y0 + 260, f'MDP{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', mp, g, 'VSS', 'VSS')
-        sh.mos(NMOS, 250, y0 + 260, f'MDN{cell}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', mn, g, 'VSS', 'VSS')
-        sh.mos(NMOS, 400, y0 + 260, f'MCP{cell}', pc['w'] * npc, pc['l'], npc, 'sg13_lv_nmos', sp, 'VDD', mp, 'VSS')
-        sh.mos(NMOS, 550, y0 + 260, f'MCN{cell}', pc['w'] * npc, pc['l'], npc, 'sg13_lv_nmos', sn, 'VDD', mn, 'VSS')
-        sh.text(100, y0 + 305, 'pull-down: on only where the switch shorts the node differentially, so costs no Q')
-        sh.text(100, y0 + 330, 'cascode, gate at VDD, as wide: holds the pull-down below VDD - Vt while the node rides '
-                'above VDD')
-        if wire:
-            sh.cap(550, y0, f'CWP{cell}', sp, 'VSS', c=wire[cell])
-            sh.cap(620, y0, f'CWN{cell}', sn, 'VSS', c=wire[cell])
-            sh.text(500, y0 + 50, f'wire {wire[cell]:.3g} fF, strip and run from the floorplan (R19)')
         w, l = cx[cell]
-        sh.text(700, y0 - 80, f'Cx {w:g} x {l:g} um' + (f': {OFFSET[cell][2]}' if cell in OFFSET else ''))
-        for i in range(n):
-            x = 700 + PITCH * i
-            sh.cap(x, y0, f'CUP{cell}_{i}', 'P', sp, *CU)
-            sh.cap(x, y0 + 90, f'CXP{cell}_{i}', sp, 'VSS', w, l)
-            sh.cap(x + 70, y0, f'CUN{cell}_{i}', 'N', sn, *CU)
-            sh.cap(x + 70, y0 + 90, f'CXN{cell}_{i}', sn, 'VSS', w, l)
+        what = OFFSET[cell][1] if cell in OFFSET else f'bit {cell}'
+        sh.text(700, y0 - 80, f'{what}: Cx {w:g} x {l:g} um' + (f', {OFFSET[cell][2]}' if cell in OFFSET else ''))
+        for b, (name, bit, nb) in enumerate([blk for blk in BLOCKS if blk[1] == cell]):
+            yb = y0 + ROW * b
+            sp, sn = f'SP{name}', f'SN{name}'
+            mp, mn = f'MP{name}', f'MN{name}'
+            sh.mos(NMOS, 100, yb, f'MS{name}', sw_w[cell] * nb, SW_L, nb, 'sg13_lv_nmos', sp, g, sn, 'VSS')
+            sh.text(145, yb - 10, f'block {name} switch: {nb} finger(s) of {sw_w[cell]:g} um, bank Q at code 63 '
+                    'about 40 at slow')
+            npu = nb if pu.get('scale') else 1
+            npd = nb if pd.get('scale') else 1
+            npc = nb if pc.get('scale') else 1
+            sh.mos(PMOS, 100, yb + 150, f'MUP{name}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sp, g, 'VDD', 'VDD')
+            sh.mos(PMOS, 250, yb + 150, f'MUN{name}', pu['w'] * npu, pu['l'], npu, 'sg13_lv_pmos', sn, g, 'VDD', 'VDD')
+            sh.text(295, yb + 140, 'pull-up: l=1 um channel isolates its gate, node Q above 40; 90 % in 5 ns at slow '
+                    'behind the gate resistor')
+            sh.mos(NMOS, 100, yb + 260, f'MDP{name}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', mp, g, 'VSS', 'VSS')
+            sh.mos(NMOS, 250, yb + 260, f'MDN{name}', pd['w'] * npd, pd['l'], npd, 'sg13_lv_nmos', mn, g, 'VSS', 'VSS')
+            sh.mos(NMOS, 400, yb + 260, f'MCP{name}', pc['w'] * npc, pc['l'], npc, 'sg13_lv_nmos', sp, 'VDD', mp, 'VSS')
+            sh.mos(NMOS, 550, yb + 260, f'MCN{name}', pc['w'] * npc, pc['l'], npc, 'sg13_lv_nmos', sn, 'VDD', mn, 'VSS')
+            sh.text(100, yb + 305, 'pull-down: on only where the switch shorts the node differentially, so costs no Q')
+            sh.text(100, yb + 330, 'cascode, gate at VDD, as wide: holds the pull-down below VDD - Vt while the node '
+                    'rides above VDD')
+            if wire:
+                sh.cap(550, yb, f'CWP{name}', sp, 'VSS', c=wire[name])
+                sh.cap(620, yb, f'CWN{name}', sn, 'VSS', c=wire[name])
+                sh.cap(550, yb + 120, f'CTP{name}', 'P', sp, c=tank_node[name])
+                sh.cap(620, yb + 120, f'CTN{name}', 'N', sn, c=tank_node[name])
+                sh.text(500, yb + 50, f'wire {wire[name]:.3g} fF to VSS and {tank_node[name]:.3g} fF from the tank line, '
+                        'from the floorplan (R19)')
+            for i in range(nb):
+                x = 700 + PITCH * i
+                sh.cap(x, yb, f'CUP{name}_{i}', 'P', sp, *CU)
+                sh.cap(x, yb + 90, f'CXP{name}_{i}', sp, 'VSS', w, l)
+                sh.cap(x + 70, yb, f'CUN{name}_{i}', 'N', sn, *CU)
+                sh.cap(x + 70, yb + 90, f'CXN{name}_{i}', sn, 'VSS', w, l)
     return '\n'.join(sh.lines) + '\n'
 
 

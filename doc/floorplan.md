@@ -2,18 +2,25 @@
 
 Written by scripts/floorplan.py (`make floorplan`); the plan and the coefficients are in its docstring. These are estimates from line lengths, before the array is drawn; the loads go into xschem/cap_bank.sch through scripts/gen_cap_bank.py.
 
-- Unit cell: 6.23 um wide, row pitch 2.81 um (3.91 um for the half cell, 7.15 um for the quarter cell)
-- Array: columns R_P, R_N, D_N, D_P; 24.9 x 188.1 um
-- Switch-node run to its switch: 3.11 um of Metal2 under a Metal4 VSS shield, plus a via stack (0.05 fF)
-- Tank line, each of the four: 188.1 um of TopMetal2 over the array and a 20 um lead: 20.25 fF
+- Unit: 7.09 um wide, row pitch 2.00 um (8.40 um for the half and quarter cells)
+- Column order from the foot: dummy, 5a, 4a, 3a, 2a, 1a, H, 0, Q, 1b, 2b, 3b, 4b, 5b, dummy; 12 boundaries, each a 0.5 um grounded Metal5 strip 0.6 um from both plates
+- Array: columns R_P, R_N | axis | D_N, D_P with a 14 um device strip in each bank; 59.4 x 177.4 um (active column 171.0 um)
+- Switch-node run into the device strip: 2 um of Metal2 plus a via stack (0.05 fF)
+- Tank line, each of the four: 16.22 fF to ground (over strips 0.42, beside the VSS line 13.98, lead 1.82); 1.84 fF between a bank's P and N lines
+- Between bits: 17.2 aF a boundary (neighbouring runs); the worst code puts 206 aF on off nodes in all (code 20), the same in every unit step to within that
 
-| cell | units | strip (um) | plate (fF) | run (fF) | switch node (fF) | per unit (fF) |
-|---|---|---|---|---|---|---|
-| 5 | 32 | 89.9 | 8.946 | 0.312 | 9.259 | 0.289 |
-| 4 | 16 | 45.0 | 4.473 | 0.312 | 4.785 | 0.299 |
-| 3 | 8 | 22.5 | 2.237 | 0.312 | 2.549 | 0.319 |
-| 2 | 4 | 11.2 | 1.118 | 0.312 | 1.431 | 0.358 |
-| 1 | 2 | 5.6 | 0.559 | 0.312 | 0.871 | 0.436 |
-| 0 | 1 | 2.8 | 0.280 | 0.312 | 0.592 | 0.592 |
-| H | 1 | 3.9 | 0.389 | 0.312 | 0.701 | 0.701 |
-| Q | 1 | 7.2 | 0.711 | 0.312 | 1.024 | 1.024 |
+| block | units | plate (um) | plate (fF) | strips (fF) | VSS line (fF) | run (fF) | node load (fF) | tank to node (fF) |
+|---|---|---|---|---|---|---|---|---|
+| 5a | 16 | 32.6 | 3.444 | 1.213 | 6.412 | 0.207 | 11.277 | 5.682 |
+| 4a | 8 | 16.6 | 1.754 | 1.213 | 3.283 | 0.207 | 6.457 | 2.901 |
+| 3a | 4 | 8.6 | 0.909 | 1.213 | 1.728 | 0.207 | 4.057 | 1.511 |
+| 2a | 2 | 4.6 | 0.486 | 1.213 | 0.946 | 0.207 | 2.852 | 0.816 |
+| 1a | 1 | 2.6 | 0.275 | 1.213 | 0.555 | 0.207 | 2.250 | 0.469 |
+| H | 1 | 4.0 | 0.417 | 1.213 | 0.684 | 0.207 | 2.522 | 0.469 |
+| 0 | 1 | 2.6 | 0.275 | 1.213 | 0.560 | 0.207 | 2.255 | 0.469 |
+| Q | 1 | 8.9 | 0.940 | 1.213 | 1.361 | 0.207 | 3.722 | 0.469 |
+| 1b | 1 | 2.6 | 0.275 | 1.213 | 0.555 | 0.207 | 2.250 | 0.469 |
+| 2b | 2 | 4.6 | 0.486 | 1.213 | 0.946 | 0.207 | 2.852 | 0.816 |
+| 3b | 4 | 8.6 | 0.909 | 1.213 | 1.728 | 0.207 | 4.057 | 1.511 |
+| 4b | 8 | 16.6 | 1.754 | 1.213 | 3.283 | 0.207 | 6.457 | 2.901 |
+| 5b | 16 | 32.6 | 3.444 | 1.213 | 6.412 | 0.207 | 11.277 | 5.682 |
