@@ -82,7 +82,7 @@ ROW_MIM_L = 1.40
 # Offset cells' row: the quarter cell's Cx, the tallest, sets it for both. Under the tank
 # line an offset cell's plate is cut back to one unit's (the Cu and its enclosure), so the
 # tank line couples to it as to one unit.
-OFFSET_MIM_L = 7.8
+OFFSET_MIM_L = 6.6
 # Boundary between blocks: gap, grounded Metal5 strip, gap
 BOUND_GAP = 0.6
 BOUND_STRIP = 0.5

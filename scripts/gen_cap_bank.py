@@ -30,18 +30,19 @@ RHIGH_SQ = 1360.0                # ohm per square, typical
 RHIGH_HEAD = 2 * 80e-6 / 0.5e-6  # both heads, ohm, at w = 0.5 um
 # Wire loads from the floorplan of the bank array (R19): each switch node, each tank line
 BLOCKS = floorplan.blocks()
-# Cx per cell (w, l) in um, fitted at tt for equal unit steps with the floorplan's wire;
-# bit 0 is at the smallest cmim and holds 0.09 fF more than its fit asks.
+# Cx per cell (w, l) in um, fitted at tt for equal unit steps (328 aF) with the floorplan's
+# wire: the tank line over each plate adds ~0.35 fF a unit to Cu, so each unit's switch node
+# holds ~7 fF; 1.14 um tall and wide, so the rows stay 2 um.
 # H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
 CX = {
-    '0': (2.2, 1.14),
-    '1': (2.3, 1.14),
-    '2': (2.4, 1.14),
-    '3': (2.45, 1.14),
-    '4': (2.5, 1.14),
-    '5': (2.5, 1.14),
-    'H': (2.8, 2.75),
-    'Q': (2.8, 7.7),
+    '0': (1.755, 1.14),
+    '1': (1.595, 1.14),
+    '2': (2.07, 1.14),
+    '3': (2.285, 1.14),
+    '4': (2.4, 1.14),
+    '5': (2.455, 1.14),
+    'H': (2.8, 2.91),
+    'Q': (2.8, 6.55),
 }
 CELLS = ['0', '1', '2', '3', '4', '5', 'H', 'Q']
 FLOOR = floorplan.loads(CX)

@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'scripts'))
 import floorplan  # noqa: E402
+import gen_cap_bank  # noqa: E402
 
 
 def test_plate_known_answer():
@@ -14,39 +15,70 @@ def test_plate_known_answer():
 
 
 def test_run_known_answer():
-    # 3.0 um of 0.5 um Metal2 under a Metal4 shield: 23.122 aF/um2 and 36.335 aF/um a side
-    assert abs(floorplan.run_ff(3.0) - (23.122 * 0.5 * 3 + 36.335 * 6) * 1e-3) < 1e-9
+    # 3.0 um of 0.5 um Metal2 over the substrate: 18.180 aF/um2 and 34.798 aF/um a side
+    assert abs(floorplan.run_ff(3.0) - (18.180 * 0.5 * 3 + 34.798 * 6) * 1e-3) < 1e-9
+
+
+def test_sidewall_known_answer():
+    # Metal5 plate edge 7.09 um long, 0.6 um from a grounded strip: 53.129 / (0.6 + 0.021) aF/um
+    assert abs(floorplan.sidewall_ff('m5', 7.09, 0.6) - 0.6066) < 1e-3
+    # TopMetal1 at 1.64 um: 162.172 / (1.64 + 0.343) aF/um, ten times Metal5's at 0.6 um per um
+    assert abs(floorplan.sidewall_ff('tm1', 1.0, 1.64) - 0.08178) < 1e-4
 
 
 def test_unit_cell_rules():
     width, pitch, offset = floorplan.unit_cell()
-    # Cu and the offset cells' Cx, each under a 1.64 um TopMetal1 line 1.64 um apart, inside 0.6 um of Metal5
-    assert abs(width - (0.6 + 0.57 + 3.28 + 2.355 / 2 + 0.6)) < 1e-9
-    assert abs(pitch - (1.37 + 1.2 + 0.24)) < 1e-9
-    # the quarter cell's Cx is the tallest, as wide as the half cell's
-    assert offset['Q'] > offset['H'] > pitch
-    assert abs(offset['Q'] - (floorplan.CX_H['Q'] + 1.2 + 0.24)) < 1e-9
+    # Cx (2.8 um) under a 2.92 um VSS line, 1.64 um from the 1.64 um tank line over Cu, 0.6 um of Metal5 round both
+    assert abs(width - (0.6 + 1.4 + (1.46 + 1.64 + 0.82) + 0.57 + 0.6)) < 1e-9
+    assert abs(pitch - (1.40 + 0.6)) < 1e-9
+    assert abs(offset - (floorplan.OFFSET_MIM_L + 0.6)) < 1e-9
+
+
+def test_blocks_mirror_about_bit_0():
+    bl = floorplan.blocks()
+    names = [n for n, _, _ in bl]
+    assert names == ['5a', '4a', '3a', '2a', '1a', 'H', '0', 'Q', '1b', '2b', '3b', '4b', '5b']
+    centre = names.index('0')
+    for i, (name, bit, n) in enumerate(bl):
+        mate = bl[2 * centre - i]
+        assert mate[1] == bit or {bit, mate[1]} == {'H', 'Q'}
+        assert mate[2] == n
+    # 63 units of the bits and one each for the offset cells
+    assert sum(n for _, _, n in bl) == 65
+    assert sum(n for _, bit, n in bl if bit == '5') == 32
+
+
+def test_code_coupling_counts_differing_neighbours():
+    # with 1 fF a boundary, the worst state has all 12 boundaries between on and off nodes:
+    # bits 5..1 alternate and bit 0 follows bit 1, H and Q the other way; code 20 is the first
+    assert floorplan.code_coupling(1.0) == (12.0, 20)
+    assert floorplan.code_coupling(0.0) == (0.0, 0)
 
 
 def test_loads_follow_the_units():
-    f = floorplan.loads()
+    f = floorplan.loads(gen_cap_bank.CX)
     node = f['node']
-    # a wider bit carries more wire in all, less per unit (its run is shared)
-    assert node['5']['total_ff'] > node['4']['total_ff'] > node['0']['total_ff']
-    assert node['5']['total_ff'] / 32 < node['0']['total_ff']
-    # 63 unit rows and the two offset cells' taller rows make the array's height
-    w, h = f['array_um']
-    assert abs(h - (63 * f['pitch_um'] + f['pitch_half_um'] + f['pitch_quarter_um'])) < 1e-9
-    # each offset cell's node holds its own, longer strip
-    assert node['Q']['strip_um'] > node['H']['strip_um'] > node['0']['strip_um']
-    # the tank line grows with the array: about 0.1 fF/um of TopMetal2 over it
-    assert 15 < f['tank_ff'] < 25
+    # a wider block carries more wire in all, less per unit
+    assert node['5a']['total_ff'] > node['4a']['total_ff'] > node['0']['total_ff']
+    assert node['5a']['total_ff'] / 16 < node['0']['total_ff']
+    # the two blocks of a bit see the same wire
+    for k in '12345':
+        assert abs(node[k + 'a']['total_ff'] - node[k + 'b']['total_ff']) < 1e-12
+    # an offset cell's plate is cut back to one unit under the tank line
+    assert abs(node['Q']['tank_ff'] - node['0']['tank_ff']) < 1e-12
+    assert node['Q']['plate_um'] > node['H']['plate_um'] > node['0']['plate_um']
+    # the column: 63 unit rows, two offset rows, 12 boundaries, less a MIM space and plus enclosures per block
+    active, whole = floorplan.column_len()
+    w, pitch, offset = floorplan.unit_cell()
+    want = 63 * pitch + 2 * offset + 13 * (1.2 - 0.6) + 12 * 1.7
+    assert abs(active - want) < 1e-9
+    assert 10 < f['tank_ff'] < 25
 
 
-def test_offset_cells_fit_their_rows():
-    # the generator's Cx of each offset cell fits the floorplan's row for it
-    import gen_cap_bank
-    for cell in ('H', 'Q'):
-        w, l = gen_cap_bank.CX[cell]
-        assert w <= floorplan.CX_MAX_W[cell] + 1e-9
-        assert l <= floorplan.CX_H[cell] + 1e-9
+def test_cmims_fit_their_rows_and_rules():
+    for cell, (w, l) in gen_cap_bank.CX.items():
+        assert w * l >= floorplan.MIM_AREA_MIN
+        assert min(w, l) >= floorplan.MIM_MIN
+        assert w <= floorplan.CX_W_MAX + 1e-9
+        assert l <= (floorplan.OFFSET_MIM_L if cell in floorplan.OFFSET else floorplan.ROW_MIM_L) + 1e-9
+    assert gen_cap_bank.CU[0] * gen_cap_bank.CU[1] >= floorplan.MIM_AREA_MIN

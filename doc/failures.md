@@ -133,3 +133,12 @@ capacitance in vectors made before the first analysis, which stay in the constan
 ## Seventh trial longer than planned
 The half cell's trial was planned at 25 ns, but a fine trial is the settle count (5 cycles) plus its strobe
 cycle at 200 MHz, so the trial costs 30 ns and DONE rises 262 ns after release, not 257.
+
+## Unit cmim under the kit's smallest MIM area
+The trim bank's unit Cu, 1.14 x 1.14 um, is the smallest MIM width but 1.2996 um2, under MIM.f's 1.30 um2: a
+first DRC run of one unit in KLayout's deck flagged it, along with the cmim PCell's TopMetal1 (1.26 um, under
+TM1.a's 1.64 um). Cu is now 1.14 x 1.15 um, and its top plate is part of the 1.64 um tank line that runs over the
+column. That line lies over each unit's plate outside the MIM and adds about 0.36 fF a unit to Cu, so each switch
+node was refitted to about 7 fF (Cx 1.6 to 2.5 um wide, 1.14 um tall, from scripts/floorplan.py's loads): the
+bank's capacitance at code 32 rose from 69.0 to 79.4 fF diff, and the fixed cmim went from 6.09 to 5.8 um a side
+to hold f0 (8233.4 MHz at tt against 8232.9).
