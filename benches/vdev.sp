@@ -100,7 +100,11 @@ foreach osc d r
   save v(xilo.xo{$osc}.tail) v(xilo.xo{$osc}.ss) v(xilo.xo{$osc}.sa) v(xilo.xo{$osc}.xa)
   save v(xilo.xo{$osc}.vbp) v(xilo.xo{$osc}.vls)
   foreach k 0 1 2 3 4 5 h q
-    save v(xilo.xb{$osc}.sp{$k}) v(xilo.xb{$osc}.sn{$k}) v(xilo.xb{$osc}.g{$k})
+    save v(xilo.xb{$osc}.g{$k})
+  end
+* Every block's nodes: bits 1 to 5 are two blocks each (a and b), the others one
+  foreach k 0 1a 1b 2a 2b 3a 3b 4a 4b 5a 5b h q
+    save v(xilo.xb{$osc}.sp{$k}) v(xilo.xb{$osc}.sn{$k})
     save v(xilo.xb{$osc}.mp{$k}) v(xilo.xb{$osc}.mn{$k})
   end
 end
@@ -162,17 +166,33 @@ end
 * Both banks, every device at its own terminals, the gate behind the cell's resistor:
 * switch, pull-ups from VDD, cascodes from VDD, pull-downs to VSS
 foreach bank bd br
-  foreach k 0 1 2 3 4 5 h q
-    let sp = v(xilo.x{$bank}.sp{$k})
-    let sn = v(xilo.x{$bank}.sn{$k})
-    let mp = v(xilo.x{$bank}.mp{$k})
-    let mn = v(xilo.x{$bank}.mn{$k})
-    let g = v(xilo.x{$bank}.g{$k})
+* bit 0, the half and the quarter cell: one block each
+  foreach blk 0 h q
+    let g = v(xilo.x{$bank}.g{$blk})
+    let sp = v(xilo.x{$bank}.sp{$blk})
+    let sn = v(xilo.x{$bank}.sn{$blk})
+    let mp = v(xilo.x{$bank}.mp{$blk})
+    let mn = v(xilo.x{$bank}.mn{$blk})
     let vss = 0 * sp
     let vall = hi2(vall, span3(sp, g, sn))
     let vall = hi2(vall, hi2(span3(sp, g, v(VDD)), span3(sn, g, v(VDD))))
     let vall = hi2(vall, hi2(span3(sp, v(VDD), mp), span3(sn, v(VDD), mn)))
     let vall = hi2(vall, hi2(span3(mp, g, vss), span3(mn, g, vss)))
+  end
+* bits 1 to 5: blocks a and b, one gate line
+  foreach k 1 2 3 4 5
+    let g = v(xilo.x{$bank}.g{$k})
+    foreach s a b
+      let sp = v(xilo.x{$bank}.sp{$k}{$s})
+      let sn = v(xilo.x{$bank}.sn{$k}{$s})
+      let mp = v(xilo.x{$bank}.mp{$k}{$s})
+      let mn = v(xilo.x{$bank}.mn{$k}{$s})
+      let vss = 0 * sp
+      let vall = hi2(vall, span3(sp, g, sn))
+      let vall = hi2(vall, hi2(span3(sp, g, v(VDD)), span3(sn, g, v(VDD))))
+      let vall = hi2(vall, hi2(span3(sp, v(VDD), mp), span3(sn, v(VDD), mn)))
+      let vall = hi2(vall, hi2(span3(mp, g, vss), span3(mn, g, vss)))
+    end
   end
 end
 
