@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
+.PHONY: all netlists sim test check clean layout-bank step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
 
 all: netlists rtl
 
@@ -50,6 +50,21 @@ check: all test
 
 clean:
 	rm -rf build
+
+# Layout: the trim bank's cell (layout/cap_bank.py), and the schematic LVS compares it with:
+# the netlist without its cparasitic wire-load estimates, which LVS refuses as ideal elements
+KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout-bank: build/layout/cap_bank.gds build/lvs/cap_bank.spice
+
+build/layout/cap_bank.gds: layout/cap_bank.py scripts/floorplan.py build/xschem/cap_bank.spice
+	@mkdir -p build/layout
+	klayout -zz -r layout/cap_bank.py
+
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
 
 # Logic build rules
 -include rtl/rtl.mk
