@@ -88,7 +88,7 @@ BOUND_GAP = 0.6
 BOUND_STRIP = 0.5
 # Device strip between a bank's P and N columns, and the switch-node run into it
 DEV_W = 14.0
-RUN_UM = 2.0
+RUN_UM = 6.0     # as drawn (layout/cap_bank.py): plate's via stack to the switch's drain bar in the strip centre
 RUN_W = 0.5
 # Axis between the banks: gap, grounded Metal5 strip, gap
 AXIS_GAP = 1.0
