@@ -216,21 +216,21 @@ VSS_L = (X_CX - fp.VSS_W / 2, X_CX + fp.VSS_W / 2)
 ROW_ENC = fp.M5_ENC_MIM + fp.ROW_MIM_L / 2     # plate end to the first row's centre
 
 # device strip, P side (x < 0), |x| of the columns
-XP = 4.75           # MUP Activ inner edge
-XN = 2.8            # MCP/MDP Activ inner edge
-NTAP_X = (6.6, 5.6)
-NW_X = (6.9, 3.9)
-PTAP_X = (3.6, 2.6)
-VDD_RAIL = (6.5, 5.7)
-VSS_RAIL = (3.95, 3.15)
+XP = 4.75           # MUP Activ inner edge: its drain-bar landing 0.25 um (Mn.b) from the VSS via stack
+XN = 2.8            # MCP/MDP Activ inner edge: their MP bar 0.7 um clear of the switch's drain bar
+NTAP_X = (6.6, 5.6)     # 1 um wide (the ntap1's nBuLay meets NBL.a), Metal1 onto MUP's source bar
+NW_X = (6.9, 3.9)       # one NWell along the column; 0.31 um (NW.d) short of the NMOS Activ
+PTAP_X = (3.6, 2.6)     # 0.3 um from the NWell (NW.f 0.24), one a block (LU.b 20 um)
+VDD_RAIL = (6.5, 5.7)   # Metal4 over the ntaps
+VSS_RAIL = (3.95, 3.15)  # Metal4 over MDP's source bars and the ptaps
 X_VDD = 6.1
-X_PLATE_VIA = X_IN + 0.3
+X_PLATE_VIA = X_IN + 0.3    # plate's via stack, clear of the Cu's MIM (0.3 um inside the plate edge)
 RUN_W = fp.RUN_W
 GATE_X = [-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75]   # Metal3 gate lines
 GATE_W = 0.26
 LINE_OF = {'5': 0, '3': 1, '1': 2, 'H': 3, 'Q': 4, '2': 5, '0': 6, '4': 7}
 
-Y_FOOT = 32.5       # the foot dummy row's plate starts here; the gate resistors lie below
+Y_FOOT = 32.5       # the foot dummy row's plate starts here; the gate resistors (30.78 um at most) lie below
 
 
 def block_layout():
