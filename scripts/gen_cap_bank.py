@@ -32,15 +32,16 @@ RHIGH_HEAD = 2 * 80e-6 / 0.5e-6  # both heads, ohm, at w = 0.5 um
 BLOCKS = floorplan.blocks()
 # Cx per cell (w, l) in um, fitted at tt for equal unit steps (328 aF) with the floorplan's
 # wire: the tank line over each plate adds ~0.35 fF a unit to Cu, so each unit's switch node
-# holds ~7 fF; 1.14 um tall and wide, so the rows stay 2 um.
+# holds ~7 fF; 1.14 um tall and wide, so the rows stay 2 um. Sides in 10 nm steps, so the PCell's
+# centred vias stay on the 5 nm grid.
 # H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
 CX = {
-    '0': (1.755, 1.14),
-    '1': (1.595, 1.14),
+    '0': (1.76, 1.14),
+    '1': (1.6, 1.14),
     '2': (2.07, 1.14),
-    '3': (2.285, 1.14),
+    '3': (2.29, 1.14),
     '4': (2.4, 1.14),
-    '5': (2.455, 1.14),
+    '5': (2.46, 1.14),
     'H': (2.8, 2.91),
     'Q': (2.8, 6.55),
 }
@@ -128,7 +129,7 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF, tan
         sh.lines.append(f'C {{{kind}.sym}} -200 {-400 + 30 * i} 0 0 {{name=p{i} lab={net}}}')
     sh.text(0, -680, 'Switched-capacitor trim bank', 0.4)
     sh.text(0, -620, 'Written by scripts/gen_cap_bank.py.')
-    sh.text(0, -590, 'Unit: Cu from the tank node, Cx to VSS on the switch node; step Cu^2/(2(Cu+Cs)), '
+    sh.text(0, -590, 'Unit: Cu from the tank node, Cx from the switch node to VSS (top plate on VSS, as drawn); step Cu^2/(2(Cu+Cs)), '
             'Cu with the tank line over its plate, Cs the whole switch node, about 0.325 fF diff at tt.')
     sh.text(0, -560, 'Every cmim is its own instance so each draws its own mismatch. Bits of more than one unit are '
             'two blocks (a, b) placed about the column centre, each with its own switch (floorplan, R28).')
@@ -189,9 +190,9 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF, tan
             for i in range(nb):
                 x = 700 + PITCH * i
                 sh.cap(x, yb, f'CUP{name}_{i}', 'P', sp, *CU)
-                sh.cap(x, yb + 90, f'CXP{name}_{i}', sp, 'VSS', w, l)
+                sh.cap(x, yb + 90, f'CXP{name}_{i}', 'VSS', sp, w, l)
                 sh.cap(x + 70, yb, f'CUN{name}_{i}', 'N', sn, *CU)
-                sh.cap(x + 70, yb + 90, f'CXN{name}_{i}', sn, 'VSS', w, l)
+                sh.cap(x + 70, yb + 90, f'CXN{name}_{i}', 'VSS', sn, w, l)
     return '\n'.join(sh.lines) + '\n'
 
 

@@ -1,0 +1,132 @@
+"""Extracted wire of the drawn oscillator pair, printed after each trim run.
+
+Reads the netlist that signoff gave the run ($SIGNOFF_DIR/cells.spice), takes the
+capacitors of the ilo_pair subcircuit (the extraction's wire; devices keep their
+own capacitance in their models) and prints:
+
+  tank_coupling_af   differential coupling between the two tanks,
+                     (C(DP,RP) + C(DN,RN) - C(DP,RN) - C(DN,RP)) / 4: the capacitance that,
+                     between the two differential ports, carries the same current
+  tank_coupling_sum_af  the four tank-to-tank capacitances added, whatever their sign
+  wire_t{dp,dn,rp,rn}_ff  each tank node's extracted wire, all its capacitors added
+  tank_plan_ff       the floorplan's estimate of one tank line's wire in its bank
+                     (line to ground and to every switch node under it)
+  node_BLOCK_ff      each bank block's switch node, the mean of its four plates (both
+                     sides of both banks), and node_BLOCK_plan_ff, the floorplan's figure
+
+A netlist whose ilo_pair holds no capacitor is the schematic: the script then says so
+and prints none of these figures, so any row on them is not measured. A netlist with
+no ilo_pair, a capacitor line it can't read or a missing switch node fails the run.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+import floorplan  # noqa: E402
+import gen_cap_bank  # noqa: E402
+
+SUFFIX = {'f': 1e-15, 'a': 1e-18, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9}
+TANKS = ('TDP', 'TDN', 'TRP', 'TRN')
+
+
+def value(text):
+    """A SPICE number with its scale suffix, in SI units; ValueError if it is none."""
+    m = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fapnumkg])?[a-zA-Z]*', text.strip())
+    if not m:
+        raise ValueError(f'not a number: {text!r}')
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or '').lower(), 1.0)
+
+
+def read_cell(lines, cell='ilo_pair'):
+    """Ports and capacitors of one subcircuit: (ports, {(a, b): farads}) with a < b, names upper-case."""
+    ports, caps, inside, joined = None, {}, False, []
+    for raw in lines:
+        line = raw.rstrip('\n')
+        if line.startswith('+') and joined:
+            joined[-1] += ' ' + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if not words or line.lstrip().startswith('*'):
+            continue
+        head = words[0].lower()
+        if head == '.subckt' and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+            ports = [w.upper() for w in words[2:] if '=' not in w]
+            continue
+        if inside and head == '.ends':
+            inside = False
+            continue
+        if inside and head.startswith('c'):
+            if len(words) < 4:
+                raise ValueError(f'capacitor line with no value: {line!r}')
+            a, b = words[1].upper(), words[2].upper()
+            c = value(words[3].split('=')[-1])
+            if a != b:
+                key = (a, b) if a < b else (b, a)
+                caps[key] = caps.get(key, 0.0) + c
+    if ports is None:
+        raise ValueError(f'no subcircuit {cell} in the netlist')
+    return ports, caps
+
+
+def between(caps, a, b):
+    return caps.get((a, b) if a < b else (b, a), 0.0)
+
+
+def node_total(caps, net):
+    return sum(c for (a, b), c in caps.items() if net in (a, b))
+
+
+def coupling(caps, dp, dn, rp, rn):
+    """Differential coupling between two differential ports, and the four capacitances added."""
+    pp, nn = between(caps, dp, rp), between(caps, dn, rn)
+    pn, np_ = between(caps, dp, rn), between(caps, dn, rp)
+    return (pp + nn - pn - np_) / 4, pp + nn + pn + np_
+
+
+def switch_nodes(caps, block):
+    """The four plates of one block (both sides of both banks): nets named like the schematic's
+    xbr/spBLOCK, written flat as XBR_SPBLOCK."""
+    want = [f'XB{bank}_S{side}{block}'.upper() for bank in 'RD' for side in 'PN']
+    nets = {n for pair in caps for n in pair}
+    missing = [n for n in want if n not in nets]
+    if missing:
+        raise ValueError(f'switch nodes not in the netlist: {", ".join(missing)}')
+    return [node_total(caps, n) for n in want]
+
+
+def figures(ports, caps):
+    if len(ports) < 6:
+        raise ValueError(f'ilo_pair has {len(ports)} ports, not its 25')
+    dp, dn, rp, rn = ports[2:6]
+    plan = floorplan.loads(gen_cap_bank.CX)
+    cc, csum = coupling(caps, dp, dn, rp, rn)
+    out = {'tank_coupling_af': cc * 1e18, 'tank_coupling_sum_af': csum * 1e18}
+    for name, net in zip(('wire_tdp_ff', 'wire_tdn_ff', 'wire_trp_ff', 'wire_trn_ff'), (dp, dn, rp, rn)):
+        out[name] = node_total(caps, net) * 1e15
+    out['tank_plan_ff'] = plan['tank_ff'] + sum(d['tank_ff'] for d in plan['node'].values())
+    for block, d in plan['node'].items():
+        vals = switch_nodes(caps, block)
+        out[f'node_{block}_ff'] = sum(vals) / len(vals) * 1e15
+        out[f'node_{block}_plan_ff'] = d['total_ff'] + d['tank_ff']
+    return out
+
+
+def main():
+    run = os.environ.get('SIGNOFF_DIR', '.')
+    path = os.path.join(run, 'cells.spice')
+    with open(path) as fh:
+        ports, caps = read_cell(fh)
+    if not caps:
+        print('post_trim: ilo_pair holds no capacitor (the schematic): no wire figures', file=sys.stderr)
+        return 0
+    for name, v in figures(ports, caps).items():
+        print(f'{name} = {v:.6g}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
