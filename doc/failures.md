@@ -142,3 +142,10 @@ column. That line lies over each unit's plate outside the MIM and adds about 0.3
 node was refitted to about 7 fF (Cx 1.6 to 2.5 um wide, 1.14 um tall, from scripts/floorplan.py's loads): the
 bank's capacitance at code 32 rose from 69.0 to 79.4 fF diff, and the fixed cmim went from 6.09 to 5.8 um a side
 to hold f0 (8233.4 MHz at tt against 8232.9).
+
+## Bank's Cx drawn the other way up
+The first LVS of the drawn bank left all 26 switch nodes unmatched: the schematic gave every Cx its top plate on
+the switch node, while the floorplan and the layout put the Cx tops on the VSS line (TopMetal1) and the switch
+node on the Metal5 plate that Cu shares. netgen keeps a cap_cmim's plates apart, so the schematic generator now
+writes each Cx VSS first. The same run's DRC flagged 632 Vmim vias off the 5 nm grid: the PCell centres its vias
+in the MIM, so a side such as 1.755 um puts them on 2.5 nm; Cx sides are now fitted in 10 nm steps.
