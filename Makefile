@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
+.PHONY: all netlists layout sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
 
 all: netlists rtl
 
@@ -19,6 +19,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Drawn core: KLayout places the kit's PCells at the sizes of the xschem netlist
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: netlists build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/ilo_pair.py build/xschem/osc_core.spice
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ilo_pair.py \
+	  -rd netlist=build/xschem/osc_core.spice -rd out=$@
+
+# Netlists for LVS: the schematic without its wire-load estimates (ideal elements, not drawn)
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v -i -w cparasitic $< > $@
 
 # Whole-circuit search at the typical corner
 sim: all
