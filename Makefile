@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
+.PHONY: all netlists layout layout-plot sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
 
 all: netlists rtl
 
@@ -28,6 +28,11 @@ build/layout/osc_core.gds: layout/ilo_pair.py build/xschem/osc_core.spice
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ilo_pair.py \
 	  -rd netlist=build/xschem/osc_core.spice -rd out=$@
+
+# Layout plot for the datasheet
+layout-plot: netlists
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ilo_pair.py \
+	  -rd netlist=build/xschem/osc_core.spice -rd out=build/layout/osc_core.gds -rd png=doc/osc_core_layout.png
 
 # Netlists for LVS: the schematic without its wire-load estimates (ideal elements, not drawn)
 build/lvs/%.spice: build/xschem/%.spice

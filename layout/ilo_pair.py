@@ -1,7 +1,7 @@
 # osc_core layout: one oscillator of the injection-locked pair, IHP SG13G2.
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ilo_pair.py
-#       [-rd netlist=build/xschem/osc_core.spice] [-rd out=build/layout/osc_core.gds]
+#       [-rd netlist=build/xschem/osc_core.spice] [-rd out=build/layout/osc_core.gds] [-rd png=doc/osc_core_layout.png]
 #
 # Device sizes come from the xschem netlist by instance name, so a refitted cmim moves here by itself.
 # Plan (um, x = 0 is the tank's axis; P on the left half, N on the right, every tank device a mirror pair):
@@ -15,11 +15,11 @@
 #   bias        M3R, MNA, MB; RLS; MPB, MPA over a VDD rail at the bottom edge; CBI | CIB above them
 # The drains of R1..R3 meet the P and N trunks (Metal3, x = -/+ T_X); sources go down to their tails on
 # Metal2 jumpers; tails' sources run on Metal1 to the substrate-tie columns at both sides.
-import re
 import pya
 
 NETLIST = globals().get("netlist", "build/xschem/osc_core.spice")
 OUT = globals().get("out", "build/layout/osc_core.gds")
+PNG = globals().get("png")
 
 
 def sizes(path):
@@ -156,9 +156,9 @@ class Mos:
     gate, source, drain: x coordinates that the gate bar, source bar and drain band must also reach."""
 
     GATE = (0.23, 0.47)      # gate Metal1 bar, above the top of the fingers
-    SOURCE = (-0.53, -0.25)  # source Metal1 bar, below the bottom of the fingers
+    SOURCE = (-0.53, -0.25)  # source Metal1 bar, below the bottom of the fingers (its lower edge as wide as asked)
 
-    def __init__(self, name, x, y, mirror=False, gate=(), source=(), drain=()):
+    def __init__(self, name, x, y, mirror=False, gate=(), source=(), drain=(), source_w=0.28):
         t = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y)) if mirror else pya.DTrans(pya.DVector(x, y))
         v = mos_variant(name)
         core.insert(pya.DCellInstArray(v.cell_index(), t))
@@ -189,8 +189,9 @@ class Mos:
             rect("Metal1", s.left, y + self.SOURCE[1], s.right, y)
         xs = [s.left for s in self.sources] + [s.right for s in self.sources] + list(source)
         self.source_x = (min(xs), max(xs))
-        self.source_y = y + sum(self.SOURCE) / 2
-        rect("Metal1", self.source_x[0], y + self.SOURCE[0], self.source_x[1], y + self.SOURCE[1])
+        self.source_lo = y + self.SOURCE[1] - source_w
+        self.source_y = y + self.SOURCE[1] - source_w / 2
+        rect("Metal1", self.source_x[0], self.source_lo, self.source_x[1], y + self.SOURCE[1])
         # drains: stripes widened for Via1, a Metal2 band over them
         nv = max(1, int((wf - 0.1 + 0.22) / 0.41 + 1e-6))
         v0 = y + (wf - nv * 0.19 - (nv - 1) * 0.22) / 2
@@ -210,13 +211,13 @@ class Mos:
 
     @property
     def bottom(self):
-        return self.y + self.SOURCE[0]
+        return self.source_lo
 
-    def jumpers(self, lower, xs):
+    def jumpers(self, lower, xs, w=0.3):
         """Metal2 jumpers from this device's source bar down to the drain band of the device below."""
         for x in xs:
-            via_at(x, self.source_y, "Metal1", "Metal2", 0.3, 0.28)
-            rect("Metal2", x - 0.15, lower.band_y[0] + 0.1, x + 0.15, self.source_y + 0.14)
+            via_at(x, self.source_y, "Metal1", "Metal2", w, 0.28)
+            rect("Metal2", x - w / 2, lower.band_y[0] + 0.1, x + w / 2, self.source_y + 0.14)
 
     def gate_via(self, x):
         via_at(x, self.gate_y, "Metal1", "Metal2", 0.29, 0.24)
@@ -242,7 +243,8 @@ def um(value):
 
 # ---------------------------------------------------------------------------------------------------------------
 # Floorplan constants (um)
-T_X = 2.0        # P and N trunks, Metal3, at x = -T_X and +T_X
+T_X = 1.76       # P and N trunks, Metal3, at x = -T_X and +T_X: over poly centres of the 0.88 um-pitch tails, so
+                 # that an odd tail's unsymmetric source/drain stripes load both trunks alike
 TRUNK_W = 0.8    # wide enough for the drains' few mA peak, narrow for the tank's load
 G = 2.8          # tank devices' active areas start this far from the axis
 ROW_GAP = 0.25   # Metal1 space between a row's source bar and the gate bar of the row below
@@ -255,7 +257,7 @@ TO_TRUNK = T_X - 0.25              # drain bands reach just past the trunk's via
 
 
 def below(upper, name):
-    """Activ bottom of a row whose gate bar sits ROW_GAP under the upper row's source bar."""
+    """Activ bottom of a row whose gate bar sits ROW_GAP under the upper row's source bar (0.22 from a wide one)."""
     return upper.bottom - ROW_GAP - Mos.GATE[1] - finger(name)
 
 
@@ -273,10 +275,10 @@ def pair(left, right, y, gate_in=False):
     return a, b
 
 
-def tail(name, y, ties=True, gate=()):
-    """A device centred on the axis; a tail's gate bar reaches IB and its source bar both tie columns."""
-    return Mos(name, -width(name) / 2, y, gate=[X_IB + 0.145] if ties else gate,
-               source=[-TAP_IN, TAP_IN] if ties else ())
+def tail(name, y):
+    """A tail centred on the axis: its gate bar reaches IB and its source bar, 0.5 um wide for its current (half of
+    up to 0.7 mA each way), both tie columns."""
+    return Mos(name, -width(name) / 2, y, gate=[X_IB + 0.145], source=[-TAP_IN, TAP_IN], source_w=0.5)
 
 
 def to_ib(dev):
@@ -298,10 +300,11 @@ t2 = tail("XM5", below(m4, "XM5"))
 m4.jumpers(t2, inner_jumpers(m4, m3, 0.5))
 to_ib(t2)
 m7, m6 = pair("XM7", "XM6", below(t2, "XM7"))
-m9 = tail("XM9", below(m7, "XM9"), ties=False, gate=[-width("XM9") / 2 - 0.75])
-m7.jumpers(m9, [-0.6, 0.6])
+m9 = Mos("XM9", -width("XM9") / 2, below(m7, "XM9"), gate=[-width("XM9") / 2 - 0.75, width("XM9") / 2 + 0.75],
+         source=[-1.1, 1.1], drain=[-1.1, 1.1])   # bars made symmetric for symmetric jumpers
+m7.jumpers(m9, [-0.85, 0, 0.85], w=0.4)
 t3 = tail("XM8", below(m9, "XM8"))
-m9.jumpers(t3, [-0.6, 0.6])
+m9.jumpers(t3, [-0.85, 0, 0.85], w=0.4)
 to_ib(t3)
 
 # gate ports of the injection pairs and the switch, Metal2 out to the sides
@@ -310,6 +313,9 @@ for dev, port, side in ((m4, "GSN", -1), (m3, "GSP", 1), (m7, "GAN", -1), (m6, "
     dev.gate_via(x)
     rect("Metal2", x, dev.gate_y - 0.15, side * X_E, dev.gate_y + 0.15)
     label("Metal2", port, side * (X_E - 0.1), dev.gate_y)
+# ACQ passes under M7 (P) on its way left; its twin to the right passes under M6 (N) alike
+m9.gate_via(m9.gate_x[1] - 0.145)
+rect("Metal2", m9.gate_x[1] - 0.145, m9.gate_y - 0.15, X_E, m9.gate_y + 0.15)
 
 # drain bands onto the P and N trunks
 for dev, sign in ((m1, -1), (m4, -1), (m7, -1), (m2, 1), (m3, 1), (m6, 1)):
@@ -317,10 +323,10 @@ for dev, sign in ((m1, -1), (m4, -1), (m7, -1), (m2, 1), (m3, 1), (m6, 1)):
 
 # cross-coupled gates on Metal2: M1's gate (N) at y_a, M2's gate (P) at y_b
 s = G - 0.1
-y_a, y_b = m1.gate_y + 0.6, m1.gate_y + 1.2
+y_a, y_b = m1.gate_y + 0.6, m1.gate_y + 1.6   # 0.7 um apart: less P-N coupling
 for dev, sign, yy in ((m1, -1, y_a), (m2, 1, y_b)):
     dev.gate_via(sign * s)
-    rect("Metal2", sign * s - 0.15, dev.gate_y, sign * s + 0.15, yy + 0.15)
+    rect("Metal2", sign * s - 0.15, dev.gate_y, sign * s + 0.15, y_b + 0.15)   # both stubs alike, for balance
     rect("Metal2", sign * s, yy - 0.15, -sign * (T_X + 0.25), yy + 0.15)
     via_at(-sign * T_X, yy, "Metal2", "Metal3", 0.3, 0.3)
 
@@ -330,8 +336,9 @@ cw = um(DEV["XCF1"][2]["w"])
 y_cap = y_b + 0.75     # Metal5 plate bottom
 mim1, m5_1, tm1_1 = cmim("XCF1", -T2_X - 0.6 - cw, y_cap + 0.6)
 mim2, m5_2, tm1_2 = cmim("XCF2", T2_X + 0.6, y_cap + 0.6)
-y_c2, y_c1 = y_cap + 0.9, y_cap + 2.3      # CF1's plate (N) crosses to the N trunk at y_c2, CF2's (P) at y_c1
+y_c2, y_c1 = y_cap + 0.7, y_cap + 2.5      # CF1's plate (N) crosses to the N trunk at y_c2, CF2's (P) at y_c1
 y_s = tm1_1.top - 0.82                     # the trunks rise to the top plates here
+assert y_s - 0.4 - (y_c1 + 0.4) >= 0.25, "CF1/CF2 too small for this cap plan: move the crossings"
 for sign, yy in ((1, y_c2), (-1, y_c1)):   # sign: the trunk that the plate reaches
     rect("Metal5", -sign * T2_X, yy - 0.4, sign * (T_X + 0.4), yy + 0.4)
     stack(sign * T_X - 0.4, yy - 0.4, sign * T_X + 0.4, yy + 0.4, "Metal3", "Metal5")
@@ -410,14 +417,16 @@ tap_bottom = nwell_top + 0.6
 for x in (-X_E + 0.2, X_E - 0.2 - TAP_W):
     ptap(x, tap_bottom, TAP_W, y_top - 0.6 - tap_bottom)
     rect("Metal1", x + 0.08, y_top - 0.7, x + TAP_W - 0.08, y_top + 0.5)
+    rect("Metal1", x - 0.2 if x < 0 else x, tap_bottom, x + TAP_W if x < 0 else x + TAP_W + 0.2, y_top + 0.5)
 
 # ---- bias decoupling caps over the bias rows: CBI (VBI) on the left, CIB (IB) on the right -------------------------
-plate_top = t3.source_y + 0.45       # the plates' top ring lies over M8's source bar, where they meet VSS
+plate_bottom = y_floor               # the plates reach up over M8's source bar, where they meet VSS
 ib_low = mb.band_y[0]
 for name, sign in (("XCBI", -1), ("XCIB", 1)):
     w, l = um(DEV[name][2]["w"]), um(DEV[name][2]["l"])
     edge = X_IB - 0.31 - 0.25 - 0.6     # MIM edge by the IB (VBI) stack
-    mim, m5, tm1 = cmim(name, edge - w if sign > 0 else -edge, plate_top - 0.6 - l)
+    mim, m5, tm1 = cmim(name, edge - w if sign > 0 else -edge, plate_bottom + 0.6)
+    assert m5.top > t3.source_y + 0.3, "the bias caps' plates must reach M8's source bar"
     yc = tm1.center().y
     stack(sign * X_IB - 0.31, yc - 0.31, sign * X_IB + 0.31, yc + 0.31, "Metal3" if sign > 0 else "Metal2", "TopMetal1")
     rect("TopMetal1", tm1.right if sign > 0 else tm1.left, yc - 0.82, sign * X_IB, yc + 0.82)
@@ -434,4 +443,13 @@ rect("Metal3", X_IB - 0.25, ib_low, X_IB + 0.25, t1.gate_y + 0.2)   # IB down th
 # ---- cell origin at the lower left ---------------------------------------------------------------------------------
 core.transform(pya.DTrans(pya.DVector(X_E, -y_floor)))
 ly.write(OUT)
-print(f"osc_core: {2 * X_E:.2f} x {y_cell - y_floor:.2f} um, written to {OUT}")
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 720, 830)
+box = core.dbbox()
+assert abs(box.left) < 1e-6 and abs(box.bottom) < 1e-6 and abs(box.width() - 2 * X_E) < 1e-6, box
+print(f"osc_core: {box.width():.2f} x {box.height():.2f} um, written to {OUT}")
