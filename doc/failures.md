@@ -133,3 +133,17 @@ capacitance in vectors made before the first analysis, which stay in the constan
 ## Seventh trial longer than planned
 The half cell's trial was planned at 25 ns, but a fine trial is the settle count (5 cycles) plus its strobe
 cycle at 200 MHz, so the trial costs 30 ns and DONE rises 262 ns after release, not 257.
+
+## First drawing of the oscillator core
+The first run of `layout/ilo_pair.py` failed DRC and LVS on four slips. The Metal2 to Metal4 pads of stacked vias
+(0.29 by 0.24 um) were under the 0.144 um2 minimum area (Mn.d); the script now grows every inner pad of a stack to
+that area. Growing them by half the missing width put edges off the 5 nm grid; every coordinate is now snapped. MNA's
+source bar stopped at MB's active edge, 0.07 um short of MB's first source stripe, which was both an M1.b space and
+an open that left MNA's source and one end of RLS off VSS; it now reaches into the stripe. The M3R diode link and the
+VBI riser were two Metal2 pieces 0.07 um apart; they are one rectangle.
+
+Extraction then showed P and N unequal by 0.13 to 0.16 fF to ground: ACQ passed under M7 (P) alone, M1's gate stub
+was 1 um shorter than M2's, and the acquisition jumpers were placed for the odd switch's stripes. ACQ now has a twin
+line under M6 (N), both gate stubs rise to the same height, and the jumpers are placed symmetrically; 0.08 fF remains.
+Spreading the crossed gate wires (0.3 to 0.7 um) and the crossing Metal5 plates (0.6 to 1.2 um) cut P to N from 4.6
+to 4.1 fF.
