@@ -142,8 +142,8 @@ source bar stopped at MB's active edge, 0.07 um short of MB's first source strip
 an open that left MNA's source and one end of RLS off VSS; it now reaches into the stripe. The M3R diode link and the
 VBI riser were two Metal2 pieces 0.07 um apart; they are one rectangle.
 
-Extraction then showed P and N unequal by 0.13 to 0.16 fF to ground: ACQ passed under M7 (P) alone, M1's gate stub
-was 1 um shorter than M2's, and the acquisition jumpers were placed for the odd switch's stripes. ACQ now has a twin
-line under M6 (N), both gate stubs rise to the same height, and the jumpers are placed symmetrically; 0.08 fF remains.
-Spreading the crossed gate wires (0.3 to 0.7 um) and the crossing Metal5 plates (0.6 to 1.2 um) cut P to N from 4.6
-to 4.1 fF.
+Extraction then showed P and N unequal. ACQ coupled 0.38 fF to P and none to N, since it passed under M7 alone on
+its way to the left side; it now has a twin line under M6 (N). To ground they differed by up to 0.16 fF, mostly
+because M1's gate stub was shorter than M2's (by 1 um once the crossed wires were spread); both stubs now rise to
+the same height, and 0.08 fF remains. Spreading the crossed gate wires (0.3 to 0.7 um apart) and the crossing
+Metal5 plates (0.6 to 1.2 um) cut P to N from 4.6 to 4.1 fF.
