@@ -143,7 +143,7 @@ an open that left MNA's source and one end of RLS off VSS; it now reaches into t
 VBI riser were two Metal2 pieces 0.07 um apart; they are one rectangle.
 
 Extraction then showed P and N unequal. ACQ coupled 0.38 fF to P and none to N, since it passed under M7 alone on
-its way to the left side; it now has a twin line under M6 (N). To ground they differed by up to 0.16 fF, mostly
+its way to the left side; it now has a twin line under M6 (N). To ground they differed by up to 0.16 fF, half of it
 because M1's gate stub was shorter than M2's (by 1 um once the crossed wires were spread); both stubs now rise to
 the same height, and 0.08 fF remains. Spreading the crossed gate wires (0.3 to 0.7 um apart) and the crossing
 Metal5 plates (0.6 to 1.2 um) cut P to N from 4.6 to 4.1 fF.
