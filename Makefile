@@ -7,9 +7,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test check clean layout-bank step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
+.PHONY: all netlists layout layout-plot lvs-netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Netlist each leaf cell as a subcircuit
 netlists: $(NETLISTS)
@@ -19,6 +19,51 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Drawn core: each block's KLayout script places the kit's PCells at the sizes of its xschem netlist,
+# and layout/ilo_pair.py places the blocks and wires the level above
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT := build/layout/ilo_pair.gds
+EXTRACTED := build/extracted/ilo_pair_merged.spice
+layout: $(LAYOUT) lvs-netlists $(EXTRACTED)
+
+build/layout/osc_core.gds: layout/osc_core.py build/xschem/osc_core.spice
+	@mkdir -p build/layout
+	klayout -zz -r layout/osc_core.py -rd netlist=build/xschem/osc_core.spice -rd out=$@
+
+build/layout/cap_bank.gds: layout/cap_bank.py scripts/floorplan.py build/xschem/cap_bank.spice
+	@mkdir -p build/layout
+	klayout -zz -r layout/cap_bank.py
+
+build/layout/ilo_pair.gds: layout/ilo_pair.py build/layout/osc_core.gds build/layout/cap_bank.gds
+	klayout -zz -r layout/ilo_pair.py -rd out=$@
+
+# The netlist every bench simulates: Magic's extraction (capacitance only, by signoff extract,
+# which matches it with the schematic first) with each device's fingers joined (scripts/merge_fingers.py)
+build/extracted/ilo_pair.spice: $(LAYOUT) build/lvs/ilo_pair.spice
+	signoff extract signoff/ilo_pair.toml ilo_pair
+	@test -s $@
+
+$(EXTRACTED): build/extracted/ilo_pair.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+# Layout pictures for the datasheet: the whole core and one oscillator
+layout-plot: $(LAYOUT)
+	klayout -zz -r layout/ilo_pair.py -rd out=build/layout/ilo_pair.gds -rd png=doc/ilo_pair_layout.png
+	klayout -zz -r layout/osc_core.py -rd netlist=build/xschem/osc_core.spice -rd out=build/layout/osc_core.gds \
+	  -rd png=doc/osc_core_layout.png
+
+# Netlists for LVS: the schematic without its wire-load estimates (ideal elements, not drawn);
+# ilo_pair is its hand-written level with both leaf cells
+lvs-netlists: build/lvs/ilo_pair.spice
+
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v -i -w cparasitic $< > $@
+
+build/lvs/ilo_pair.spice: netlist/ilo_pair.spice build/lvs/osc_core.spice build/lvs/cap_bank.spice
+	cat $^ > $@
 
 # Whole-circuit search at the typical corner
 sim: all
@@ -50,21 +95,6 @@ check: all test
 
 clean:
 	rm -rf build
-
-# Layout: the trim bank's cell (layout/cap_bank.py), and the schematic LVS compares it with:
-# the netlist without its cparasitic wire-load estimates, which LVS refuses as ideal elements
-KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
-export KLAYOUT_PATH
-
-layout-bank: build/layout/cap_bank.gds build/lvs/cap_bank.spice
-
-build/layout/cap_bank.gds: layout/cap_bank.py scripts/floorplan.py build/xschem/cap_bank.spice
-	@mkdir -p build/layout
-	klayout -zz -r layout/cap_bank.py
-
-build/lvs/%.spice: build/xschem/%.spice
-	@mkdir -p build/lvs
-	grep -v ' cparasitic ' $< > $@
 
 # Logic build rules
 -include rtl/rtl.mk

@@ -11,8 +11,9 @@ own capacitance in their models) and prints:
   wire_t{dp,dn,rp,rn}_ff  each tank node's extracted wire, all its capacitors added
   tank_plan_ff       the floorplan's estimate of one tank line's wire in its bank
                      (line to ground and to every switch node under it)
-  node_BLOCK_ff      each bank block's switch node, the mean of its four plates (both
-                     sides of both banks), and node_BLOCK_plan_ff, the floorplan's figure
+  node_BIT_ff        each bit's switch node, the mean over its blocks' plates (both sides of
+                     both banks), and node_BIT_plan_ff, the floorplan's figure: a node's
+                     whole wire, to ground, to the tank line over it and to its neighbours
 
 A netlist whose ilo_pair holds no capacitor is the schematic: the script then says so
 and prints none of these figures, so any row on them is not measured. A netlist with
@@ -87,18 +88,54 @@ def coupling(caps, dp, dn, rp, rn):
     return (pp + nn - pn - np_) / 4, pp + nn + pn + np_
 
 
-def switch_nodes(caps, block):
-    """The four plates of one block (both sides of both banks): nets named like the schematic's
-    xbr/spBLOCK, written flat as XBR_SPBLOCK."""
-    want = [f'XB{bank}_S{side}{block}'.upper() for bank in 'RD' for side in 'PN']
-    nets = {n for pair in caps for n in pair}
-    missing = [n for n in want if n not in nets]
-    if missing:
-        raise ValueError(f'switch nodes not in the netlist: {", ".join(missing)}')
-    return [node_total(caps, n) for n in want]
+def read_mims(lines, cell='ilo_pair'):
+    """The cap_cmim instances of one subcircuit: [(top net, bottom net, w um, l um)], names upper-case."""
+    mims, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == '.subckt':
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif head == '.ends':
+            inside = False
+        elif inside and head.startswith('x') and 'cap_cmim' in words:
+            p = dict(w.split('=', 1) for w in words if '=' in w)
+            mims.append((words[1].upper(), words[2].upper(), value(p['w']) * 1e6, value(p['l']) * 1e6))
+    return mims
 
 
-def figures(ports, caps):
+def switch_nodes(mims, tanks):
+    """Each bank block's switch nodes, found by what hangs on them (the extraction keeps few
+    of the schematic's inner names): a node under the tank's Cu's, its count of Cu's and the
+    size of its Cx (VSS on top) give its bit. Returns {bit: [nodes]}; a node whose Cx matches
+    no bit, or a bit with the wrong count of nodes, fails."""
+    cu = tuple(gen_cap_bank.CU)
+    count, cx = {}, {}
+    for top, bottom, w, l in mims:
+        if top in tanks and abs(w - cu[0]) < 1e-3 and abs(l - cu[1]) < 1e-3:
+            count[bottom] = count.get(bottom, 0) + 1
+        elif top == 'VSS':
+            cx[bottom] = (w, l)
+    bits = {}
+    for node, n in count.items():
+        if node not in cx:
+            raise ValueError(f'switch node {node} has no Cx')
+        w, l = cx[node]
+        found = [b for b, (bw, bl) in gen_cap_bank.CX.items() if abs(bw - w) < 1e-3 and abs(bl - l) < 1e-3]
+        if len(found) != 1:
+            raise ValueError(f'switch node {node}: Cx {w:g} x {l:g} um is no bit\'s')
+        bits.setdefault(found[0], []).append(node)
+    for bit, n in gen_cap_bank.CX.items():
+        want = 4 if bit in ('0', 'H', 'Q') else 8
+        got = len(bits.get(bit, []))
+        if got != want:
+            raise ValueError(f'bit {bit}: {got} switch nodes in the netlist, not {want}')
+    return bits
+
+
+def figures(ports, caps, mims):
     if len(ports) < 6:
         raise ValueError(f'ilo_pair has {len(ports)} ports, not its 25')
     dp, dn, rp, rn = ports[2:6]
@@ -108,10 +145,12 @@ def figures(ports, caps):
     for name, net in zip(('wire_tdp_ff', 'wire_tdn_ff', 'wire_trp_ff', 'wire_trn_ff'), (dp, dn, rp, rn)):
         out[name] = node_total(caps, net) * 1e15
     out['tank_plan_ff'] = plan['tank_ff'] + sum(d['tank_ff'] for d in plan['node'].values())
-    for block, d in plan['node'].items():
-        vals = switch_nodes(caps, block)
-        out[f'node_{block}_ff'] = sum(vals) / len(vals) * 1e15
-        out[f'node_{block}_plan_ff'] = d['total_ff'] + d['tank_ff']
+    nodes = switch_nodes(mims, (dp, dn, rp, rn))
+    for bit in gen_cap_bank.CELLS:
+        vals = [node_total(caps, n) for n in nodes[bit]]
+        plans = [d['total_ff'] + d['tank_ff'] for d in plan['node'].values() if d['bit'] == bit]
+        out[f'node_{bit}_ff'] = sum(vals) / len(vals) * 1e15
+        out[f'node_{bit}_plan_ff'] = sum(plans) / len(plans)
     return out
 
 
@@ -119,11 +158,12 @@ def main():
     run = os.environ.get('SIGNOFF_DIR', '.')
     path = os.path.join(run, 'cells.spice')
     with open(path) as fh:
-        ports, caps = read_cell(fh)
+        lines = fh.readlines()
+    ports, caps = read_cell(lines)
     if not caps:
         print('post_trim: ilo_pair holds no capacitor (the schematic): no wire figures', file=sys.stderr)
         return 0
-    for name, v in figures(ports, caps).items():
+    for name, v in figures(ports, caps, read_mims(lines)).items():
         print(f'{name} = {v:.6g}')
     return 0
 

@@ -1,0 +1,67 @@
+"""merge_fingers.py: parallel fingers joined, everything else kept, on lines typed by hand."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, '..', 'scripts'))
+import merge_fingers  # noqa: E402
+
+CASE = os.path.join(HERE, 'cases', 'merge_fingers_in.spice')
+
+
+def merged():
+    with open(CASE) as fh:
+        return merge_fingers.merge(fh.readlines())
+
+
+def devices(text):
+    return [line.split() for line in text if line[:1] == 'X' and 'sg13_lv' in line]
+
+
+def test_two_fingers_in_either_order_join():
+    out = devices(merged())
+    first = [d for d in out if d[0] == 'X1']
+    assert len(first) == 1
+    p = dict(w.split('=') for w in first[0] if '=' in w)
+    assert p['m'] == '2' and p['w'] == '1u' and p['l'] == '0.13u'
+    assert 'ng' not in p
+    # X2 runs the other way: its drain area (0.2p) lies on S, its source area (0.1p) on D;
+    # each junction is the mean of the two fingers' on its net
+    assert first[0][1:4] == ['D', 'G', 'S']
+    assert p['ad'] == '0.1p' and p['as'] == '0.2p'
+    assert p['pd'] == '1u' and p['ps'] == '2u'
+    assert p['pre_layout'] == '0'
+
+
+def test_other_length_gate_or_model_stay_apart():
+    names = sorted(d[0] for d in devices(merged()))
+    assert names == ['X1', 'X3', 'X4', 'X5']
+
+
+def test_other_lines_kept():
+    text = merged()
+    assert 'X6 D S cap_cmim l=1.15u w=1.14u' in text
+    assert 'C1 D S 1.5f' in text
+    assert text[-1] == '.ends'
+
+
+def test_missing_parameter_or_garbled_number_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(['X1 D G S B sg13_lv_nmos w=1u l=0.13u\n'])
+    with pytest.raises(ValueError):
+        merge_fingers.merge(['X1 D G S B sg13_lv_nmos ad=x pd=1u as=0.2p ps=2u w=1u l=0.13u\n'])
+
+
+def test_command_counts_and_refuses_no_subcircuit(tmp_path):
+    out = tmp_path / 'out.spice'
+    script = os.path.join(HERE, '..', 'scripts', 'merge_fingers.py')
+    r = subprocess.run([sys.executable, script, CASE, str(out)], capture_output=True, text=True)
+    assert r.returncode == 0
+    assert '5 MOS fingers into 4 devices' in r.stdout
+    bad = tmp_path / 'bad.spice'
+    bad.write_text('X1 D G S B sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=1u l=0.13u\n')
+    r = subprocess.run([sys.executable, script, str(bad), str(out)], capture_output=True, text=True)
+    assert r.returncode != 0

@@ -1,0 +1,87 @@
+"""post_trim.py: the extracted pair's wire, from capacitors typed by hand."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, '..', 'scripts'))
+import post_trim  # noqa: E402
+
+CASE = os.path.join(HERE, 'cases', 'post_trim_pair.spice')
+
+
+def cell():
+    with open(CASE) as fh:
+        return post_trim.read_cell(fh)
+
+
+def test_values_with_suffixes():
+    assert post_trim.value('1.429e-17') == pytest.approx(1.429e-17)
+    assert post_trim.value('12.3f') == pytest.approx(12.3e-15)
+    assert post_trim.value('5a') == pytest.approx(5e-18)
+    assert post_trim.value('2meg') == pytest.approx(2e6)
+    for bad in ('', 'f', 'x1', '1..2'):
+        with pytest.raises(ValueError):
+            post_trim.value(bad)
+
+
+def test_ports_and_caps_read():
+    ports, caps = cell()
+    assert ports[:6] == ['VDD', 'VSS', 'TDP', 'TDN', 'TRP', 'TRN']
+    # both orders of one pair add up; the MIM instance is a device, not wire
+    assert post_trim.between(caps, 'TRP', 'VSS') == pytest.approx(4e-15)
+    assert post_trim.node_total(caps, 'TRP') == pytest.approx(10e-18 + 2e-18 + 4e-15 + 0.5e-15)
+
+
+def test_coupling_known_answer_and_sign():
+    ports, caps = cell()
+    cc, csum = post_trim.coupling(caps, 'TDP', 'TDN', 'TRP', 'TRN')
+    # (10 + 10 - 2 - 2) / 4 aF, and 24 aF in all
+    assert cc == pytest.approx(4e-18)
+    assert csum == pytest.approx(24e-18)
+    # the tanks' sides crossed: the same coupling with its sign turned
+    cc2, _ = post_trim.coupling(caps, 'TDP', 'TDN', 'TRN', 'TRP')
+    assert cc2 == pytest.approx(-4e-18)
+
+
+def test_missing_cell_and_garbled_lines_fail():
+    with pytest.raises(ValueError):
+        post_trim.read_cell(['.subckt other A B', 'C1 A B 1f', '.ends'])
+    with pytest.raises(ValueError):
+        post_trim.read_cell(['.subckt ilo_pair A B', 'C1 A B', '.ends'])
+    with pytest.raises(ValueError):
+        post_trim.read_cell(['.subckt ilo_pair A B', 'C1 A B one', '.ends'])
+
+
+def test_missing_switch_node_fails():
+    ports, caps = cell()
+    with pytest.raises(ValueError):
+        post_trim.switch_nodes(caps, '0')
+
+
+def run(tmp_path, text):
+    (tmp_path / 'cells.spice').write_text(text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, os.path.join(HERE, '..', 'scripts', 'post_trim.py')],
+                          env=env, capture_output=True, text=True)
+
+
+def test_schematic_prints_no_figure(tmp_path):
+    r = run(tmp_path, '.subckt ilo_pair VDD VSS TDP TDN TRP TRN\nX0 TRP a cap_cmim w=1u l=1u\n.ends\n')
+    assert r.returncode == 0
+    assert '=' not in r.stdout
+    assert 'schematic' in r.stderr
+
+
+def test_no_netlist_or_no_node_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, os.path.join(HERE, '..', 'scripts', 'post_trim.py')],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    # wire present but the banks' switch nodes absent
+    with open(CASE) as fh:
+        r = run(tmp_path, fh.read())
+    assert r.returncode != 0
+    assert 'switch nodes' in r.stderr

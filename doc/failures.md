@@ -149,3 +149,17 @@ the switch node, while the floorplan and the layout put the Cx tops on the VSS l
 node on the Metal5 plate that Cu shares. netgen keeps a cap_cmim's plates apart, so the schematic generator now
 writes each Cx VSS first. The same run's DRC flagged 632 Vmim vias off the 5 nm grid: the PCell centres its vias
 in the MIM, so a side such as 1.755 um puts them on 2.5 nm; Cx sides are now fitted in 10 nm steps.
+
+## First drawing of the oscillator core
+The first run of `layout/ilo_pair.py` failed DRC and LVS on four slips. The Metal2 to Metal4 pads of stacked vias
+(0.29 by 0.24 um) were under the 0.144 um2 minimum area (Mn.d); the script now grows every inner pad of a stack to
+that area. Growing them by half the missing width put edges off the 5 nm grid; every coordinate is now snapped. MNA's
+source bar stopped at MB's active edge, 0.07 um short of MB's first source stripe, which was both an M1.b space and
+an open that left MNA's source and one end of RLS off VSS; it now reaches into the stripe. The M3R diode link and the
+VBI riser were two Metal2 pieces 0.07 um apart; they are one rectangle.
+
+Extraction then showed P and N unequal. ACQ coupled 0.38 fF to P and none to N, since it passed under M7 alone on
+its way to the left side; it now has a twin line under M6 (N). To ground they differed by up to 0.16 fF, half of it
+because M1's gate stub was shorter than M2's (by 1 um once the crossed wires were spread); both stubs now rise to
+the same height, and 0.08 fF remains. Spreading the crossed gate wires (0.3 to 0.7 um apart) and the crossing
+Metal5 plates (0.6 to 1.2 um) cut P to N from 4.6 to 4.1 fF.
