@@ -40,10 +40,13 @@ build/layout/ilo_pair.gds: layout/ilo_pair.py build/layout/osc_core.gds build/la
 	klayout -zz -r layout/ilo_pair.py -rd out=$@
 
 # The netlist every bench simulates: Magic's extraction (capacitance only, by signoff extract,
-# which matches it with the schematic first) with each device's fingers joined (scripts/merge_fingers.py)
-build/extracted/ilo_pair.spice: $(LAYOUT) build/lvs/ilo_pair.spice
-	signoff extract signoff/ilo_pair.toml ilo_pair
-	@test -s $@
+# which matches it with the schematic first) with each device's fingers joined (scripts/merge_fingers.py).
+# signoff extract reads the configuration's own extracted netlist where one is named, so Magic's comes
+# from a copy of signoff/ilo_pair.toml without that key
+build/extracted/ilo_pair.spice: $(LAYOUT) build/lvs/ilo_pair.spice signoff/ilo_pair.toml
+	sed '/^extracted = /d' signoff/ilo_pair.toml > build/magic_extract.toml
+	signoff extract build/magic_extract.toml ilo_pair
+	@head -1 $@ | grep -q 'extracted by Magic' || { echo "$@ is not Magic's extraction"; exit 1; }
 
 $(EXTRACTED): build/extracted/ilo_pair.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@

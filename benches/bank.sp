@@ -1,12 +1,19 @@
-WAKELOCK-CAPTRIM trim bank capacitance and Q at 8 GHz
+WAKELOCK-CAPTRIM trim bank capacitance and Q at 8 GHz, on the reference tank of the oscillator pair
 
 .param fac=8e9
 
-* Differential test source through 50 ohm, tank nodes at VDD as on the inductor
+* The reference tank of ilo_pair, inductors removed: differential test source through 50 ohm,
+* tank nodes at VDD as on the inductor. The detector's tank is held at VDD the same way.
+* The cores are unbiased (no mirror current, injection gates and acq at 0 V), so the reference
+* tank's capacitance is the bank's, the fixed cmim's and the core devices' at rest; steps and
+* DNL are the bank's alone, and the Q is that of the whole tank less its inductor.
 Vp sp 0 dc {vdd} ac 0.5
 Vn sn 0 dc {vdd} ac 0.5 180
 Rp sp P 50
 Rn sn N 50
+Vdp sdp 0 dc {vdd}
+Rdp sdp TDP 50
+Rdn sdp TDN 50
 
 * Code, half and quarter cells through 1 kohm
 Vb0 sb0 0 0
@@ -26,8 +33,18 @@ Rb5 sb5 B5 1k
 Rhalf shalf HALF 1k
 Rquarter squarter QUARTER 1k
 
-Xbank P N B0 B1 B2 B3 B4 B5 HALF QUARTER VDD 0 cap_bank
+Xilo VDD 0 TDP TDN P N ACQ B0 B1 B2 B3 B4 B5 HALF QUARTER 0 0
++ GDSP GDSN GDAP GDAN VBD GRSP GRSN GRAP GRAN VBR ilo_pair
 Vdd VDD 0 {vdd}
+Vacq ACQ 0 0
+Rgdsp GDSP 0 10k
+Rgdsn GDSN 0 10k
+Rgdap GDAP 0 10k
+Rgdan GDAN 0 10k
+Rgrsp GRSP 0 10k
+Rgrsn GRSN 0 10k
+Rgrap GRAP 0 10k
+Rgran GRAN 0 10k
 
 .csparam vdd={vdd}
 .csparam fac={fac}

@@ -1,6 +1,5 @@
 WAKELOCK-CAPTRIM oscillator pair locked, sensing steps
 .include $ROOT/netlist/ind_diff.spice
-.include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/benches/injection.inc
 
 .param csb=0

@@ -1,6 +1,5 @@
 WAKELOCK-CAPTRIM whole-circuit trim search and sensing
 .include $ROOT/netlist/ind_diff.spice
-.include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/netlist/sar_trim_cosim.spice
 .include $ROOT/netlist/captrim.spice
 .include $ROOT/benches/injection.inc

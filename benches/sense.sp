@@ -1,6 +1,5 @@
 WAKELOCK-CAPTRIM sensitivity at the code nearest the null
 .include $ROOT/netlist/ind_diff.spice
-.include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/netlist/captrim.spice
 .include $ROOT/benches/injection.inc
 

@@ -1,6 +1,5 @@
 WAKELOCK-CAPTRIM start-up from rest and tank swing
 .include $ROOT/netlist/ind_diff.spice
-.include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/netlist/captrim.spice
 
 .param tramp=5n

@@ -1,6 +1,5 @@
 WAKELOCK-CAPTRIM trim range and acquisition shift, free-running pair
 .include $ROOT/netlist/ind_diff.spice
-.include $ROOT/netlist/ilo_pair.spice
 
 .param inoise=2u
 .param tup=24n

@@ -1,6 +1,5 @@
 WAKELOCK-CAPTRIM device voltages of the locked pair, sense and acquisition
 .include $ROOT/netlist/ind_diff.spice
-.include $ROOT/netlist/ilo_pair.spice
 .include $ROOT/benches/injection.inc
 
 .param inoise=2u
@@ -93,19 +92,20 @@ define hi2(va, vb) ((va) + (vb) + abs((va) - (vb))) / 2
 define lo2(va, vb) ((va) + (vb) - abs((va) - (vb))) / 2
 define span3(va, vb, vc) hi2(hi2(va, vb), vc) - lo2(lo2(va, vb), vc)
 
-* Every terminal of the cores and of the banks' devices
+* Every terminal of the cores and of the banks' devices, by the extracted core's flat names
+* (xilo.xod_tail for the schematic's xilo.xod.tail; the banks' inner nets are labelled in the layout)
 save v(VDD) v(acq) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bh) v(bq)
 foreach osc d r
   save v(t{$osc}p) v(t{$osc}n) v(g{$osc}sp) v(g{$osc}sn) v(g{$osc}ap) v(g{$osc}an) v(vb{$osc}) v(ib{$osc})
-  save v(xilo.xo{$osc}.tail) v(xilo.xo{$osc}.ss) v(xilo.xo{$osc}.sa) v(xilo.xo{$osc}.xa)
-  save v(xilo.xo{$osc}.vbp) v(xilo.xo{$osc}.vls)
+  save v(xilo.xo{$osc}_tail) v(xilo.xo{$osc}_ss) v(xilo.xo{$osc}_sa) v(xilo.xo{$osc}_xa)
+  save v(xilo.xo{$osc}_vbp) v(xilo.xo{$osc}_vls)
   foreach k 0 1 2 3 4 5 h q
-    save v(xilo.xb{$osc}.g{$k})
+    save v(xilo.xb{$osc}_g{$k})
   end
 * Every block's nodes: bits 1 to 5 are two blocks each (a and b), the others one
   foreach k 0 1a 1b 2a 2b 3a 3b 4a 4b 5a 5b h q
-    save v(xilo.xb{$osc}.sp{$k}) v(xilo.xb{$osc}.sn{$k})
-    save v(xilo.xb{$osc}.mp{$k}) v(xilo.xb{$osc}.mn{$k})
+    save v(xilo.xb{$osc}_sp{$k}) v(xilo.xb{$osc}_sn{$k})
+    save v(xilo.xb{$osc}_mp{$k}) v(xilo.xb{$osc}_mn{$k})
   end
 end
 
@@ -133,12 +133,12 @@ let vjct = 0 * v(VDD)
 foreach osc d r
   let p = v(t{$osc}p)
   let n = v(t{$osc}n)
-  let tail = v(xilo.xo{$osc}.tail)
-  let ss = v(xilo.xo{$osc}.ss)
-  let sa = v(xilo.xo{$osc}.sa)
-  let xa = v(xilo.xo{$osc}.xa)
-  let vbp = v(xilo.xo{$osc}.vbp)
-  let vls = v(xilo.xo{$osc}.vls)
+  let tail = v(xilo.xo{$osc}_tail)
+  let ss = v(xilo.xo{$osc}_ss)
+  let sa = v(xilo.xo{$osc}_sa)
+  let xa = v(xilo.xo{$osc}_xa)
+  let vbp = v(xilo.xo{$osc}_vbp)
+  let vls = v(xilo.xo{$osc}_vls)
   let vbi = v(vb{$osc})
   let ib = v(ib{$osc})
   let vss = 0 * p
@@ -168,11 +168,11 @@ end
 foreach bank bd br
 * bit 0, the half and the quarter cell: one block each
   foreach blk 0 h q
-    let g = v(xilo.x{$bank}.g{$blk})
-    let sp = v(xilo.x{$bank}.sp{$blk})
-    let sn = v(xilo.x{$bank}.sn{$blk})
-    let mp = v(xilo.x{$bank}.mp{$blk})
-    let mn = v(xilo.x{$bank}.mn{$blk})
+    let g = v(xilo.x{$bank}_g{$blk})
+    let sp = v(xilo.x{$bank}_sp{$blk})
+    let sn = v(xilo.x{$bank}_sn{$blk})
+    let mp = v(xilo.x{$bank}_mp{$blk})
+    let mn = v(xilo.x{$bank}_mn{$blk})
     let vss = 0 * sp
     let vall = hi2(vall, span3(sp, g, sn))
     let vall = hi2(vall, hi2(span3(sp, g, v(VDD)), span3(sn, g, v(VDD))))
@@ -181,12 +181,12 @@ foreach bank bd br
   end
 * bits 1 to 5: blocks a and b, one gate line
   foreach k 1 2 3 4 5
-    let g = v(xilo.x{$bank}.g{$k})
+    let g = v(xilo.x{$bank}_g{$k})
     foreach s a b
-      let sp = v(xilo.x{$bank}.sp{$k}{$s})
-      let sn = v(xilo.x{$bank}.sn{$k}{$s})
-      let mp = v(xilo.x{$bank}.mp{$k}{$s})
-      let mn = v(xilo.x{$bank}.mn{$k}{$s})
+      let sp = v(xilo.x{$bank}_sp{$k}{$s})
+      let sn = v(xilo.x{$bank}_sn{$k}{$s})
+      let mp = v(xilo.x{$bank}_mp{$k}{$s})
+      let mn = v(xilo.x{$bank}_mn{$k}{$s})
       let vss = 0 * sp
       let vall = hi2(vall, span3(sp, g, sn))
       let vall = hi2(vall, hi2(span3(sp, g, v(VDD)), span3(sn, g, v(VDD))))

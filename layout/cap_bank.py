@@ -82,7 +82,8 @@ L = {name: ly.layer(n, d) for name, (n, d) in {
     'Via1': (19, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'NWell': (31, 0), 'Via3': (49, 0),
     'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0), 'TopVia1': (125, 0), 'TopMetal1': (126, 0),
     'TopVia2': (133, 0), 'TopMetal2': (134, 0)}.items()}
-TEXT = {'Metal1': (8, 25), 'Metal2': (10, 25), 'Metal4': (50, 25), 'TopMetal2': (134, 25)}
+TEXT = {'Metal1': (8, 25), 'Metal2': (10, 25), 'Metal3': (30, 25), 'Metal4': (50, 25), 'Metal5': (67, 25),
+        'TopMetal2': (134, 25)}
 
 _pcells = {}
 
@@ -348,7 +349,7 @@ def column_half(cell, name, bit, n, y0, y1, ms_bar_x):
     pads += [t * pya.DPoint(*p) for p in mdp.pads]
     top_y = (t * mdp.act).top
     low_y = yp - 0.3
-    return pads, nw, (low_y, max(top_y, act.top))
+    return pads, nw, (low_y, max(top_y, act.top)), mcp_src.center()
 
 
 def build():
@@ -365,10 +366,15 @@ def build():
         ms = Mos('nmos', sw_w, sw_l, sw_ng, 'hi', both=True)
         t_ms = rot(False, ms.h / 2, yc - ms.mid_drain_x())
         ms_d = t_ms * ms.dbar
-        pads, nw, span = column_half(half, name, bit, n, y0, y1, ms_d.right)
+        pads, nw, span, mp = column_half(half, name, bit, n, y0, y1, ms_d.right)
         nw_lo, nw_hi = min(nw_lo, nw[0]), max(nw_hi, nw[1])
         place(top, half, pya.DTrans())
         place(top, half, pya.DTrans(pya.DTrans.M90, pya.DVector(0, 0)))
+        # the block's inner nets named as in the schematic, so the extraction keeps the names of
+        # blocks a and b, which are alike and which LVS alone can't tell apart
+        for s, side in ((-1, 'P'), (1, 'N')):
+            label(top, 'Metal5', f'S{side}{name}', s * (X_IN + X_OUT) / 2, yc)
+            label(top, 'Metal1', f'M{side}{name}', s * -mp.x, mp.y)
         # switch, symmetric about x = 0: drain (SP) left, source (SN) right
         place(top, ms.cell, t_ms)
         for b in (ms_d, t_ms * ms.sbar):
@@ -407,7 +413,7 @@ def build():
             place(top, cmim(cxw, cxl), pya.DTrans(xcx - cxw / 2, dc - cxl / 2))
             # top plates to the VSS line: one TopMetal1 piece over both, TopVia1 to the plate
             box(top, 'TopMetal1', s * VSS_L[1], dc - fp.TM1_W / 2, s * TANK[0], dc + fp.TM1_W / 2)
-            xv = s * ((X_CX - cxw / 2) + (X_CU + CU_W / 2)) / 2
+            xv = s * round(((X_CX - cxw / 2) + (X_CU + CU_W / 2)) / 2 / 0.005) * 0.005   # on the 5 nm grid
             box(top, 'TopVia1', xv - 0.21, dc - 0.21, xv + 0.21, dc + 0.21)
     for (s0, s1) in strips:
         box(top, 'Metal5', -X_OUT, s0, X_OUT, s1)
@@ -467,6 +473,7 @@ def build():
         box(top, 'Metal2', min(x, xl) - 0.145, yh - 0.145, max(x, xl) + 0.145, yh + 0.145)
         box(top, 'Via2', xl - 0.095, yh - 0.095, xl + 0.095, yh + 0.095)
         box(top, 'Metal3', xl - GATE_W / 2, yh - 0.145, xl + GATE_W / 2, line_end[bit])
+        label(top, 'Metal3', f'G{bit}', xl, yh + 0.5)
     return top
 
 

@@ -114,6 +114,15 @@ for side in "RD":
     place(core, T[side]["core"])
 OUTER = {"R": -1, "D": 1}        # the side of the cell each oscillator's outer edge faces
 
+# the banks' inner nets keep the schematic's names (xbr/SP5a written flat as xbr_SP5a): blocks a and b
+# of a bit are alike, so the match alone can't name them, and the device-voltage bench probes them
+BANK_PORTS = ("P", "N", "VDD", "VSS", "HALF", "QUARTER") + tuple(f"B{k}" for k in range(6))
+for side in "RD":
+    for text, (metal, x, y) in bank_ports.items():
+        if text not in BANK_PORTS:
+            p = T[side]["bank"] * pya.DPoint(x, y)
+            label(metal, f"xb{side.lower()}_{text}", p.x, p.y)
+
 # ---- tank straps: each bank's TopMetal2 lead straight down onto its core's pad ---------------------------------------
 for side in "RD":
     for port in "PN":
@@ -135,7 +144,7 @@ via(0.0, y_vss, "Metal2", "Metal5", 0.6)
 label("Metal2", "VSS", 0.0, y_vss)
 
 # ---- the trim code: each gate resistor's pad down to its own Metal2 line, out to the left edge ----------------------
-codes = sorted((p for p in bank_ports if p.startswith("B") or p in ("HALF", "QUARTER")),
+codes = sorted((p for p in BANK_PORTS if p.startswith("B") or p in ("HALF", "QUARTER")),
                key=lambda p: bank_ports[p][1])
 x_left = -X_C - W_CORE / 2
 for k, port in enumerate(codes):

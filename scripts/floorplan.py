@@ -70,8 +70,11 @@ FRINGE = {'m5_sub': 27.527, 'tm1_m5': 65.859, 'tm1_sub': 37.383, 'tm2_sub': 31.1
 SIDEWALL = {'m5': (53.129, 0.021), 'm2': (40.981, -0.033), 'tm1': (162.172, 0.343)}
 VIA_STACK_FF = 0.05     # Via1..Via4 stack with its landing pads, one a block's node
 
-# Unit coupling cap Cu: the smallest MIM that meets MIM.f (1.14 x 1.14 is 1.2996 um2)
-CU = (1.14, 1.15)
+# Unit coupling cap Cu, 1.34 x 1.15 um (MIM.f's smallest is 1.14 x 1.15, as 1.14 x 1.14 is
+# 1.2996 um2): the drawn switch node of a one-unit block holds about 9 fF with its Cx at the
+# smallest MIM, so a 328 aF step needs about 2.7 fF from tank to node; as wide as fits under
+# the 1.64 um tank line, so the rows keep their pitch
+CU = (1.34, 1.15)
 # Cx at most CX_W_MAX wide: the VSS line over the Cx's is the PCell's top plate width
 # (Cx + 0.12 um) and keeps 1.64 um from the tank line. Wide rather than tall, so the rows
 # stay short and the tank line runs over less plate.
@@ -82,7 +85,7 @@ ROW_MIM_L = 1.40
 # Offset cells' row: the quarter cell's Cx, the tallest, sets it for both. Under the tank
 # line an offset cell's plate is cut back to one unit's (the Cu and its enclosure), so the
 # tank line couples to it as to one unit.
-OFFSET_MIM_L = 6.6
+OFFSET_MIM_L = 8.4
 # Boundary between blocks: gap, grounded Metal5 strip, gap
 BOUND_GAP = 0.6
 BOUND_STRIP = 0.5

@@ -28,8 +28,9 @@ def test_sidewall_known_answer():
 
 def test_unit_cell_rules():
     width, pitch, offset = floorplan.unit_cell()
-    # Cx (2.8 um) under a 2.92 um VSS line, 1.64 um from the 1.64 um tank line over Cu, 0.6 um of Metal5 round both
-    assert abs(width - (0.6 + 1.4 + (1.46 + 1.64 + 0.82) + 0.57 + 0.6)) < 1e-9
+    # Cx (2.8 um) under a 2.92 um VSS line, 1.64 um from the 1.64 um tank line over Cu (1.34 um wide),
+    # 0.6 um of Metal5 round both
+    assert abs(width - (0.6 + 1.4 + (1.46 + 1.64 + 0.82) + 0.67 + 0.6)) < 1e-9
     assert abs(pitch - (1.40 + 0.6)) < 1e-9
     assert abs(offset - (floorplan.OFFSET_MIM_L + 0.6)) < 1e-9
 

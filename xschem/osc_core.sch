@@ -114,17 +114,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CBI model=cap_cmim w=10u l=10u m=1 s
 C {lab_pin.sym} 1500 -30 0 0 {name=l65 sig_type=std_logic lab=VBI}
 C {lab_pin.sym} 1500 30 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {bias decoupling} 1545 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF1 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF1 model=cap_cmim w=5.37u l=5.37u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l67 sig_type=std_logic lab=P}
 C {lab_pin.sym} 600 30 0 0 {name=l68 sig_type=std_logic lab=N}
-T {fixed tank cmim, two antiparallel halves: 103 fF diff, sets f0 with the bank and its floorplan tank lines (8.1 fF diff)} 645 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=CF2 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+T {fixed tank cmim, two antiparallel halves: 88 fF diff; sets f0 with the bank, the drawn wire and the inductor's own capacitance (netlist/ind_diff.spice)} 645 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=CF2 model=cap_cmim w=5.37u l=5.37u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 120 0 0 {name=l69 sig_type=std_logic lab=N}
 C {lab_pin.sym} 600 180 0 0 {name=l70 sig_type=std_logic lab=P}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWP model=cparasitic C=36f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l71 sig_type=std_logic lab=P}
-C {lab_pin.sym} 900 630 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {tank wiring and inductor, estimated} 945 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CWN model=cparasitic C=36f spiceprefix=X}
-C {lab_pin.sym} 1050 570 0 0 {name=l73 sig_type=std_logic lab=N}
-C {lab_pin.sym} 1050 630 0 0 {name=l74 sig_type=std_logic lab=VSS}
