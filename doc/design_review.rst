@@ -246,9 +246,9 @@ Fourth review
 The whole circuit on schematics was read after the corners work: a fresh-clone CI run, the search waveforms at
 every corner, every leaf netlist, the records made outside CI and two probe runs of the oscillator pair alone in
 steady state (K = 19.0 kHz/aF, +-500 aF moving the locked phase by +19.4 and -19.5 deg, so f_L = 28.5 MHz at
-tt). A second reader then checked the fixes proposed for that round (R31 to R35). Findings R28, R29, R31, R32,
-R33 and R35 belong to the drawn core and the model, which are not built yet; each of those parts stands in
-``signoff/pending``.
+tt). A second reader then checked the fixes proposed for that round (R31 to R35). Findings R29, R32 and R35
+belong to the model, which is not built yet, and stand in ``signoff/pending``; R28, R31 and R33 are built with
+the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +291,16 @@ R33 and R35 belong to the drawn core and the model, which are not built yet; eac
      - The floorplan keeps each bit's units in adjacent rows, which is not interdigitated, so a gradient
        along a column moves the large bits against the small ones. Interleaving the two banks with each
        other instead would run one tank's line beside the other's for the array's length.
-     - Not built yet: each bank's bits in mirrored blocks about its column's centre, dummy rows at the
-       ends, the two banks mirrored about the axis between the tanks (``layout`` in ``signoff/pending``).
-     - The drawn core: DRC, LVS, trim range at every corner on the extraction, tank coupling printed.
+     - Each bit of more than one unit is two blocks placed symmetrically about its column's centre,
+       largest outermost (5a 4a 3a 2a 1a H 0 Q 1b ... 5b), each block with its own switch and pulls beside
+       it and the two sharing only the bit's gate line, with a dummy row at each end; the detector's dummy
+       bank is the trim bank's mirror image about the axis between the tanks, 25.5 um of array and two VSS
+       lines between their nearest tank lines (``scripts/floorplan.py``, ``layout/cap_bank.py``,
+       ``layout/ilo_pair.py``).
+     - ``signoff/ilo_pair.toml``: zero DRC errors, LVS matched, ``trim_range_up`` and ``trim_range_down``
+       at every corner on the extracted core (worst 2.35 and 2.14 % at fast), ``tank_coupling`` (Magic
+       extracts no capacitance between the two tanks). The rows stand open because inj_net, which the
+       trim bench holds, has no layout (``signoff/pending``).
    * - R29
      - serious
      - The sense bench takes K across its +500 aF step 10 ns after the prefix, while the bias settles and
@@ -315,9 +322,12 @@ R33 and R35 belong to the drawn core and the model, which are not built yet; eac
      - Interleaving the bits unit by unit puts about 60 Metal5 plates of different bits side by side in a
        column, about 1.3 fF a facing pair. That load falls on an off node only when its neighbour is on, so
        bit 0's step becomes 0.43 fF and trim_range_down at fast falls to about 1.6 %.
-     - Not built yet: bits in mirrored blocks (about 12 boundaries a column), each boundary with a grounded
-       strip or spacing, and the remaining coupling counted in every code state.
-     - The floorplan per code state; step and range on the extraction.
+     - Bits in mirrored blocks: 12 boundaries a column, each a 0.5 um grounded Metal5 strip 0.6 um from
+       both plates, so no two plates of different bits face each other. The floorplan counts what remains
+       in every code state: the neighbouring blocks' switch-node runs, 17 aF a boundary (0.06 LSB at most
+       on one node); Cu and Cx were refitted on the extraction (``doc/failures.md``).
+     - The bank bench on the extracted core, every code and both offset cells: steps 324.8 to 336.6 aF,
+       DNL 8.5 aF at tt (``trim_step``); 286 to 326 aF, DNL 32.5 aF at fast.
    * - R32
      - serious
      - The planned inj_net fault, the sense and acquisition coupling capacitors swapped, moves f_L only 5 to
@@ -330,9 +340,10 @@ R33 and R35 belong to the drawn core and the model, which are not built yet; eac
      - Once ilo_pair is drawn, the bank bench (which holds cap_bank) and the trim bench (which holds
        inj_net) name cells that the drawn configuration does not list, and three codes alone would not show
        a bad step on the drawn array.
-     - Not built yet: the bank bench holds ilo_pair and sweeps all 64 codes and the offset cells by .ac on
-       the reference tank; inj_net is listed as a schematic cell.
-     - ``trim_step`` on the extracted core.
+     - The bank bench holds ilo_pair and sweeps all 64 codes and both offset cells by .ac on the reference
+       tank, inductors removed and cores unbiased; inj_net is listed in ``signoff/ilo_pair.toml`` as a
+       schematic cell with no layout.
+     - ``trim_step`` on the extracted core (336.6 aF at most at tt).
    * - R34
      - serious
      - With the multiplier at its budget the residual at tt still sums to about 10.7 deg at 3 sigma,
@@ -353,3 +364,59 @@ R33 and R35 belong to the drawn core and the model, which are not built yet; eac
        minutes.
      - Not built yet: the model command starts its block runs side by side, one thread each.
      - CI wall time in ``doc/run_times.md``, once the model is built.
+
+Fifth review
+------------
+
+The drawn core was read once it stood: its layout, Magic's extraction, the bank, trim and device-voltage benches
+on the extraction, and a whole ``signoff run`` of both configurations on it (the spec group took 1643 s on 8
+cores, ``doc/run_times.md``). Each finding was run before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R36
+     - serious
+     - Magic extracts one device a finger: the drawn pair's netlist holds 1174 MOS instances where the
+       schematic has 212 devices, and the trim bench at tt took 16 CPU minutes against 2, so the searches
+       on the extraction would not fit CI's 30 minutes. Joined as one device with w the sum and ng the
+       count, a 16-finger switch reads 31 % less drain capacitance than its fingers.
+     - ``scripts/merge_fingers.py`` joins each device's parallel fingers as one finger's width with m the
+       count and each junction the fingers' mean: the same drain capacitance and conductance at 8 GHz, on
+       and off, and one mismatch draw over the whole area, as for the schematic's device. The configurations
+       name that netlist as the cell's extraction (``extracted``); signoff matches it with the schematic.
+     - ``tests/test_merge_fingers.py`` (a known pair of fingers in both orders, the kept lines, a garbled
+       or missing parameter); the trim bench at 2.4 CPU minutes a corner.
+   * - R37
+     - serious
+     - The floorplan's wire loads were 40 % low on the switch nodes (the plates' edges fringe to the Metal4
+       VDD rail, the gate lines, junctions finger by finger) and 40 % high between each tank line and the
+       plates under it, so the first extraction gave a mean step of 262 aF (bits 0 and 1 at 247 aF, with
+       bit 0's Cx already near the smallest MIM) and a DNL of 72 aF, against 328 and 3 aF on the schematic.
+     - Cu widened to 1.34 x 1.15 um and Cx refitted on the extraction (three passes of the bank bench);
+       the fixed cmim refitted to hold f0 (8236 MHz at tt). The trim bench prints each bit's extracted
+       node beside the floorplan's figure, and each tank's wire (57.8 fF a node, the core's 16 fF in it).
+     - ``trim_step`` (336.6 aF at most, DNL 8.5 aF at tt), ``trim_range_up`` and ``trim_range_down`` on
+       the extraction at every corner (2.35 and 2.14 % at fast).
+   * - R38
+     - minor
+     - The device-voltage bench probes every block's nodes, but the extraction named only the nets of the
+       bits of one block: blocks a and b of a bit are alike, so the match can't tell them apart, and the
+       bench's probes (and any written through a loop variable, which signoff can't rename) were void.
+     - The bank's script labels each block's nets and gate lines and the top script writes them per bank
+       (``xbr_SP5a``); the bench probes the extraction's flat names.
+     - ``device_voltage`` at fast on the extraction: 1.424 V.
+   * - R39
+     - minor
+     - ``signoff/ilo_pair.toml`` lists inj_net, which the trim bench holds, as a schematic cell with no
+       layout (R33); signoff then holds every row of that configuration to the schematic, so
+       ``trim_range_up``, ``trim_range_down`` and ``tank_coupling`` can't pass while inj_net is undrawn.
+     - None: the plan keeps inj_net outside the drawn core. The three rows stand in ``signoff/pending``
+       with their figures on the extracted ilo_pair.
+     - ``trim_range_up/schematic`` and the others, which signoff passes on the same runs.

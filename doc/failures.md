@@ -151,7 +151,7 @@ writes each Cx VSS first. The same run's DRC flagged 632 Vmim vias off the 5 nm 
 in the MIM, so a side such as 1.755 um puts them on 2.5 nm; Cx sides are now fitted in 10 nm steps.
 
 ## First drawing of the oscillator core
-The first run of `layout/ilo_pair.py` failed DRC and LVS on four slips. The Metal2 to Metal4 pads of stacked vias
+The first run of the oscillator core's script (now `layout/osc_core.py`) failed DRC and LVS on four slips. The Metal2 to Metal4 pads of stacked vias
 (0.29 by 0.24 um) were under the 0.144 um2 minimum area (Mn.d); the script now grows every inner pad of a stack to
 that area. Growing them by half the missing width put edges off the 5 nm grid; every coordinate is now snapped. MNA's
 source bar stopped at MB's active edge, 0.07 um short of MB's first source stripe, which was both an M1.b space and
@@ -163,3 +163,37 @@ its way to the left side; it now has a twin line under M6 (N). To ground they di
 because M1's gate stub was shorter than M2's (by 1 um once the crossed wires were spread); both stubs now rise to
 the same height, and 0.08 fF remains. Spreading the crossed gate wires (0.3 to 0.7 um apart) and the crossing
 Metal5 plates (0.6 to 1.2 um) cut P to N from 4.6 to 4.1 fF.
+
+## Trim step short on the first extraction
+The first bank bench on the extracted core (`signoff sim signoff/captrim.toml bank --corner tt`, Cu 1.14 x 1.15 um)
+gave a mean step of 262 aF against 328 on the schematic, 247 aF for bits 0 and 1, and a DNL of 72 aF. The
+extraction put about 40 % more on each switch node than the floorplan planned: the plate's inner edge fringes to
+the Metal4 VDD rail 0.5 um away (0.8 fF a unit), the gate lines add 0.4 fF, and the switches' and pulls'
+junctions, extracted finger by finger, read about 20 % above the multi-finger model. The tank line coupled about
+40 % less to each plate than planned, which is Cu lost. With bit 0's Cx at the smallest MIM its step could not
+reach 328 aF, so Cu is now 1.34 x 1.15 um (as wide as fits under the tank line), and Cx was refitted on the
+extraction in three passes of the bank bench: every bit's step is 327.8 to 328.2 aF and the DNL 8.5 aF at tt.
+The fixed cmim went from 5.8 to 5.37 um a side, which brought the reference at code 32 from 7975 back to 8236 MHz
+at tt (trim bench, extracted).
+
+## Quarter cell's Cx past its row
+One pass of that refit made the quarter cell's Cx 8.14 um tall, in a 7.2 um row. Its plate then ran into the
+grounded strip beside it, and LVS found the quarter cell's switch nodes shorted to VSS in both banks, while DRC
+passed because the two shapes merged. The offset cells' row is now 9.0 um (`OFFSET_MIM_L` 8.4 um), and the
+refit keeps the quarter cell's Cx inside it (8.29 um).
+
+## Extracted core five times slower to simulate
+Magic extracts one device a finger: the drawn pair's netlist held 1174 MOS instances where the schematic has 212
+devices, and the trim bench at tt took 16 CPU minutes against 2. `scripts/merge_fingers.py` joins the fingers of
+each device. Written first as one device with w the sum and ng the count, a 16-finger switch read 13.4 fF at its
+drain at 8 GHz against 19.4 fF for its fingers, because the PSP model treats extracted junctions differently
+with ng; the trim bench's reference moved from 8318 to 8436 MHz. Written as one finger's width with m the count
+and each junction the fingers' mean, it reads 19.40 fF, on and off, as the fingers do, and the models draw one
+mismatch over the whole area, as for the schematic's device.
+
+## Banks' inner nets unnamed in the extraction
+The device-voltage bench probes every block's switch and pull-down nodes. The extraction kept the schematic's
+names only for the bits of one block (0, half and quarter cells): blocks a and b of a bit are alike, so the match
+alone can't tell them apart, and their nets came out as net_x_y. The bank's script now labels each block's nets
+(SP, SN, MP, MN and each bit's gate line), and the top script writes them per bank (xbr_SP5a). A later DRC run
+found the dummy rows' TopVia1 off the 5 nm grid once Cu was 1.34 um wide; it is now snapped.
