@@ -235,7 +235,10 @@ def report(cx=None):
     out = ['# Bank array floorplan and wire loads', '',
            'Written by scripts/floorplan.py (`make floorplan`); the plan and the coefficients are in its '
            'docstring. These are estimates from line lengths, before the array is drawn; the loads go into '
-           'xschem/cap_bank.sch through scripts/gen_cap_bank.py.', '',
+           'xschem/cap_bank.sch through scripts/gen_cap_bank.py. The drawn core\'s extraction reads each switch '
+           'node about 40 % above these figures and each tank line\'s coupling to the plates under it about 40 % '
+           'below; the trim bench prints both for every bit (node_BIT_ff beside node_BIT_plan_ff), and Cu and Cx '
+           'are fitted on the extraction (doc/failures.md).', '',
            f'- Unit: {f["width_um"]:.2f} um wide, row pitch {f["pitch_um"]:.2f} um '
            f'({f["pitch_offset_um"]:.2f} um for the half and quarter cells)',
            f'- Column order from the foot: dummy, {", ".join(n for n, _, _ in blocks())}, dummy; '

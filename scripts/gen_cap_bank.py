@@ -30,10 +30,10 @@ RHIGH_SQ = 1360.0                # ohm per square, typical
 RHIGH_HEAD = 2 * 80e-6 / 0.5e-6  # both heads, ohm, at w = 0.5 um
 # Wire loads from the floorplan of the bank array (R19): each switch node, each tank line
 BLOCKS = floorplan.blocks()
-# Cx per cell (w, l) in um, fitted at tt for equal unit steps (328 aF) with the floorplan's
-# wire: the tank line over each plate adds ~0.35 fF a unit to Cu, so each unit's switch node
-# holds ~7 fF; 1.14 um tall and wide, so the rows stay 2 um. Sides in 10 nm steps, so the PCell's
-# centred vias stay on the 5 nm grid.
+# Cx per cell (w, l) in um, fitted at tt for equal unit steps (328 aF) on the drawn core's
+# extraction (the bank bench holds ilo_pair): each unit's switch node holds about 9 fF there, the
+# floorplan's wire loads below being estimates that read about 40 % low. 1.14 um tall and wide,
+# so the rows stay 2 um; sides in 10 nm steps, so the PCell's centred vias stay on the 5 nm grid.
 # H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
 CX = {
     '0': (1.46, 1.14),

@@ -33,31 +33,40 @@ INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
 
 ## Status
 
-The whole circuit is a first cut on schematics, with every analog block as transistors and the search logic in
-co-simulation. It is not signed off. Every row not met, and every part of the specification not built yet,
-stands in `signoff/pending` with its reason.
+The oscillator pair with both banks (ilo_pair) is drawn and extracted; every other analog block is still a
+schematic of transistors, and the search logic runs in co-simulation. It is not signed off. Every row not met,
+and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 
-Every figure below comes from the `signoff run signoff/captrim.toml` that `.ci/run` made in a fresh clone of
-commit 0b97803 (schematics: transistors, with estimated wire loads and no layout), unless its row names a record
-made outside CI. "Worst" is the worst value over the corners and samples that the row names.
+![ilo_pair layout](doc/ilo_pair_layout.png)
+
+The drawn core (`make layout`, 83.8 x 265.4 um): the trim bank (left) and the detector's dummy bank, its mirror
+image, above the two oscillator cores (`doc/osc_core_layout.png`). Each bit of more than one unit is two blocks
+placed symmetrically about its column's centre, with a grounded strip between blocks and a dummy row at each end
+(`doc/floorplan.md`). `layout/osc_core.py` and `layout/cap_bank.py` place the kit's PCells at the sizes of the
+xschem netlists, and `layout/ilo_pair.py` places the blocks and wires the level above. Every bench simulates
+Magic's extraction of it (capacitance only) with each device's fingers joined (`scripts/merge_fingers.py`).
+
+Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
+that `.ci/run` made in a fresh clone of commit ffa0c43, unless its row names a record made outside CI.
+"Extracted" means the run held the extracted ilo_pair, with the other blocks as schematics; "schematic" means a
+block that is not drawn. "Worst" is the worst value over the corners and samples that the row names.
 
 | Figure | Worst | Limit | Corners | Source |
 |---|---|---|---|---|
-| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | -2.47 deg (fast, 5 fF) | within +-10 deg | tt, slow, cold, fast | schematic |
-| Residual under mismatch, 8 samples at 0 fF | 2.58 deg | within +-10 deg | tt | schematic |
-| The same samples at slow and fast, outside CI (`doc/mismatch_corners.md`) | -2.97 deg (fast) | within +-10 deg | slow, fast | schematic |
-| Mean and 3 sigma of the residual over 30 samples, outside CI (`doc/mismatch_spread.md`) | tt: -5.43 to +5.25 deg (mean -0.09); cold: -4.59 to +4.97 deg (mean +0.19) | aim: within +-10 deg | tt, cold | schematic |
-| Offset before trim under mismatch (reported) | -611 to 403 ppm | none | tt | schematic |
-| Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0343 deg/aF | at least 0.02 (stretch 0.03) | tt | schematic, not yet extracted |
-| Sensitivity after the search at 5 fF | 0.0336 deg/aF | at least 0.02 | tt | schematic |
-| Output per attofarad off chip (reported) | 129 uV/aF | none | tt | schematic |
-| Sense lock range, outside CI (`doc/lock_range.md`, 120 ns prefix) | 26.8 to 44.3 MHz (fast below the plan's 28 MHz) | plan: 28 to 45 MHz | tt, slow, cold, fast | schematic |
-| Supply current | 3.89 mA | at most 8 mA | tt | schematic |
-| Tank swing after start-up from rest | 730 mVpp | at least 300 mVpp | slow | schematic |
-| Trim range above / below mid-code | 2.37 / 2.15 % | at least 2 % | every corner (worst at fast) | schematic |
-| Largest trim step | 329 aF | at most 350 aF | tt | schematic, with the floorplan's wire loads |
+| ilo_pair DRC (kit's KLayout deck) / LVS (Magic and netgen) | 0 errors / matched | 0 / match | none | layout |
+| Trim range above / below mid-code (`signoff/ilo_pair.toml`) | 2.35 / 2.14 % | at least 2 % | every corner (worst at fast) | extracted; open while inj_net is undrawn |
+| Differential coupling between the two tanks | 0 aF | within +-20 aF | tt | extracted; open while inj_net is undrawn |
+| Largest trim step, every code and both offset cells | 336.6 aF (DNL 8.5 aF) | at most 350 aF | tt | extracted |
+| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 2.06 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | extracted |
+| Residual under mismatch, 8 samples at 0 fF | -2.96 deg | within +-10 deg | tt | extracted |
+| Offset before trim under mismatch (reported) | -1146 to 336 ppm | none | tt | extracted |
+| Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0344 deg/aF | at least 0.02 (stretch 0.03) | tt | extracted |
+| Sensitivity after the search at 5 fF | 0.0338 deg/aF | at least 0.02 | tt | extracted |
+| Output per attofarad off chip (reported) | 130 uV/aF | none | tt | extracted |
+| Supply current | 3.89 mA | at most 8 mA | tt | extracted |
+| Tank swing after start-up from rest | 728 mVpp | at least 300 mVpp | slow | extracted |
+| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.424 V | at most 1.5 V | fast | extracted |
 | Reference start-up ratio / loop gain | 1.000 / 0.498 | 0.95 to 1.05 / at most 0.9 | every corner | schematic |
-| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.463 V | at most 1.5 V | fast | schematic |
 | Comparator offset, 3 sigma of 8 samples | 2.36 mV | at most 2.5 mV | tt | schematic |
 | Smallest input resolved in one 5 ns cycle | 200 uV | at most 500 uV | every corner | schematic |
 | Multiplier gain | 0.206 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
@@ -68,40 +77,36 @@ made outside CI. "Worst" is the worst value over the corners and samples that th
 | Slack at slow / fast at 200 MHz, 5 % derate | 0.293 / 0.099 ns | at least 0 | flow corners | routed netlist |
 | Routing and DRC violations | 0 | 0 | none | routed layout |
 
-The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends at code 32 with both offset
-cells on (32.75 steps) at every corner, within 0.01 LSB of a matched pair measured free-running after the search
-(`code_error_lsb`). At 5 fF it ends at 48.25 steps at tt, 46.25 at slow, 46.75 at cold and 50.25 at fast, within
-0.20 LSB. The bench also prints a null estimated from the prefix (`null_code`), taking its step per code between the
-prefix and the window after the search; at 5 fF that estimate sits 1.2 LSB below the setting at tt (47.04), more
-than the error measured after the search, and the cause was not traced. The multiplier's output common mode
-settles through its 100 kohm loads in about 100 ns after power-up, so it is still moving during the prefix,
-which ends 64 ns after the supply ramp.
+The three rows of `signoff/ilo_pair.toml` stand open: that configuration lists inj_net, which its trim bench holds
+for the injection gates' bias, as a schematic cell with no layout (the plan keeps it outside the drawn core), so
+signoff holds each row to that schematic; the figures above are the extracted ilo_pair's. The planted layout fault
+(one trim unit wired to the detector's tank, `tests/faults/layout_unit_on_detector.patch`) is caught by LVS, and
+the two planted faults of `signoff/captrim.toml` by their rows.
 
-The sense bench gives a sensitivity of 0.0343 deg/aF at tt and a lock range of 36.3 MHz from the phase slope at the
-centre, with K = 21.4 kHz/aF. That K comes from the detector's shift across the +500 aF step 10 ns after the prefix,
-while the bias and the multiplier's common mode still settle, and it is not the pair's steady-state K (19.0 kHz/aF
-in a probe run of the pair alone, which gives f_L = 28.5 MHz). The model's fit will take K and f_L from steady-state
-runs.
+The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends within 0.02 LSB of a
+matched pair measured free-running after the search (`code_error_lsb`) at every corner; at 5 fF within 0.11 LSB.
+The sense bench gives a sensitivity of 0.0344 deg/aF at tt at code 35. The multiplier's output common mode still
+settles through its 100 kohm loads in about 100 ns after power-up, during the search's prefix.
 
-The bank's wire loads come from a floorplan of the array (`doc/floorplan.md`). The corner crossings (`doc/crossings.md`) meet every
-binding row at the three crossed corners that the record adds; there the largest step reaches 369 aF with slow
-capacitors on fast MOS (the row names tt, where it is 329 aF), and the comparator resolves 200 uV or better at
-every corner. The sense bench's lock range (`doc/lock_range.md`, 120 ns prefix) is 33.8 MHz at tt, 39.0 at slow,
-44.3 at cold and 26.8 at fast, so the fast corner falls below the plan's 28 to 45 MHz window; those figures come
-from the sense bench's K taken across its step, not from steady-state runs. With the tone 10 MHz above or below the detector at tt the search
-still ends at code 32 (residual -0.02 and +0.004 deg). With the tone at 8155.3 MHz on a fast die (the tt
-detector's frequency before the quarter cell and the passive mixers; it is now 8133.0 MHz) neither oscillator
-locks and the search ends at code 5 (`doc/tone_cases.md`), which is why the tone scan (not built yet) runs a fresh
-search at each tone step.
+On the extraction each tank node holds 57.8 fF of wire, 16 fF of it in the oscillator core; `netlist/ind_diff.spice`
+adds 18 fF a side for the inductor's own capacitance and its leads, an estimate. Each bit's switch node reads about
+40 % above the floorplan's estimate, and each tank line couples about 40 % less to the plates under it, which is why
+Cu and Cx were refitted on the extraction (`doc/failures.md`); the trim bench prints both figures for every bit.
 
-The whole `.ci/run` took 33.9 minutes on 8 cores with the 30-sample record running five searches at a time beside it
-(its spec group 2019 s), and 21.7 minutes alone in a fresh clone of commit e370b81 (spec group 1288 s); one search at slow with 5 fF costs more than the plan's 5 CPU
-minutes (`doc/run_times.md`).
+The records outside CI were made on the schematics before the core was drawn, and have not been remade on the
+extraction: `doc/crossings.md` (commit f174acf), `doc/mismatch_corners.md` (ea38781), `doc/mismatch_spread.md`
+(f174acf), `doc/tone_cases.md` (091557a) and `doc/lock_range.md` (5aba004). On those schematics, the 30-sample
+spread of the residual was -5.43 to +5.25 deg at tt and -4.59 to +4.97 deg at cold, the 8 samples at slow and fast
+all within 3.0 deg, the sense lock range 26.8 MHz at fast (under the plan's 28 MHz, `signoff/pending`), and the
+crossed corners met every binding row; with the typical tone on a fast die neither oscillator locked, which is why
+the tone scan (not built yet) runs a fresh search at each tone step.
+
+The whole `.ci/run` and its run times are in `doc/run_times.md`.
 
 ## Use
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with NumPy and pytest (Matplotlib for the plots), and `signoff`.
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout, Magic and netgen (for `signoff`'s
+checks), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with NumPy and pytest (Matplotlib for the plots), and `signoff`.
 
 | Command | What it does |
 |---|---|
@@ -113,6 +118,8 @@ d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with 
 | `make run-cost` | CPU time and peak memory of each bench at tt and of the search at slow (`doc/run_times.md`) |
 | `make settle-plot` | A search at slow with 5 fF and the comparator's input at each strobe (`doc/search_settling.png`) |
 | `make floorplan` | The bank array's floorplan and the wire load it gives each switch node and tank line (`doc/floorplan.md`); `make cap-bank` writes those loads into the bank |
+| `make layout` | Draws ilo_pair (`build/layout/ilo_pair.gds`), writes the LVS netlists and the extraction the benches simulate |
+| `make layout-plot` | The layout pictures `doc/ilo_pair_layout.png` and `doc/osc_core_layout.png` |
 | `make crossings` | Each block's shortest bench at four crossed corners, outside CI, through `records/crossings.toml`; copies signoff's table into `doc/crossings.md` (about 10 minutes on 8 cores) |
 | `make mismatch-corners` | The search with the 8 mismatch samples of the CI's tt run at slow and fast, 0 fF, outside CI, through `records/mismatch_corners.toml` (`doc/mismatch_corners.md`, about 20 minutes on 8 cores); cold's are the first 8 of `make mismatch-spread` |
 | `make mismatch-spread` | The search with 30 mismatch samples at tt and at cold, 0 fF: mean and 3 sigma of the residual, outside CI, through `records/mismatch_spread.toml` (`doc/mismatch_spread.md`, about 65 minutes on 8 cores) |
@@ -127,11 +134,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells |
+| layout/ | KLayout scripts of the drawn core: the oscillator core, the trim bank and ilo_pair placing them |
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group |
-| scripts/ | Waveform measurement, the benches' post-processing, the bank's floorplan and schematic generator, and the writer that copies a record's table into its doc |
+| scripts/ | Waveform measurement, the benches' post-processing, the bank's floorplan and schematic generator, the extraction's finger joiner, and the writer that copies a record's table into its doc |
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
-| signoff/ | Configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement, floorplan and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
+| signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
+| tests/ | Tests of the measurement, floorplan, trim post, finger-joiner and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
 | doc/ | Design review, design failures, run times, the floorplan and the records made outside CI |

@@ -157,10 +157,25 @@ A 130 ns profile of the same deck gave 84,207 accepted and 13,566 rejected timep
 5 at 1e-3, at 446 s against 171 s of CPU: the tight tolerance held the step near 1.5 ps on the latch and logic
 nodes, far below the 4 ps bound that the tanks need.
 
+## Drawn core
+
+Every bench that holds ilo_pair now simulates its extraction. Magic extracts one device a finger (1174 MOS
+instances against the schematic's 212 devices, and 1512 wire capacitors): the trim bench at tt on that netlist
+took 16 CPU minutes, against 2 on the schematic. `scripts/merge_fingers.py` joins each device's fingers (one
+finger's width with m the count), after which the trim bench at tt and fast took 2.4 CPU minutes a corner
+(`signoff sim signoff/ilo_pair.toml trim --corner tt,fast -j 2`, 2.4 min wall). In the whole `signoff run` of
+captrim.toml on the extraction, eight searches at a time on 8 cores, each search took 9.2 to 12.3 minutes
+wall (550 to 740 s; slow with 5 fF 730 s), against about 7 to 8 minutes on the schematics, so the two waves of
+eight searches are about 22 of the spec group's 27 minutes. The CPU of one search alone was not measured again
+(`run_cost` in `signoff/pending`). The drawn core's own configuration (DRC 12 s, LVS 2 s, the trim bench at four
+corners 257 s, its layout fault 7 s) runs beside it.
+
 ## Whole runs
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of ffa0c43, drawn core extracted, both configurations side by side, installs, build, layout and extraction included (captrim spec group 1619 s, ilo_pair spec group 257 s) | 27.3 min | 211 min | `time bash .ci/run` with HOME unset and CI=true |
+| Whole `signoff run` of captrim.toml at c9c0167 (the same design), with signoff/ilo_pair.toml beside it (spec group 1643 s) | 32.4 min | not measured | `signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone of e370b81, seventh trial and passive mixers, installs and build included, alone on 8 cores (spec group 1288 s) | 21.7 min | not measured | `CI=true bash .ci/run` with HOME unset |
 | `.ci/run` in a fresh clone, seventh trial and passive mixers, installs and build included, with the 30-sample record running five searches at a time beside it (spec group 2019 s) | 33.9 min | not measured | `CI=true bash .ci/run` with HOME unset |
 | Whole `signoff run` of captrim.toml, mended bank, with the two planted faults (5 s) | 18.2 min | not measured | `signoff run signoff/captrim.toml` |
