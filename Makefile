@@ -53,9 +53,8 @@ $(EXTRACTED): build/extracted/ilo_pair.spice scripts/merge_fingers.py
 
 # Layout pictures for the datasheet: the whole core and one oscillator
 layout-plot: $(LAYOUT)
-	klayout -zz -r layout/ilo_pair.py -rd out=build/layout/ilo_pair.gds -rd png=doc/ilo_pair_layout.png
-	klayout -zz -r layout/osc_core.py -rd netlist=build/xschem/osc_core.spice -rd out=build/layout/osc_core.gds \
-	  -rd png=doc/osc_core_layout.png
+	klayout -zz -r layout/ilo_pair.py -rd out=build/layout/ilo_pair.gds -rd png=doc/ilo_pair_layout.png \
+	  -rd core_png=doc/osc_core_layout.png
 
 # Netlists for LVS: the schematic without its wire-load estimates (ideal elements, not drawn);
 # ilo_pair is its hand-written level with both leaf cells

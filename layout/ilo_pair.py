@@ -2,7 +2,7 @@
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ilo_pair.py
 #       [-rd core=build/layout/osc_core.gds] [-rd bank=build/layout/cap_bank.gds]
-#       [-rd out=build/layout/ilo_pair.gds] [-rd png=doc/ilo_pair_layout.png]
+#       [-rd out=build/layout/ilo_pair.gds] [-rd png=doc/ilo_pair_layout.png] [-rd core_png=doc/osc_core_layout.png]
 #
 # The two blocks are drawn by layout/osc_core.py and layout/cap_bank.py; this script places them and
 # wires the level above, as netlist/ilo_pair.spice has it. Plan (um; x = 0 is the axis between the tanks):
@@ -24,6 +24,7 @@ CORE = globals().get("core", "build/layout/osc_core.gds")
 BANK = globals().get("bank", "build/layout/cap_bank.gds")
 OUT = globals().get("out", "build/layout/ilo_pair.gds")
 PNG = globals().get("png")
+CORE_PNG = globals().get("core_png")
 
 X_C = 21.0     # each bank's and each core's centre from the axis: cores 36 um wide, GAP apart
 Y_CH = 9.0     # channel between the banks' foot and the cores' top edge
@@ -217,14 +218,23 @@ hline("Metal4", -xa, xa, y_acq, 0.4)
 # a VSS line between the two cores' gap lines, from the axis strip's stack on the joined top rails to the bottom edge
 vline("Metal3", 0.0, y_vss, Y_BOT)
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-ly.write(OUT)
-if PNG:
+
+
+def picture(gds, png, width, height):
+    """A PNG of a GDS file's top cell, every level shown, in the kit's colours."""
     view = pya.LayoutView()
-    view.load_layout(OUT, True)
+    view.load_layout(gds, True)
     view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 600, 1000)
+    view.save_image(png, width, height)
+
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+if PNG:
+    picture(OUT, PNG, 600, 1000)
+if CORE_PNG:
+    picture(CORE, CORE_PNG, 720, 830)
 bb = top.dbbox()
 print(f"ilo_pair: {bb.width():.2f} x {bb.height():.2f} um, gap {GAP:.2f} um, written to {OUT}")

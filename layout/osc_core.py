@@ -1,7 +1,8 @@
 # osc_core layout: one oscillator of the injection-locked pair, IHP SG13G2.
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/osc_core.py
-#       [-rd netlist=build/xschem/osc_core.spice] [-rd out=build/layout/osc_core.gds] [-rd png=doc/osc_core_layout.png]
+#       [-rd netlist=build/xschem/osc_core.spice] [-rd out=build/layout/osc_core.gds]
+# (its picture, doc/osc_core_layout.png, is written by layout/ilo_pair.py: make layout-plot)
 #
 # Device sizes come from the xschem netlist by instance name, so a refitted cmim moves here by itself.
 # Plan (um, x = 0 is the tank's axis; P on the left half, N on the right, every tank device a mirror pair):
@@ -19,7 +20,6 @@ import pya
 
 NETLIST = globals().get("netlist", "build/xschem/osc_core.spice")
 OUT = globals().get("out", "build/layout/osc_core.gds")
-PNG = globals().get("png")
 
 
 def sizes(path):
@@ -443,13 +443,6 @@ rect("Metal3", X_IB - 0.25, ib_low, X_IB + 0.25, t1.gate_y + 0.2)   # IB down th
 # ---- cell origin at the lower left ---------------------------------------------------------------------------------
 core.transform(pya.DTrans(pya.DVector(X_E, -y_floor)))
 ly.write(OUT)
-if PNG:
-    view = pya.LayoutView()
-    view.load_layout(OUT, True)
-    view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(PNG, 720, 830)
 box = core.dbbox()
 assert abs(box.left) < 1e-6 and abs(box.bottom) < 1e-6 and abs(box.width() - 2 * X_E) < 1e-6, box
 print(f"osc_core: {box.width():.2f} x {box.height():.2f} um, written to {OUT}")
