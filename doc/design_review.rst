@@ -5,7 +5,8 @@ The plan was reviewed four times before and during the design by reviewers who h
 given only the specification and the plan. They worked concrete cases through it by hand and reported only
 faults that they could show with a failing case. The table keeps each finding, its severity, the fix that
 was made (or the reason for none) and the test, bench or run that covers it. Where the covering part is
-not built yet, the row says so, and the part stands in ``signoff/pending``.
+not built yet, the row says so, and the part stands in ``signoff/pending``. A fifth section keeps, in the same
+form, what the drawn core's first extraction and runs showed; no outside reviewer read it.
 
 First review
 ------------

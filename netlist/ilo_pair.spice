@@ -1,6 +1,6 @@
 * Injection-locked oscillator pair
 
-* Both cores and both banks: the part that will be drawn.
+* Both cores and both banks: the drawn core (layout/ilo_pair.py), the schematic LVS matches it with.
 * Injection gates and their bias are ports; inj_net sits outside.
 .subckt ilo_pair VDD VSS TDP TDN TRP TRN ACQ B0 B1 B2 B3 B4 B5 HALF QUARTER IBD IBR
 + GDSP GDSN GDAP GDAN VBD GRSP GRSN GRAP GRAN VBR
