@@ -109,20 +109,22 @@ def read_mims(lines, cell='ilo_pair'):
 def switch_nodes(mims, tanks):
     """Each bank block's switch nodes, found by what hangs on them (the extraction keeps few
     of the schematic's inner names): a node under the tank's Cu's, its count of Cu's and the
-    size of its Cx (VSS on top) give its bit. Returns {bit: [nodes]}; a node whose Cx matches
-    no bit, or a bit with the wrong count of nodes, fails."""
+    size of its Cx (VSS on top) give its bit. Returns {bit: [nodes]}; a node whose Cx are of
+    more than one size or match no bit, or a bit with the wrong count of nodes, fails."""
     cu = tuple(gen_cap_bank.CU)
     count, cx = {}, {}
     for top, bottom, w, l in mims:
         if top in tanks and abs(w - cu[0]) < 1e-3 and abs(l - cu[1]) < 1e-3:
             count[bottom] = count.get(bottom, 0) + 1
         elif top == 'VSS':
-            cx[bottom] = (w, l)
+            cx.setdefault(bottom, set()).add((round(w, 3), round(l, 3)))
     bits = {}
     for node, n in count.items():
         if node not in cx:
             raise ValueError(f'switch node {node} has no Cx')
-        w, l = cx[node]
+        if len(cx[node]) != 1:
+            raise ValueError(f'switch node {node} has Cx of {len(cx[node])} sizes')
+        (w, l), = cx[node]
         found = [b for b, (bw, bl) in gen_cap_bank.CX.items() if abs(bw - w) < 1e-3 and abs(bl - l) < 1e-3]
         if len(found) != 1:
             raise ValueError(f'switch node {node}: Cx {w:g} x {l:g} um is no bit\'s')

@@ -85,3 +85,36 @@ def test_no_netlist_or_no_node_fails(tmp_path):
         r = run(tmp_path, fh.read())
     assert r.returncode != 0
     assert 'switch nodes' in r.stderr
+
+
+def synthetic_mims():
+    """Every block of both banks, both sides: its Cu's from the tank, its Cx's under VSS."""
+    import gen_cap_bank
+    import floorplan
+    mims = []
+    for bank, (p, n) in (('R', ('TRP', 'TRN')), ('D', ('TDP', 'TDN'))):
+        for name, bit, units in floorplan.blocks():
+            for side, tank in (('P', p), ('N', n)):
+                node = f'XB{bank}_S{side}{name}'.upper()
+                for _ in range(units):
+                    mims.append((tank, node) + tuple(gen_cap_bank.CU))
+                    mims.append(('VSS', node) + tuple(gen_cap_bank.CX[bit]))
+    return mims
+
+
+def test_switch_nodes_found_by_their_caps():
+    nodes = post_trim.switch_nodes(synthetic_mims(), ('TDP', 'TDN', 'TRP', 'TRN'))
+    # bits of two blocks: 8 nodes (a and b, P and N, both banks); bit 0 and the offset cells: 4
+    assert sorted(nodes['5']) == sorted(f'XB{b}_S{s}5{h}' for b in 'RD' for s in 'PN' for h in 'AB')
+    assert len(nodes['0']) == 4 and len(nodes['H']) == 4 and len(nodes['Q']) == 4
+
+
+def test_switch_node_with_a_strange_cx_or_missing_fails():
+    mims = synthetic_mims()
+    top, node, w, l = mims[1]
+    mims[1] = (top, node, w + 0.05, l)
+    with pytest.raises(ValueError):
+        post_trim.switch_nodes(mims, ('TDP', 'TDN', 'TRP', 'TRN'))
+    short = [m for m in synthetic_mims() if m[1] != 'XBR_SP0']
+    with pytest.raises(ValueError):
+        post_trim.switch_nodes(short, ('TDP', 'TDN', 'TRP', 'TRN'))
