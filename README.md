@@ -93,18 +93,18 @@ adds 18 fF a side for the inductor's own capacitance and its leads, an estimate.
 40 % above the floorplan's estimate, and each tank line couples about 40 % less to the plates under it, which is why
 Cu and Cx were refitted on the extraction (`doc/failures.md`); the trim bench prints both figures for every bit.
 
-Two records outside CI were remade on the extraction at commit 8872bbf. The corner crossings
-(`doc/crossings.md`) meet every binding row at the three crossed corners that the record adds; there the largest
-step reaches 373 aF with slow capacitors on fast MOS (the row names tt, where it is 337 aF). The sense bench's lock
-range (`doc/lock_range.md`, 120 ns prefix) is 33.6 MHz at tt, 39.5 at slow, 43.5 at cold and 25.4 at fast, so the
-fast corner falls below the plan's 28 to 45 MHz window (`signoff/pending`); those figures come from the sense
-bench's K taken across its step, not from steady-state runs.
-
-The other records were made on the schematics before the core was drawn: `doc/mismatch_corners.md` (commit
-ea38781), `doc/mismatch_spread.md` (f174acf) and `doc/tone_cases.md` (091557a). There the 30-sample spread of the
-residual was -5.43 to +5.25 deg at tt and -4.59 to +4.97 deg at cold, the 8 samples at slow and fast all within
-3.0 deg, and with the typical tone on a fast die neither oscillator locked, which is why the tone scan (not built
-yet) runs a fresh search at each tone step.
+The records outside CI were remade on the extraction. The corner crossings (`doc/crossings.md`, commit 8872bbf)
+meet every binding row at the three crossed corners that the record adds; there the largest step reaches 373 aF
+with slow capacitors on fast MOS (the row names tt, where it is 337 aF). The sense bench's lock range
+(`doc/lock_range.md`, 8872bbf, 120 ns prefix) is 33.6 MHz at tt, 39.5 at slow, 43.5 at cold and 25.4 at fast, so
+the fast corner falls below the plan's 28 to 45 MHz window (`signoff/pending`); those figures come from the sense
+bench's K taken across its step, not from steady-state runs. The 8 mismatch samples of CI's tt run at slow and
+fast (`doc/mismatch_corners.md`, cd377b9) all end within 4.1 deg (worst -4.03 deg, slow). With the tone 10 MHz
+above or below the detector at tt the search still ends at code 32 (residual -0.19 and -0.13 deg); with the tone
+at the tt detector's frequency (8136.6 MHz) on a fast die neither oscillator locks and the search ends at code 59
+(`doc/tone_cases.md`, 1df8e98), which is why the tone scan (not built yet) runs a fresh search at each tone step.
+The 30-sample spread of the residual (`doc/mismatch_spread.md`, f174acf) was recorded on the schematics before
+the core was drawn and has not been remade: -5.43 to +5.25 deg at tt and -4.59 to +4.97 deg at cold.
 
 The whole `.ci/run` and its run times are in `doc/run_times.md`.
 
