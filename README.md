@@ -93,7 +93,7 @@ adds 18 fF a side for the inductor's own capacitance and its leads, an estimate.
 40 % above the floorplan's estimate, and each tank line couples about 40 % less to the plates under it, which is why
 Cu and Cx were refitted on the extraction (`doc/failures.md`); the trim bench prints both figures for every bit.
 
-The records outside CI were remade on the extraction. The corner crossings (`doc/crossings.md`, commit 8872bbf)
+The records outside CI were remade on the extraction. The corner crossings (`doc/crossings.md`, commit cf08ef0)
 meet every binding row at the three crossed corners that the record adds; there the largest step reaches 373 aF
 with slow capacitors on fast MOS (the row names tt, where it is 337 aF). The sense bench's lock range
 (`doc/lock_range.md`, 8872bbf, 120 ns prefix) is 33.6 MHz at tt, 39.5 at slow, 43.5 at cold and 25.4 at fast, so
@@ -102,7 +102,7 @@ bench's K taken across its step, not from steady-state runs. The 8 mismatch samp
 fast (`doc/mismatch_corners.md`, cd377b9) all end within 4.1 deg (worst -4.03 deg, slow). With the tone 10 MHz
 above or below the detector at tt the search still ends at code 32 (residual -0.19 and -0.13 deg); with the tone
 at the tt detector's frequency (8136.6 MHz) on a fast die neither oscillator locks and the search ends at code 59
-(`doc/tone_cases.md`, 1df8e98), which is why the tone scan (not built yet) runs a fresh search at each tone step.
+(`doc/tone_cases.md`, f5de3a7), which is why the tone scan (not built yet) runs a fresh search at each tone step.
 The 30-sample spread of the residual (`doc/mismatch_spread.md`, f174acf) was recorded on the schematics before
 the core was drawn and has not been remade: -5.43 to +5.25 deg at tt and -4.59 to +4.97 deg at cold.
 
