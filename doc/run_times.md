@@ -174,6 +174,7 @@ corners 257 s, its layout fault 7 s) runs beside it.
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of c2c0b6a, the same design with the records remade, alone on 8 cores (captrim spec group 1511 s, ilo_pair 231 s); the same table as ffa0c43's | 25.5 min | 196 min | `time bash .ci/run` with HOME unset and CI=true |
 | `.ci/run` in a fresh clone of ffa0c43, drawn core extracted, both configurations side by side, installs, build, layout and extraction included (captrim spec group 1619 s, ilo_pair spec group 257 s) | 27.3 min | 211 min | `time bash .ci/run` with HOME unset and CI=true |
 | Whole `signoff run` of captrim.toml at c9c0167 (the same design), with signoff/ilo_pair.toml and single-bench trials beside it (spec group 1643 s) | 32.4 min | not measured | `signoff run signoff/captrim.toml` |
 | `.ci/run` in a fresh clone of e370b81, seventh trial and passive mixers, installs and build included, alone on 8 cores (spec group 1288 s) | 21.7 min | not measured | `CI=true bash .ci/run` with HOME unset |
