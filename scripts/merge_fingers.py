@@ -1,7 +1,7 @@
 """Join the fingers of each extracted MOS device back into one instance.
 
 Magic extracts a multi-finger transistor as one device a finger, so the drawn pair's
-netlist holds 1174 MOS instances where its schematic has 234: every bench then costs
+netlist holds 1174 MOS instances where its schematic has 212 devices: every bench then costs
 about five times its schematic run. Fingers in parallel (one model, one gate, one bulk,
 one length and width, the same two channel nets in either order) are one device of the
 schematic: this writes them as one instance of one finger's width with m the count, and
