@@ -47,7 +47,7 @@ xschem netlists, and `layout/ilo_pair.py` places the blocks and wires the level 
 Magic's extraction of it (capacitance only) with each device's fingers joined (`scripts/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
-that `.ci/run` made in a fresh clone of commit ffa0c43, unless its row names a record made outside CI.
+that `.ci/run` made in a fresh clone of commit c2c0b6a (the same table as the run of ffa0c43), unless its row names a record made outside CI.
 "Extracted" means the run held the extracted ilo_pair, with the other blocks as schematics; "schematic" means a
 block that is not drawn. "Worst" is the worst value over the corners and samples that the row names.
 
