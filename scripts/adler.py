@@ -18,8 +18,10 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 SOURCE = os.path.join(ROOT, "model", "ilo_pair.va")
 
 # Parameters of model/ilo_pair.va, in its units
-PARAMETERS = ("f_tone", "f0_det", "f0_ref", "k_hz_per_af", "fl_det", "fl_ref", "phi_port", "kpd",
-              "vph_off", "tau")
+PARAMETERS = ("f_tone", "f0_det", "f0_ref", "k_hz_per_af", "fl_det", "fl_ref", "fl_det_acq", "fl_ref_acq",
+              "phi_port", "kpd", "vph_off", "tau")
+# Inputs, in the model's units: aF, MHz, MHz, 0 (sense) to 1 (acquisition)
+INPUTS = ("dcs", "dtone", "dref", "acq")
 
 
 class ModelError(Exception):
@@ -124,15 +126,19 @@ def run_ngspice(deck, folder):
     return printed
 
 
-def phase_deck(osdi, params, steps, hold, inputs=("dcs",), tstep=0.05e-9, initial=(0.0, 0.0)):
+def phase_deck(osdi, params, steps, hold, tstep=0.05e-9, initial=(0.0, 0.0)):
     """A transient of the model through a list of input steps.
 
-    steps: list of dicts of input values (dcs aF, dtone MHz, dref MHz), each held for hold
-    seconds; the deck prints res_I, phd_I, phr_I and vph_I at the end of step I.
+    steps: list of dicts of input values (dcs aF, dtone MHz, dref MHz, acq 0 or 1), each held for
+    hold seconds; the deck prints res_I, phd_I, phr_I and vph_I at the end of step I.
     """
     if not steps:
         raise ModelError("no steps to run")
-    names = ("dcs", "dtone", "dref")
+    names = INPUTS
+    for step in steps:
+        unknown = [name for name in step if name not in names]
+        if unknown:
+            raise ModelError(f"unknown model inputs {unknown}")
     pwl = {name: [] for name in names}
     for index, step in enumerate(steps):
         for name in names:
@@ -144,7 +150,7 @@ def phase_deck(osdi, params, steps, hold, inputs=("dcs",), tstep=0.05e-9, initia
     for name in names:
         points = " ".join(f"{t:.6g} {v:.9g}" for t, v in pwl[name])
         lines.append(f"V{name} {name} 0 PWL({points})")
-    lines.append("Nadler dcs dtone dref phd phr res vph adler")
+    lines.append("Nadler dcs dtone dref acq phd phr res vph adler")
     lines.append(f".ic v(phd)={initial[0]:.9g} v(phr)={initial[1]:.9g} v(vph)=0")
     lines.append(".control")
     lines.append(f"pre_osdi {osdi}")

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import adler  # noqa: E402
 
 BASE = dict(f_tone=8.1e9, f0_det=8.1e9, f0_ref=8.1e9, k_hz_per_af=20e3, fl_det=30e6, fl_ref=40e6,
-            phi_port=0.0, kpd=0.25, vph_off=0.0, tau=5e-9)
+            fl_det_acq=150e6, fl_ref_acq=160e6, phi_port=0.0, kpd=0.25, vph_off=0.0, tau=5e-9)
 
 
 @pytest.fixture(scope="module")
@@ -39,6 +39,18 @@ def test_tone_moves_both_and_port_adds(osdi, tmp_path):
     rows = adler.run_steps(osdi, params, [dict(dtone=-12.0)], 100e-9, str(tmp_path))
     expected = adler.adler_lag_deg(-12e6, 30e6) - adler.adler_lag_deg(-12e6, 40e6) + 5.0
     assert rows[0]["res"] == pytest.approx(expected, abs=0.1)
+
+
+def test_acquisition_mode_uses_its_own_ranges(osdi, tmp_path):
+    # 75 MHz off in acquisition: asin(75/150) = 30 deg on the detector, asin(-80/160) = -30 on the reference
+    rows = adler.run_steps(osdi, BASE, [dict(dcs=3750.0, dref=80.0, acq=1.0)], 100e-9, str(tmp_path))
+    assert math.degrees(rows[0]["phd"]) == pytest.approx(30.0, abs=0.1)
+    assert math.degrees(rows[0]["phr"]) == pytest.approx(-30.0, abs=0.1)
+
+
+def test_unknown_input_is_refused(tmp_path):
+    with pytest.raises(adler.ModelError):
+        adler.phase_deck("x.osdi", BASE, [dict(dc=1.0)], 1e-9)
 
 
 def test_output_follows_gain_and_sine(osdi, tmp_path):
