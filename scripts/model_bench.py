@@ -1,0 +1,560 @@
+"""Model bench: block runs on the transistors, the Adler model's fit, and the model against them
+
+A signoff command bench. At its corner it simulates, side by side and one thread each, the block
+runs that give the model its parameters, each a steady-state run at a fixed code (code 32 with the
+half and quarter cells on, as after reset), never across a step while the bias settles (R29):
+
+Every pair run starts from the same seeded kicks (on for the first 20 ns only); the tone comes on
+at the detector's prefix frequency at 40 ns, the run's change comes at 60 ns, and its window ends at
+95 ns, so runs that share a history differ only by their change:
+
+  free_0, free_500   the detector free-running at 0 and +500 aF, the reference held off so that it
+                     does not pull the detector through the multiplier: f0_det and K
+  free_ref           the reference free-running at code 40, then 32, the detector held off: f0_ref
+                     and the reference's shift per code
+  slope_lo, slope_hi the pair locked, sense mode, the tone stepped -+ 3 MHz from the detector's
+                     frequency with its phase continuous: f_L of each oscillator from its phase
+                     slope at the centre (R11)
+  acq_lo, acq_hi     the same in acquisition mode, -+ 20 MHz (records only)
+  cap_m500 .. cap_p500  the pair locked at the centre tone, the detector stepped by -500, -250, 0,
+                     +250 and +500 aF: the transistors' phase against capacitance change
+  pd                 the multiplier with its followers alone, tanks from sources: Kpd, offset and
+                     the output's time constant
+
+The pair's runs hold ilo_pair (extracted), both inj_nets, the tank inductors and the multiplier as
+the tanks' load; bias currents come from 20 uA bench sources standing for beta_ref's legs. Then
+the model (model/ilo_pair.va) runs with the fitted parameters over the same capacitance changes,
+and the bench prints the largest difference of phase change against the transistors (err_max_deg)
+and the fitted parameters.
+"""
+
+import concurrent.futures
+import json
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import adler  # noqa: E402
+import wavemeas as wm  # noqa: E402
+
+ROOT = adler.ROOT
+
+# Timing of the pair's runs, s: a free-running prefix, then the tone (or the change) and a settled window
+T_PRE = 40e-9
+T_CHANGE = 60e-9
+T_END = 95e-9
+WINDOW = 5e-9
+FREE_WINDOW = 20e-9
+T_MAX = 4e-12
+SLOPE_HZ = 3e6
+ACQ_SLOPE_HZ = 20e6
+CAPS_AF = (-500, -250, 0, 250, 500)
+FREE_AF = 500
+FREE_CODE = 40
+
+# Multiplier run: tanks 1.1 Vpp differential, 10 deg either side of quadrature
+PD_AMP = 0.275
+PD_LAG_DEG = 10.0
+
+PAIR = """* WAKELOCK-CAPTRIM model block run {name} (written by scripts/model_bench.py)
+.include {header}
+.include {netlist}
+.include {root}/netlist/ind_diff.spice
+.include {root}/benches/injection.inc
+
+* Supply; bias from bench sources standing for beta_ref's 20 uA legs
+Vdd VDD 0 {{vdd}}
+Ibd VDD ibd {ibd}
+Ibr VDD ibr {ibr}
+Ipd VDD ipd 20u
+
+* Oscillator pair with its inductors and injection networks
+Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 half quarter ibd ibr
++ gdsp gdsn gdap gdan vbd grsp grsn grap gran vbr ilo_pair
+Xid injp injn gdsp gdsn gdap gdan vbd 0 inj_net
+Xir injqp injqn grsp grsn grap gran vbr 0 inj_net
+Xld tdp tdn VDD ind_diff
+Xlr trp trn VDD ind_diff
+
+* The multiplier: the load both tanks carry in the product
+Xpd VDD 0 tdp tdn trp trn vpd_p vpd_n ipd gilbert_pd
+
+* Code 32, half and quarter cells on; bit 3 and acq from sources the run steps
+Vacq sacq 0 0
+Vb3 sb3 0 {vb3}
+Racq sacq acq 1k
+Rb0 b0 0 1k
+Rb1 b1 0 1k
+Rb2 b2 0 1k
+Rb3 sb3 b3 1k
+Rb4 b4 0 1k
+Rb5 b5 VDD 1k
+Rhalf half VDD 1k
+Rquarter quarter VDD 1k
+
+* Injection tone, off until the prefix has measured the detector
+Vinjp sinjp 0 SIN(0 0 8.2e9 0 0 0)
+Vinjn sinjn 0 SIN(0 0 8.2e9 0 0 180)
+Vinjqp sinjqp 0 SIN(0 0 8.2e9 0 0 90)
+Vinjqn sinjqn 0 SIN(0 0 8.2e9 0 0 270)
+Rinjp sinjp injp 50
+Rinjn sinjn injn 50
+Rinjqp sinjqp injqp 50
+Rinjqn sinjqn injqn 50
+
+* Sensing capacitor: a change in aF on node step (as the lock bench's)
+Vstep step 0 0
+Ecopy scopy 0 tdp tdn 1
+Caux scopy saux 1p
+Raux saux ssense 0.1
+Vsense ssense 0 0
+Bsense tdp tdn I = 1e-18*v(step) / 1p * i(Vsense)
+
+* Start-up kicks, seeded: 2 uA rms in 10 ps steps on each tank for the first 20 ns only, so that
+* the steady-state windows hold no random phase walk and two runs differ only by their change
+Vnd nd 0 dc 0 trrandom(2 10p 0 1)
+Vnr nr 0 dc 0 trrandom(2 10p 0 1)
+Vkick kick 0 PWL(0 2u 20n 2u 20.01n 0)
+Bkickd tdp tdn I = v(kick) * v(nd)
+Bkickr trp trn I = v(kick) * v(nr)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option method=trap
+save v(tdp) v(tdn) v(trp) v(trn) v(sinjp) v(sinjn) v(sinjqp) v(sinjqn)
+let tpre = {t_pre}
+let tchange = {t_change}
+let tend = {t_end}
+stop when time = {t_pre}
+stop when time = {t_change}
+tran 1p $&tend 0 {t_max}
+echo "t_change = $&tchange" > params.txt
+{at_pre}
+resume
+{at_change}
+resume
+wrdata waves.txt v(tdp) v(tdn) v(trp) v(trn) v(sinjp) v(sinjn) v(sinjqp) v(sinjqn)
+.endc
+.end
+"""
+
+# The detector's frequency over the prefix's last 30 periods, and the tone on at it
+PREFIX = """let tfrom = tpre - 6n
+meas tran tfirst when v(tdp)=v(tdn) rise=1 from=$&tfrom to=$&tpre
+meas tran tlast when v(tdp)=v(tdn) rise=31 from=$&tfrom to=$&tpre
+let fpre = 30 / (tlast - tfirst)
+let finj = fpre
+let vinj = {vinj}
+echo "f_pre = $&fpre" >> params.txt
+alter vinjp sin = [ 0 $&vinj $&finj $&tpre 0 0 ]
+alter vinjn sin = [ 0 $&vinj $&finj $&tpre 0 180 ]
+alter vinjqp sin = [ 0 $&vinj $&finj $&tpre 0 90 ]
+alter vinjqn sin = [ 0 $&vinj $&finj $&tpre 0 270 ]"""
+
+# The tone moved by {detune} Hz at tchange with its phase continuous
+TONE_STEP = """let fnew = finj + {detune}
+let tdel = tchange - finj * (tchange - tpre) / fnew
+alter vinjp sin = [ 0 $&vinj $&fnew $&tdel 0 0 ]
+alter vinjn sin = [ 0 $&vinj $&fnew $&tdel 0 180 ]
+alter vinjqp sin = [ 0 $&vinj $&fnew $&tdel 0 90 ]
+alter vinjqn sin = [ 0 $&vinj $&fnew $&tdel 0 270 ]
+let finj = fnew"""
+
+PD = """* WAKELOCK-CAPTRIM model block run pd: the multiplier alone (written by scripts/model_bench.py)
+.include {header}
+.include {netlist}
+.param fosc=8.1e9
+.param amp={amp}
+.param lag=0
+.param lag2=0
+.param tstep=1
+Vdd VDD 0 {{vdd}}
+Ipd VDD ipd 20u
+Isf1 VDD isf1 20u
+Isf2 VDD isf2 20u
+* Tanks from 50 ohm sources, centre at VDD; the reference leads by 90 deg, the detector lags it by
+* lag, stepping to lag2 at tstep
+Vlag lagd 0 PWL(0 {{lag}} {{tstep}} {{lag}} {{tstep+10p}} {{lag2}})
+Bdp sdp 0 V={{vdd}} + amp*sin(2*pi*fosc*time - pi/180*v(lagd))
+Bdn sdn 0 V={{vdd}} - amp*sin(2*pi*fosc*time - pi/180*v(lagd))
+Vrp srp 0 SIN({{vdd}} {{amp}} {{fosc}} 0 0 90)
+Vrn srn 0 SIN({{vdd}} {{amp}} {{fosc}} 0 0 270)
+Rdp sdp dp 50
+Rdn sdn dn 50
+Rrp srp rp 50
+Rrn srn rn 50
+Xpd VDD 0 dp dn rp rn vpd_p vpd_n ipd gilbert_pd
+Xsfp VDD 0 vpd_p vph_p isf1 sf_out
+Xsfn VDD 0 vpd_n vph_n isf2 sf_out
+Cop vph_p 0 2p
+Rop vph_p 0 1meg
+Con vph_n 0 2p
+Ron vph_n 0 1meg
+.control
+set num_threads=1
+save vph_p vph_n
+let tb = 40e-9
+let te = tb + 16 / 8.1e9
+* Detector lagging, then leading, then at quadrature; each figure written as it is measured
+alterparam lag={lag}
+reset
+tran 2p $&te 0 2p
+let vphd = v(vph_p) - v(vph_n)
+meas tran vlag avg vphd from=$&tb to=$&te
+echo "vph_lag = $&vlag" > params.txt
+alterparam lag=-{lag}
+reset
+tran 2p $&te 0 2p
+let vphd = v(vph_p) - v(vph_n)
+meas tran vlead avg vphd from=$&tb to=$&te
+echo "vph_lead = $&vlead" >> params.txt
+alterparam lag=0
+reset
+tran 2p $&te 0 2p
+let vphd = v(vph_p) - v(vph_n)
+meas tran vquad avg vphd from=$&tb to=$&te
+echo "vph_quad = $&vquad" >> params.txt
+* From lag to lead at 30 ns: the output's settling time constant
+alterparam lag={lag}
+alterparam lag2=-{lag}
+alterparam tstep=30n
+reset
+tran 2p 60n 0 2p
+let vphd = v(vph_p) - v(vph_n)
+meas tran vs1 avg vphd from=28n to=30n
+meas tran vs2 avg vphd from=58n to=60n
+let v63 = vs1 + 0.632 * (vs2 - vs1)
+meas tran t63 when vphd=$&v63 cross=1 from=30n
+let tau = t63 - 30e-9
+echo "tau = $&tau" >> params.txt
+.endc
+.end
+"""
+
+
+def environment():
+    """The signoff command bench's environment: header, netlist, run folder, supply."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise adler.ModelError(f"not run by signoff: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise adler.ModelError(f"{name} {os.environ[name]} is not a file")
+    return {name: os.environ[name] for name in names}
+
+
+def injection_level():
+    """The injection EMF that every bench shares (benches/injection.inc)."""
+    path = os.path.join(ROOT, "benches", "injection.inc")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 2 and fields[0].lower() == ".param" and fields[1].lower().startswith("vinj="):
+                return float(fields[1].split("=", 1)[1])
+    raise adler.ModelError(f"{path}: no .param vinj=")
+
+
+def pair_runs(acq=False, caps=CAPS_AF):
+    """Each pair run: name -> what it changes at T_CHANGE and how it starts.
+
+    tone: None (free-running) or the tone's step in Hz at T_CHANGE, from the detector's prefix
+    frequency at which it came on at T_PRE; cap: the detector's change in aF at T_CHANGE; idle: the
+    oscillator held off (tail current 0) so that it does not pull the other; code40: the reference at
+    code 40 until T_CHANGE; acq: acquisition mode from T_CHANGE. The acquisition-mode runs serve the
+    records' search (acq=True); the bench's comparison needs none.
+    """
+    def run(tone=None, cap=0, idle=None, code40=False, acq=False):
+        return {"tone": tone, "cap": cap, "idle": idle, "code40": code40, "acq": acq}
+
+    runs = {
+        "free_0": run(idle="ref"),
+        "free_500": run(idle="ref", cap=FREE_AF),
+        "free_ref": run(idle="det", code40=True),
+        "slope_lo": run(tone=-SLOPE_HZ),
+        "slope_hi": run(tone=SLOPE_HZ),
+    }
+    if acq:
+        runs["acq_lo"] = run(tone=-ACQ_SLOPE_HZ, acq=True)
+        runs["acq_hi"] = run(tone=ACQ_SLOPE_HZ, acq=True)
+    for cap in caps:
+        runs[f"cap_{'m' if cap < 0 else 'p'}{abs(cap)}"] = run(tone=0.0, cap=cap)
+    return runs
+
+
+def pair_deck(name, run, env, vdd, vinj):
+    at_pre, at_change = [], []
+    if run["tone"] is not None:
+        at_pre.append(PREFIX.format(vinj=f"{vinj:.6g}"))
+        if run["tone"]:
+            at_change.append(TONE_STEP.format(detune=f"{run['tone']:.6g}"))
+        at_change.append('echo "f_inj = $&finj" >> params.txt')
+    if run["cap"]:
+        at_change.append(f"alter vstep dc = {run['cap']}")
+    if run["code40"]:
+        at_change.append("alter vb3 dc = 0")
+    if run["acq"]:
+        at_change.append(f"alter vacq dc = {vdd}")
+    return PAIR.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+                       t_pre=f"{T_PRE:.6g}", t_change=f"{T_CHANGE:.6g}", t_end=f"{T_END:.6g}",
+                       t_max=f"{T_MAX:.6g}", ibd="0" if run["idle"] == "det" else "20u",
+                       ibr="0" if run["idle"] == "ref" else "20u", vb3=f"{vdd}" if run["code40"] else "0",
+                       at_pre="\n".join(at_pre), at_change="\n".join(at_change))
+
+
+def run_deck(folder, deck):
+    """Run one deck in its own folder, one thread; fail on any ngspice error."""
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        code = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
+    if code != 0 or bad:
+        raise adler.ModelError(f"{folder}: ngspice exit {code}{': ' + bad[0] if bad else ''}")
+    return folder
+
+
+def measure_free(folder, name, which, stop=None):
+    """Free-running frequency of one oscillator over FREE_WINDOW before stop (the run's end)."""
+    _, waves, detector, reference = read(folder)
+    time = waves["time"]
+    stop = time[-1] if stop is None else stop
+    wave = detector if which == "det" else reference
+    return wm.frequency(time, wave, stop - FREE_WINDOW, stop, count=wm.MIN_CYCLES * 6, what=f"{name} {which}")
+
+
+def read(folder):
+    params = wm.read_params(os.path.join(folder, "params.txt"))
+    waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
+    return (params, waves, wm.differential(waves, "v(tdp)", "v(tdn)"), wm.differential(waves, "v(trp)", "v(trn)"))
+
+
+def measure_locked(folder, name):
+    """Residual, and each oscillator's lag behind its own injection, over the run's last window."""
+    params, waves, detector, reference = read(folder)
+    time = waves["time"]
+    stop = time[-1]
+    f_inj = wm.need(params, "f_inj")
+    tone_d = wm.differential(waves, "v(sinjp)", "v(sinjn)")
+    tone_r = wm.differential(waves, "v(sinjqp)", "v(sinjqn)")
+    out = {"f_inj": f_inj, "f_pre": wm.need(params, "f_pre")}
+    out["res"] = wm.residual_deg(time, detector, reference, f_inj, stop - WINDOW, stop)
+    # Lag behind the tone: the residual's measure with the tone a quarter ahead reads lag less 90
+    out["lag_det"] = wm.residual_deg(time, detector, tone_d, f_inj, stop - WINDOW, stop) + 90.0
+    out["lag_ref"] = wm.residual_deg(time, reference, tone_r, f_inj, stop - WINDOW, stop) + 90.0
+    # Locked: each oscillator's frequency over the window is the tone's
+    for which, wave in (("detector", detector), ("reference", reference)):
+        f_osc = wm.frequency(time, wave, stop - WINDOW, stop, what=f"{name} {which}")
+        if abs(f_osc / f_inj - 1) > 2e-4:
+            raise adler.ModelError(f"{name}: {which} at {f_osc / 1e6:.2f} MHz, tone at {f_inj / 1e6:.2f} MHz: not locked")
+    return out
+
+
+def measure_pd(folder):
+    params = wm.read_params(os.path.join(folder, "params.txt"))
+    lag, lead = wm.need(params, "vph_lag"), wm.need(params, "vph_lead")
+    kpd = (lag - lead) / (2 * math.sin(math.radians(PD_LAG_DEG)))
+    tau = wm.need(params, "tau")
+    if not 0 < tau < 30e-9:
+        raise adler.ModelError(f"multiplier output time constant {tau:.4g} s is not within the 30 ns step")
+    return {"kpd": kpd, "vph_off": wm.need(params, "vph_quad"), "tau": tau}
+
+
+def wrap(angle):
+    return wm.wrap_degrees(angle)
+
+
+def block_runs(folder, env, jobs, runs):
+    """Run the pair's runs and the multiplier's side by side; return each run's folder."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vinj = injection_level()
+    decks = {name: pair_deck(name, run, env, vdd, vinj) for name, run in runs.items()}
+    decks["pd"] = PD.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+                            amp=PD_AMP, lag=PD_LAG_DEG)
+    folders = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_deck, os.path.join(folder, name), deck): name for name, deck in decks.items()}
+        errors = []
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                folders[futures[future]] = future.result()
+            except adler.ModelError as error:
+                errors.append(str(error))
+    if errors:
+        raise adler.ModelError("block runs failed: " + "; ".join(sorted(errors)))
+    return folders
+
+
+def fit(folders):
+    """Model parameters and the transistors' phase points from the block runs."""
+    free0 = {"f_det": measure_free(folders["free_0"], "free_0", "det"),
+             "f_ref": measure_free(folders["free_ref"], "free_ref", "ref")}
+    f_det_500 = measure_free(folders["free_500"], "free_500", "det")
+    f_ref_40 = measure_free(folders["free_ref"], "free_ref", "ref", stop=T_CHANGE)
+    k = (free0["f_det"] - f_det_500) / FREE_AF
+    if not k > 0:
+        raise adler.ModelError(f"+{FREE_AF} aF did not lower the detector's frequency (K {k:.4g} Hz/aF)")
+    f_lsb = (free0["f_ref"] - f_ref_40) / (FREE_CODE - 32)
+    if not f_lsb > 0:
+        raise adler.ModelError(f"code {FREE_CODE} did not lower the reference's frequency ({f_lsb:.4g} Hz a code)")
+
+    locked = {name: measure_locked(folders[name], name) for name in folders if name.startswith(("slope", "acq", "cap"))}
+    f_tone = locked["cap_p0"]["f_inj"]
+    for name, run in locked.items():
+        if abs(run["f_pre"] - locked["cap_p0"]["f_pre"]) > 1.0:
+            raise adler.ModelError(f"{name}: its prefix read {run['f_pre']:.6g} Hz, cap_p0's {locked['cap_p0']['f_pre']:.6g}")
+
+    def lock_range(lo, hi, delta, which, f_free):
+        step = wrap(locked[hi][f"lag_{which}"] - locked[lo][f"lag_{which}"])
+        return adler.fit_lock_range(step, delta, f_tone - f_free)
+
+    fl_det = lock_range("slope_lo", "slope_hi", SLOPE_HZ, "det", free0["f_det"])
+    fl_ref = lock_range("slope_lo", "slope_hi", SLOPE_HZ, "ref", free0["f_ref"])
+    if "acq_lo" in locked:
+        fl_det_acq = lock_range("acq_lo", "acq_hi", ACQ_SLOPE_HZ, "det", free0["f_det"])
+        fl_ref_acq = lock_range("acq_lo", "acq_hi", ACQ_SLOPE_HZ, "ref", free0["f_ref"])
+    else:
+        # Not run: the comparison in sense mode does not use them; the card needs a value
+        fl_det_acq, fl_ref_acq = fl_det, fl_ref
+
+    # The port asymmetry: what the transistors' residual at the centre holds beyond the two Adler lags
+    centre = locked["cap_p0"]["res"]
+    lags = adler.adler_lag_deg(f_tone - free0["f_det"], fl_det) - adler.adler_lag_deg(f_tone - free0["f_ref"], fl_ref)
+    phi_port = wrap(centre - lags)
+
+    points = {}
+    for name, run in locked.items():
+        if name.startswith("cap_"):
+            cap = int(name[5:]) * (-1 if name[4] == "m" else 1)
+            points[cap] = wrap(run["res"] - centre)
+
+    pd = measure_pd(folders["pd"])
+    params = {"f_tone": f_tone, "f0_det": free0["f_det"], "f0_ref": free0["f_ref"], "k_hz_per_af": k,
+              "fl_det": fl_det, "fl_ref": fl_ref, "fl_det_acq": fl_det_acq, "fl_ref_acq": fl_ref_acq,
+              "phi_port": phi_port, "kpd": pd["kpd"], "vph_off": pd["vph_off"], "tau": pd["tau"]}
+    return params, f_lsb, points, locked
+
+
+def fit_and_points(folder, acq, caps=CAPS_AF, jobs=None):
+    """Block runs at the signoff corner and the fit: (model_params dict, transistor points by aF)."""
+    env = environment()
+    runs = pair_runs(acq, caps)
+    folders = block_runs(os.path.join(folder, "blocks"), env, jobs or len(runs) + 1, runs)
+    params, f_lsb, points, _ = fit(folders)
+    result = {"corner": env["SIGNOFF_CORNER"], "params": params, "f_lsb_hz": f_lsb, "code": 32}
+    # Without the acquisition runs the card's acquisition ranges are the sense ranges (see fit)
+    with open(os.path.join(folder, "model_params.json"), "w") as handle:
+        json.dump(result, handle, indent=1, sort_keys=True)
+    return result, points
+
+
+def fit_parameters(folder, jobs=None):
+    """The model's parameters at the signoff corner, acquisition ranges included, for the records.
+
+    Runs only the block runs the parameters need (the capacitance steps but the centre left out);
+    writes folder/model_params.json and returns {"corner", "params", "f_lsb_hz", "code"}.
+    """
+    return fit_and_points(folder, acq=True, caps=(0,), jobs=jobs)[0]
+
+
+def compare(folder, params, points):
+    """The model over the same capacitance changes; the largest difference of phase change, deg."""
+    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+    caps = sorted(points)
+    # Each change held 100 ns: about 20 Adler time constants at 30 MHz
+    rows = adler.run_steps(osdi, params, [{"dcs": float(cap)} for cap in caps], 100e-9, os.path.join(folder, "model"))
+    model = dict(zip(caps, (row["res"] for row in rows)))
+    centre = model[0]
+    change = {cap: model[cap] - centre for cap in caps}
+    curve_caps = list(range(-500, 501, 50))
+    curve = adler.run_steps(osdi, params, [{"dcs": float(cap)} for cap in curve_caps], 100e-9,
+                            os.path.join(folder, "model_curve"))
+    with open(os.path.join(folder, "model_points.csv"), "w") as handle:
+        handle.write("dc_af,transistor_deg,model_deg\n")
+        for cap in caps:
+            handle.write(f"{cap},{points[cap]:.4f},{change[cap]:.4f}\n")
+    with open(os.path.join(folder, "model_curve.csv"), "w") as handle:
+        handle.write("dc_af,model_deg\n")
+        for cap, row in zip(curve_caps, curve):
+            handle.write(f"{cap},{row['res'] - centre:.4f}\n")
+    errors = {cap: change[cap] - points[cap] for cap in caps}
+    return errors, change
+
+
+def linearity(folder, osdi, params, points=41, margin=0.98):
+    """The model over the detector's whole sense lock range at the fitted parameters.
+
+    The range is where |f_tone - f0_det + K dC| < f_L; the curve runs over margin of it. Returns the
+    span's ends in aF, the curve, and the half-span about the centre over which the phase stays
+    within 1 deg of the straight line of the centre's slope.
+    """
+    k, f_lock = params["k_hz_per_af"], params["fl_det"]
+    detuning0 = params["f_tone"] - params["f0_det"]
+    low, high = (-f_lock - detuning0) / k, (f_lock - detuning0) / k
+    caps = [margin * (low + (high - low) * index / (points - 1)) + (1 - margin) * (low + high) / 2
+            for index in range(points)]
+    rows = adler.run_steps(osdi, params, [{"dcs": cap} for cap in caps], 100e-9, os.path.join(folder, "model_lock"))
+    centre = adler.run_steps(osdi, params, [{"dcs": 0.0}], 100e-9, os.path.join(folder, "model_centre"))[0]["res"]
+    curve = [(cap, row["res"] - centre) for cap, row in zip(caps, rows)]
+    slope = math.degrees(k / math.sqrt(f_lock ** 2 - detuning0 ** 2))
+    linear = [abs(cap) for cap, phase in curve if abs(phase - slope * cap) > 1.0]
+    half_span = min(linear) if linear else min(abs(low), abs(high))
+    with open(os.path.join(folder, "model_lock_curve.csv"), "w") as handle:
+        handle.write("dc_af,model_deg\n")
+        for cap, phase in curve:
+            handle.write(f"{cap:.2f},{phase:.4f}\n")
+    return low, high, curve, half_span, slope
+
+
+def main():
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    result, points = fit_and_points(folder, acq=False)
+    params = result["params"]
+    errors, change = compare(folder, params, points)
+    for cap in sorted(points):
+        tag = f"{'m' if cap < 0 else 'p'}{abs(cap)}"
+        print(f"phase_tr_{tag}_deg = {points[cap]:.3f}")
+        print(f"phase_model_{tag}_deg = {change[cap]:.3f}")
+    worst = wm.worst_magnitude(errors.values())
+    print(f"err_max_deg = {abs(worst):.3f}")
+    print(f"err_worst_signed_deg = {worst:.3f}")
+    print(f"f0_det_mhz = {params['f0_det'] / 1e6:.3f}")
+    print(f"f0_ref_mhz = {params['f0_ref'] / 1e6:.3f}")
+    print(f"k_khz_per_af = {params['k_hz_per_af'] / 1e3:.3f}")
+    print(f"fl_mhz = {params['fl_det'] / 1e6:.3f}")
+    print(f"fl_ref_mhz = {params['fl_ref'] / 1e6:.3f}")
+    print(f"f_lsb_mhz = {result['f_lsb_hz'] / 1e6:.4f}")
+    print(f"phi_port_deg = {params['phi_port']:.3f}")
+    print(f"kpd_v_per_rad = {params['kpd']:.4f}")
+    print(f"vph_off_mv = {params['vph_off'] * 1e3:.3f}")
+    print(f"sens_deg_per_af = {(points[500] - points[-500]) / 1000.0:.5f}")
+
+    # Linearity over the whole lock range, from the model
+    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+    low, high, curve, half_span, slope = linearity(folder, osdi, params)
+    print(f"lock_low_af = {low:.1f}")
+    print(f"lock_high_af = {high:.1f}")
+    print(f"linear_half_span_af = {half_span:.1f}")
+    print(f"slope_centre_deg_per_af = {slope:.5f}")
+    print(f"phase_edge_low_deg = {curve[0][1]:.2f}")
+    print(f"phase_edge_high_deg = {curve[-1][1]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (adler.ModelError, wm.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
