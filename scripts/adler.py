@@ -178,3 +178,98 @@ def run_steps(osdi, params, steps, hold, folder, tstep=0.05e-9):
             row[node] = printed[key]
         out.append(row)
     return out
+
+
+def wrap_deg(angle):
+    """An angle in deg wrapped to -180 up to 180: an oscillator that slipped has whole turns in its phase."""
+    if not math.isfinite(angle):
+        raise ModelError(f"angle {angle} is not finite")
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def timed_deck(osdi, params, steps, holds, tstep=0.05e-9, initial=(0.0, 0.0, 0.0), times=(), windows=()):
+    """A transient of the model through input steps of their own lengths, from a given state.
+
+    steps: list of input dicts as in phase_deck, step I held for holds[I] seconds. initial: phd and
+    phr (rad) and vph (V) at time 0, so a run can continue where another ended. The deck prints
+    res, phd, phr and vph at the end of the last step (NODE_end), at each of times (NODE_tJ), and
+    the least and greatest vph and res over each (start, stop) of windows (vphmin_wK, vphmax_wK,
+    resmin_wK, resmax_wK).
+    """
+    if not steps:
+        raise ModelError("no steps to run")
+    if len(holds) != len(steps):
+        raise ModelError(f"{len(steps)} steps but {len(holds)} hold times")
+    if any(not hold > 2e-11 for hold in holds):
+        raise ModelError(f"a hold time is not above the 10 ps input edge: {holds}")
+    if len(initial) != 3 or not all(math.isfinite(value) for value in initial):
+        raise ModelError(f"initial state {initial} is not three finite numbers (phd, phr, vph)")
+    for step in steps:
+        unknown = [name for name in step if name not in INPUTS]
+        if unknown:
+            raise ModelError(f"unknown model inputs {unknown}")
+    starts = [sum(holds[:index]) for index in range(len(holds))]
+    stop = sum(holds)
+    for at in times:
+        if not 0 < at <= stop:
+            raise ModelError(f"probe time {at:.4g} s is outside the run (0 to {stop:.4g} s)")
+    for start, end in windows:
+        if not 0 <= start < end <= stop:
+            raise ModelError(f"window {start:.4g} to {end:.4g} s is not inside the run (0 to {stop:.4g} s)")
+
+    # Inputs as PWL sources, 10 ps edges at each step's start
+    pwl = {name: [] for name in INPUTS}
+    for index, step in enumerate(steps):
+        for name in INPUTS:
+            value = step.get(name, 0.0)
+            start = starts[index] + (1e-11 if index else 0.0)
+            pwl[name] += [(start, value), (starts[index] + holds[index], value)]
+    lines = ["* Adler pair model run (written by scripts/adler.py)", model_card("adler", params)]
+    for name in INPUTS:
+        points = " ".join(f"{t:.9g} {v:.9g}" for t, v in pwl[name])
+        lines.append(f"V{name} {name} 0 PWL({points})")
+    lines.append("Nadler dcs dtone dref acq phd phr res vph adler")
+    lines.append(f".ic v(phd)={initial[0]:.12g} v(phr)={initial[1]:.12g} v(vph)={initial[2]:.12g}")
+    lines.append(".control")
+    lines.append(f"pre_osdi {osdi}")
+    lines.append("set num_threads=1")
+    lines.append(f"tran {tstep:.6g} {stop:.9g} 0 {tstep:.6g} uic")
+
+    # Values at the end, at each probe time, and extremes over each window
+    for node in ("res", "phd", "phr", "vph"):
+        lines.append(f"meas tran {node}_end find v({node}) at={stop:.12g}")
+    for index, at in enumerate(times):
+        for node in ("res", "phd", "phr", "vph"):
+            lines.append(f"meas tran {node}_t{index} find v({node}) at={at:.12g}")
+    for index, (start, end) in enumerate(windows):
+        for node in ("vph", "res"):
+            lines.append(f"meas tran {node}min_w{index} min v({node}) from={start:.12g} to={end:.12g}")
+            lines.append(f"meas tran {node}max_w{index} max v({node}) from={start:.12g} to={end:.12g}")
+            # meas adds the time of the extreme to its line, so print each value again bare
+            lines.append(f"print {node}min_w{index} {node}max_w{index}")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_timed(osdi, params, steps, holds, folder, tstep=0.05e-9, initial=(0.0, 0.0, 0.0), times=(), windows=()):
+    """Run timed_deck; return {"end": values, "times": [values at each time], "windows": [extremes]}.
+
+    Values are res (deg), phd and phr (rad) and vph (V); extremes are vph_min, vph_max, res_min and
+    res_max over each window.
+    """
+    printed = run_ngspice(timed_deck(osdi, params, steps, holds, tstep=tstep, initial=initial, times=times,
+                                     windows=windows), folder)
+
+    def take(key):
+        if key not in printed or not math.isfinite(printed[key]):
+            raise ModelError(f"the model run printed no {key} (log in {folder}/model.log)")
+        return printed[key]
+
+    nodes = ("res", "phd", "phr", "vph")
+    return {
+        "end": {node: take(f"{node}_end") for node in nodes},
+        "times": [{node: take(f"{node}_t{index}") for node in nodes} for index in range(len(times))],
+        "windows": [{f"{node}_{extreme}": take(f"{node}{extreme}_w{index}")
+                     for node in ("vph", "res") for extreme in ("min", "max")} for index in range(len(windows))],
+    }
