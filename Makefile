@@ -212,3 +212,44 @@ LOCK_RANGE_NOTE = The sense bench at every corner with a 120 ns prefix (records/
   the +500 aF step, at the code the deck finds.
 lock-range: all
 	$(call record,lock-range,LOCK_RANGE)
+
+# Records on the Adler pair model: at each corner the model bench's block runs give the model's
+# parameters, which take cores of their own, so MODEL_JOBS corners run at a time. MODEL_PARAMS=--params=FILE
+# runs on a parameter file instead; signoff then measures no row (the command never reads the circuit),
+# so the target fails and writes no doc.
+.PHONY: tone-scan residual-draws
+MODEL_JOBS ?= 2
+MODEL_PARAMS ?=
+
+# The user's tone scan from 300 MHz below the detector in 10 MHz steps, at every corner
+TONE_SCAN_CMD = signoff sim records/tone_scan.toml tone_scan --samples 0 -j $(MODEL_JOBS) \
+  $(if $(MODEL_PARAMS),-D model_params=$(MODEL_PARAMS) )--out $(RECORD_RUNS)/tone-scan $(RECORD_OPTIONS)
+TONE_SCAN_DOC = tone_scan.md
+TONE_SCAN_TITLE = Tone scan on the model
+TONE_SCAN_NOTE = The Adler pair model with the parameters of the model bench's block runs at each corner \
+  (records/tone_scan.toml, scripts/tone_scan.py). From 300 MHz below the detector's free-running frequency \
+  the tone steps up by 10 MHz, and each tone gets a fresh search (reset, then the whole search, as \
+  rtl/sar_trim.sv sequences it). VPH is DC when its swing over 400 ns, from 100 ns after DONE, stays below \
+  5 % of the multiplier gain in volts per radian, and beats otherwise. The span of tones with VPH DC ends \
+  at the first beating tone above it, and both its edges are halved down to 0.25 MHz. The tone is then set \
+  at the span's centre and searched again. Tones are given from the detector's free-running frequency.
+tone-scan: all
+	$(call record,tone-scan,TONE_SCAN)
+
+# The residual over 200 mismatch draws at tt and cold
+DRAWS_CMD = signoff sim records/residual_draws.toml residual_draws --samples 0 -j $(MODEL_JOBS) \
+  $(if $(MODEL_PARAMS),-D model_params=$(MODEL_PARAMS) )--out $(RECORD_RUNS)/residual-draws $(RECORD_OPTIONS)
+DRAWS_DOC = residual_draws.md
+DRAWS_TITLE = Residual over mismatch draws on the model
+DRAWS_NOTE = The Adler pair model with the parameters of the model bench's block runs at tt and cold \
+  (records/residual_draws.toml, scripts/residual_draws.py), 200 draws with numpy's default_rng and seed \
+  20261223, the same draws at both corners, each searched once with the tone at the detector's free-running \
+  frequency. Each draw holds a multiplier output offset (sigma 0.655 mV, from the README's multiplier offset \
+  row, -2.09 to +1.84 mV at 3 sigma), a comparator input offset (sigma 0.787 mV, from its row, 2.36 mV at 3 \
+  sigma), a free-running offset between the tanks from the devices (sigma 500 ppm, offset_before_trim of the \
+  16 samples at slow and fast in doc/mismatch_corners.md) and from the inductors (1 % of L taken as 3 sigma, \
+  an assumption), and a step error for each bank cell (the plan's 0.09 LSB sigma at the 31 to 32 step, units \
+  drawn one by one, an assumption, since no bank run under mismatch exists). The low and high figures are the \
+  residual's mean less and plus 3 sigma over the draws that lock.
+residual-draws: all
+	$(call record,residual-draws,DRAWS)

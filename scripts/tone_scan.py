@@ -1,0 +1,125 @@
+"""Tone scan on the Adler pair model"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import adler  # noqa: E402
+import search_model  # noqa: E402
+
+# Tone against the detector's free-running frequency, MHz: start, step, last tone tried, edge resolution
+START = -300.0
+STEP = 10.0
+LAST = 300.0
+RESOLUTION = 0.25
+
+
+class ScanError(Exception):
+    """A scan that finds no span, or one it cannot close."""
+
+
+def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=print):
+    """The user's scan: a fresh search at each tone from start upwards until a locked span ends.
+
+    run(tone) searches with the tone `tone` MHz from the detector's free-running frequency and
+    returns a search_model.Result. The span's edges are then halved down to `resolution`.
+    Returns (low, high, results): the lowest and highest locked tones and every search by tone.
+    """
+    if not 0 < step <= 30:
+        raise ScanError(f"tone step {step} MHz is not above 0 and at most 30")
+    if not 0 < resolution < step or not start < last:
+        raise ScanError(f"resolution {resolution} MHz, start {start} and last tone {last} do not make a scan")
+    results = {}
+
+    def locked(tone):
+        if tone not in results:
+            results[tone] = run(tone)
+            result = results[tone]
+            report(f"tone {tone:+8.3f} MHz: code {result.code:2d} half {result.half} quarter {result.quarter}, "
+                   f"VPH swing {result.vph_swing * 1e3:7.2f} mV, {'DC' if result.locked else 'beating'}")
+        return results[tone].locked
+
+    # Far tone: neither oscillator may lock there
+    if locked(start):
+        raise ScanError(f"VPH is DC at the first tone ({start:+.1f} MHz): the scan does not start outside the range")
+
+    # Step up to the span, then through it
+    tone, below = start, start
+    while not locked(tone):
+        below = tone
+        tone += step
+        if tone > last:
+            raise ScanError(f"VPH beats at every tone up to {last:+.1f} MHz")
+    top = tone
+    while locked(tone):
+        top = tone
+        tone += step
+        if tone > last:
+            raise ScanError(f"VPH is still DC at {last:+.1f} MHz: the span does not close")
+    above = tone
+    bottom = below + step
+
+    # Edges halved between the last beating and the first DC tone
+    beating, dc = below, bottom
+    while dc - beating > resolution:
+        middle = (beating + dc) / 2
+        if locked(middle):
+            dc = middle
+        else:
+            beating = middle
+    low = dc
+    dc, beating = top, above
+    while beating - dc > resolution:
+        middle = (beating + dc) / 2
+        if locked(middle):
+            dc = middle
+        else:
+            beating = middle
+    high = dc
+    return low, high, results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tone scan from a far tone on the Adler pair model")
+    parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
+    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/tone_scan)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "tone_scan")
+    data = search_model.corner_parameters(args.params)
+    params = data["params"]
+    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+
+    # Tone offsets are taken from the detector's free-running frequency; the model's from f_tone
+    base = (params["f0_det"] - params["f_tone"]) / 1e6
+
+    def run(tone):
+        return search_model.search(osdi, data, os.path.join(folder, "run"), dtone=base + tone)
+
+    print(f"corner {data['corner']}: scan from {START:+.0f} MHz in {STEP:.0f} MHz steps, edges to {RESOLUTION} MHz, "
+          f"VPH DC below {search_model.SWING_SHARE * params['kpd'] * 1e3:.1f} mV peak to peak", flush=True)
+    low, high, results = scan(run, report=lambda line: print(line, flush=True))
+    centre = (low + high) / 2
+
+    # Tone at the span's centre, searched again
+    final = run(centre)
+    if not final.locked:
+        raise ScanError(f"VPH beats after the search with the tone at the span's centre ({centre:+.2f} MHz)")
+    print(f"searches = {len(results) + 1}")
+    print(f"span_low_mhz = {low:.2f}")
+    print(f"span_high_mhz = {high:.2f}")
+    print(f"span_centre_mhz = {centre:.2f}")
+    print(f"span_mhz = {high - low:.2f}")
+    print(f"residual_deg = {final.residual_deg:.3f}")
+    print(f"code = {final.code}")
+    print(f"trim_lsb = {final.trim_lsb:.2f}")
+    print(f"vph_swing_mv = {final.vph_swing * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ScanError, search_model.SearchError, adler.ModelError) as error:
+        print(f"tone_scan: {error}", file=sys.stderr)
+        sys.exit(1)
