@@ -221,7 +221,7 @@ lock-range: all
 MODEL_JOBS ?= 2
 MODEL_PARAMS ?=
 
-# The user's tone scan from 300 MHz below the detector in 10 MHz steps, at every corner
+# The user's tone scan from 300 MHz below the detector in 10 MHz steps, at every corner, 0 and 5 fF
 TONE_SCAN_CMD = signoff sim records/tone_scan.toml tone_scan --samples 0 -j $(MODEL_JOBS) \
   $(if $(MODEL_PARAMS),-D model_params=$(MODEL_PARAMS) )--out $(RECORD_RUNS)/tone-scan $(RECORD_OPTIONS)
 TONE_SCAN_DOC = tone_scan.md
@@ -232,7 +232,8 @@ TONE_SCAN_NOTE = The Adler pair model with the parameters of the model bench's b
   rtl/sar_trim.sv sequences it). VPH is DC when its swing over 400 ns, from 100 ns after DONE, stays below \
   5 % of the multiplier gain in volts per radian, and beats otherwise. The span of tones with VPH DC ends \
   at the first beating tone above it, and both its edges are halved down to 0.25 MHz. The tone is then set \
-  at the span's centre and searched again. Tones are given from the detector's free-running frequency.
+  at the span's centre and searched again. Tones are given from the detector's free-running frequency with \
+  its sensing baseline, 0 or 5 fF (csb).
 tone-scan: all
 	$(call record,tone-scan,TONE_SCAN)
 

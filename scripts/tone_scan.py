@@ -37,7 +37,8 @@ def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=p
             results[tone] = run(tone)
             result = results[tone]
             report(f"tone {tone:+8.3f} MHz: code {result.code:2d} half {result.half} quarter {result.quarter}, "
-                   f"VPH swing {result.vph_swing * 1e3:7.2f} mV, {'DC' if result.locked else 'beating'}")
+                   f"VPH swing {result.vph_swing * 1e3:7.2f} mV, "
+                   + (f"DC, residual {result.residual_deg:.2f} deg" if result.locked else "beating"))
         return results[tone].locked
 
     # Far tone: neither oscillator may lock there
@@ -83,21 +84,33 @@ def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=p
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tone scan from a far tone on the Adler pair model")
     parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
+    parser.add_argument("--baseline-af", type=float, default=None,
+                        help="sensing baseline, aF (default: the run's csb, SIGNOFF_CSB in farads, else 0)")
     parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/tone_scan)")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "tone_scan")
+    baseline = args.baseline_af
+    if baseline is None:
+        try:
+            baseline = float(os.environ.get("SIGNOFF_CSB", "0")) * 1e18
+        except ValueError:
+            raise ScanError(f"SIGNOFF_CSB = {os.environ['SIGNOFF_CSB']!r} is not a capacitance in farads")
+    if not 0 <= baseline <= 10000:
+        raise ScanError(f"baseline {baseline} aF is not between 0 and 10 fF")
     data = search_model.corner_parameters(args.params)
     params = data["params"]
     osdi = adler.compile_model(os.path.join(folder, "osdi"))
 
-    # Tone offsets are taken from the detector's free-running frequency; the model's from f_tone
-    base = (params["f0_det"] - params["f_tone"]) / 1e6
+    # Tones are given from the detector's free-running frequency with its baseline; the model's from f_tone
+    detector_mhz = (params["f0_det"] - params["k_hz_per_af"] * baseline) / 1e6
+    base = detector_mhz - params["f_tone"] / 1e6
 
     def run(tone):
-        return search_model.search(osdi, data, os.path.join(folder, "run"), dtone=base + tone)
+        return search_model.search(osdi, data, os.path.join(folder, "run"), dtone=base + tone, dcs=baseline)
 
-    print(f"corner {data['corner']}: scan from {START:+.0f} MHz in {STEP:.0f} MHz steps, edges to {RESOLUTION} MHz, "
-          f"VPH DC below {search_model.SWING_SHARE * params['kpd'] * 1e3:.1f} mV peak to peak", flush=True)
+    print(f"corner {data['corner']}, baseline {baseline:.0f} aF (detector at {detector_mhz:.2f} MHz): scan from "
+          f"{START:+.0f} MHz in {STEP:.0f} MHz steps, edges to {RESOLUTION} MHz, VPH DC below "
+          f"{search_model.SWING_SHARE * params['kpd'] * 1e3:.1f} mV peak to peak", flush=True)
     low, high, results = scan(run, report=lambda line: print(line, flush=True))
     centre = (low + high) / 2
 

@@ -22,6 +22,7 @@ class Fake:
     def __init__(self, locked):
         self.locked = locked
         self.code, self.half, self.quarter, self.vph_swing = 32, 1, 1, 0.0 if locked else 0.3
+        self.residual_deg = 0.0
 
 
 def span(low, high):
@@ -95,3 +96,13 @@ def test_command_fails_on_garbled_parameters(tmp_path):
                              "--folder", str(tmp_path / "run")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "fl_det" in result.stderr
+
+
+@pytest.mark.parametrize("environment, option", [({"SIGNOFF_CSB": "5 fF"}, []), ({}, ["--baseline-af", "-100"]),
+                                                 ({}, ["--baseline-af", "20000"])])
+def test_command_fails_on_a_bad_baseline(tmp_path, environment, option):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "tone_scan.py"), "--params", CASE,
+                             "--folder", str(tmp_path / "run")] + option, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_CORNER="tt", **environment))
+    assert result.returncode != 0
+    assert "baseline" in result.stderr or "SIGNOFF_CSB" in result.stderr
