@@ -90,7 +90,7 @@ def main(argv=None):
     data = search_model.corner_parameters(args.params)
     osdi = adler.compile_model(os.path.join(folder, "osdi"))
 
-    # The tone at the detector's free-running frequency, where the tone scan centres it
+    # Set the tone at the detector's free-running frequency, where the tone scan centres it
     dtone = (data["params"]["f0_det"] - data["params"]["f_tone"]) / 1e6
 
     def search(drawn, cmp_offset, errors):

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import numbers
 import os
 import sys
 
@@ -158,14 +159,14 @@ def check_parameters(data):
         raise SearchError(f"params need exactly {list(adler.PARAMETERS)}, got {names}")
 
     def number(name, value):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise SearchError(f"{name} = {value!r} is not a finite number")
         return float(value)
 
     params = {name: number(name, params[name]) for name in adler.PARAMETERS}
     f_lsb = number("f_lsb_hz", data["f_lsb_hz"])
 
-    # Frequencies near each other, ranges and gain positive
+    # Check frequencies near each other, ranges and gain positive
     for name in ("f_tone", "f0_det", "f0_ref"):
         if not 1e9 <= params[name] <= 100e9:
             raise SearchError(f"{name} = {params[name]:.6g} Hz is not an oscillator frequency")
@@ -241,7 +242,7 @@ def search(osdi, data, folder, dtone=0.0, dcs=0.0, cmp_offset=0.0, errors=None, 
         dref = reference_offset_mhz(logic.code, logic.half, logic.quarter, f_lsb, errors)
         return dict(dcs=dcs, dtone=dtone, dref=dref, acq=float(logic.acq))
 
-    # Reset, released half a clock period before the first edge
+    # Hold reset, released half a clock period before the first edge
     steps, holds = [inputs()], [PREFIX + PERIOD / 2]
     state = (0.0, 0.0, 0.0)
     elapsed = 0.0
@@ -266,7 +267,7 @@ def search(osdi, data, folder, dtone=0.0, dcs=0.0, cmp_offset=0.0, errors=None, 
         steps.append(inputs())
         holds.append(PERIOD)
 
-    # DONE: the setting held, VPH read over the window
+    # Hold the setting after DONE and read VPH over the window
     holds[-1] = AFTER
     run = adler.run_timed(osdi, params, steps, holds, folder, tstep=tstep, initial=state,
                           windows=[(sum(holds[:-1]) + WINDOW[0], sum(holds[:-1]) + WINDOW[1])])

@@ -41,7 +41,7 @@ def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=p
                    + (f"DC, residual {result.residual_deg:.2f} deg" if result.locked else "beating"))
         return results[tone].locked
 
-    # Far tone: neither oscillator may lock there
+    # Check the far tone: neither oscillator may lock there
     if locked(start):
         raise ScanError(f"VPH is DC at the first tone ({start:+.1f} MHz): the scan does not start outside the range")
 
@@ -61,7 +61,7 @@ def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=p
     above = tone
     bottom = below + step
 
-    # Edges halved between the last beating and the first DC tone
+    # Halve each edge between the last beating and the first DC tone
     beating, dc = below, bottom
     while dc - beating > resolution:
         middle = (beating + dc) / 2
@@ -101,7 +101,7 @@ def main(argv=None):
     params = data["params"]
     osdi = adler.compile_model(os.path.join(folder, "osdi"))
 
-    # Tones are given from the detector's free-running frequency with its baseline; the model's from f_tone
+    # Count tones from the detector's free-running frequency with its baseline; the model's from f_tone
     detector_mhz = (params["f0_det"] - params["k_hz_per_af"] * baseline) / 1e6
     base = detector_mhz - params["f_tone"] / 1e6
 
@@ -114,7 +114,7 @@ def main(argv=None):
     low, high, results = scan(run, report=lambda line: print(line, flush=True))
     centre = (low + high) / 2
 
-    # Tone at the span's centre, searched again
+    # Set the tone at the span's centre and search again
     final = run(centre)
     if not final.locked:
         raise ScanError(f"VPH beats after the search with the tone at the span's centre ({centre:+.2f} MHz)")

@@ -271,3 +271,14 @@ def test_command_prints_the_setting(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "trim_lsb = 32.75" in result.stdout
     assert "locked = 1" in result.stdout
+
+
+def test_numpy_numbers_are_taken():
+    import numpy
+    with open(CASE) as handle:
+        raw = {key: value for key, value in json.load(handle).items() if not key.startswith("_")}
+    raw["params"] = {key: numpy.float64(value) for key, value in raw["params"].items()}
+    raw["code"] = numpy.int64(32)
+    raw["f_lsb_hz"] = numpy.float32(6.6e6)
+    checked = search_model.check_parameters(raw)
+    assert checked["params"]["kpd"] == 0.25 and type(checked["params"]["kpd"]) is float
