@@ -250,7 +250,7 @@ DRAWS_NOTE = The Adler pair model with the parameters of the model bench's block
   sigma), a free-running offset between the tanks from the devices (sigma 500 ppm, offset_before_trim of the \
   16 samples at slow and fast in doc/mismatch_corners.md) and from the inductors (1 % of L taken as 3 sigma, \
   an assumption), and a step error for each bank cell (the plan's 0.09 LSB sigma at the 31 to 32 step, units \
-  drawn one by one, an assumption, since no bank run under mismatch exists). The low and high figures are the \
-  residual's mean less and plus 3 sigma over the draws that lock.
+  drawn one by one, an assumption, since no bank run under mismatch exists). Cold uses the same sigmas. The low \
+  and high figures are the residual's mean less and plus 3 sigma over the draws that lock.
 residual-draws: all
 	$(call record,residual-draws,DRAWS)

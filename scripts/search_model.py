@@ -30,7 +30,7 @@ PREFIX = 100e-9
 AFTER = 500e-9
 WINDOW = (100e-9, 500e-9)
 
-# VPH is DC when its swing over the window is below this share of the multiplier gain (rad)
+# VPH is DC when its swing over the window stays below kpd times this angle (rad, 12.5 mV at 0.25 V/rad)
 SWING_SHARE = 0.05
 
 IDLE, LOCK, SETTLE, STROBE, RELOCK, FINISH, HOLD = range(7)
