@@ -212,3 +212,37 @@ LOCK_RANGE_NOTE = The sense bench at every corner with a 120 ns prefix (records/
   the +500 aF step, at the code the deck finds.
 lock-range: all
 	$(call record,lock-range,LOCK_RANGE)
+
+# The datasheet's plots at tt (doc/datasheet_*.png), each from a signoff sim run in build/datasheet/BENCH
+# (log beside it) and titled with its bench, run, netlist and commit by scripts/plot_datasheet.py: the search
+# at 0 fF, the bank and trim benches (frequency against code) and the swing bench. The search (about
+# 10 minutes) runs beside the other three, two simulations at a time. A run that misses a row (exit 1) is
+# still plotted; any other exit fails the target. datasheet-phase plots the model bench's phase against
+# the transistors' from its own run.
+.PHONY: datasheet-plots datasheet-phase
+DATASHEET_RUNS ?= build/datasheet
+DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/datasheet_*.png' || echo ', tree dirty')
+# $(call datasheet_sim,BENCH,OPTIONS): one bench at tt without mismatch into a fresh run folder
+datasheet_sim = rm -rf $(DATASHEET_RUNS)/$(1); \
+  echo "signoff sim signoff/captrim.toml $(1) --corner tt --samples 0 $(2) --out $(DATASHEET_RUNS)/$(1)"; \
+  signoff sim signoff/captrim.toml $(1) --corner tt --samples 0 $(2) --out $(DATASHEET_RUNS)/$(1) \
+    > $(DATASHEET_RUNS)/$(1).log 2>&1; code=$$?; tail -n 3 $(DATASHEET_RUNS)/$(1).log; \
+  [ $$code -le 1 ] || { echo "signoff sim $(1) exited $$code, log in $(DATASHEET_RUNS)/$(1).log"; false; }
+
+datasheet-plots: all
+	@mkdir -p $(DATASHEET_RUNS) doc
+	@( $(call datasheet_sim,search,--at csb=0) ) & search=$$!; \
+	( $(call datasheet_sim,bank,) ) && ( $(call datasheet_sim,trim,) ) && ( $(call datasheet_sim,swing,) ); \
+	status=$$?; wait $$search || status=1; exit $$status
+	$(PYTHON) scripts/plot_datasheet.py search $(DATASHEET_RUNS)/search/spec/search/tt_csb_0.0 \
+	  doc/datasheet_search.png --commit "$(DATASHEET_COMMIT)"
+	$(PYTHON) scripts/plot_datasheet.py trim $(DATASHEET_RUNS)/bank/spec/bank/tt $(DATASHEET_RUNS)/trim/spec/trim/tt \
+	  doc/datasheet_trim.png --commit "$(DATASHEET_COMMIT)"
+	$(PYTHON) scripts/plot_datasheet.py swing $(DATASHEET_RUNS)/swing/spec/swing/tt doc/datasheet_swing.png \
+	  --commit "$(DATASHEET_COMMIT)"
+
+datasheet-phase: all
+	@mkdir -p $(DATASHEET_RUNS) doc
+	@$(call datasheet_sim,model,)
+	$(PYTHON) scripts/plot_datasheet.py phase $(DATASHEET_RUNS)/model/spec/model/tt doc/datasheet_phase.png \
+	  --commit "$(DATASHEET_COMMIT)"

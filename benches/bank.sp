@@ -123,5 +123,16 @@ let c63_ff = 1e15 * cdiff[63]
 let q0 = qbank[0]
 let q63 = qbank[63]
 print step_max_af step_min_af step_mean_af dnl_max_lsb dnl_max_af half_af half_lsb quarter_af quarter_lsb q_min q0 q63 c0_ff c32_ff c32h_ff c63_ff
+
+* Each code's capacitance for the datasheet's trim plot (make datasheet-plots): echo keeps 6 digits,
+* so the change from code 0 is written in aF beside the whole in fF
+echo "code c_ff dc_af" > bank_codes.txt
+let code = 0
+repeat 64
+  let c_ff = 1e15 * cdiff[code]
+  let dc_af = 1e18 * (cdiff[code] - cdiff[0])
+  echo "$&code $&c_ff $&dc_af" >> bank_codes.txt
+  let code = code + 1
+end
 .endc
 .end
