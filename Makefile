@@ -221,6 +221,20 @@ lock-range: all
 MODEL_JOBS ?= 2
 MODEL_PARAMS ?=
 
+# The model bench at every corner: agreement, lock range and phase over the whole lock range (linearity)
+LINEARITY_CMD = signoff sim records/linearity.toml model --samples 0 -j $(MODEL_JOBS) \
+  --out $(RECORD_RUNS)/linearity $(RECORD_OPTIONS)
+LINEARITY_DOC = linearity.md
+LINEARITY_TITLE = The model at every corner: agreement, lock range and linearity
+LINEARITY_NOTE = The model bench (scripts/model_bench.py) at every corner (records/linearity.toml): its \
+  block runs on the extracted pair, the Adler model fitted to them, the model against the transistors over \
+  -500 to +500 aF, and the model alone over the detector's whole sense lock range with the tone at the \
+  detector's free-running frequency (phase_edge_* at 98 % of the way to each edge). linear_half_span_af is \
+  the half-span about the centre within which the phase stays within 1 deg of the centre's straight line.
+.PHONY: linearity
+linearity: all
+	$(call record,linearity,LINEARITY)
+
 # The user's tone scan from 300 MHz below the detector in 10 MHz steps, at every corner, 0 and 5 fF
 TONE_SCAN_CMD = signoff sim records/tone_scan.toml tone_scan --samples 0 -j $(MODEL_JOBS) \
   $(if $(MODEL_PARAMS),-D model_params=$(MODEL_PARAMS) )--out $(RECORD_RUNS)/tone-scan $(RECORD_OPTIONS)
