@@ -18,8 +18,8 @@ at the detector's prefix frequency at 40 ns, the run's change comes at 60 ns, an
   acq_lo, acq_hi     the same in acquisition mode, -+ 20 MHz (records only)
   cap_m500 .. cap_p500  the pair locked at the centre tone, the detector stepped by -500, -250, 0,
                      +250 and +500 aF: the transistors' phase against capacitance change
-  pd                 the multiplier with its followers alone, tanks from sources: Kpd, offset and
-                     the output's time constant
+  pd                 the multiplier with its followers and the preamp that load it, tanks from
+                     sources: Kpd at VPH, offset and the output's time constant
 
 The pair's runs hold ilo_pair (extracted), both inj_nets, the tank inductors and the multiplier as
 the tanks' load; bias currents come from 20 uA bench sources standing for beta_ref's legs. Then
@@ -191,6 +191,9 @@ Rrn srn rn 50
 Xpd VDD 0 dp dn rp rn vpd_p vpd_n ipd gilbert_pd
 Xsfp VDD 0 vpd_p vph_p isf1 sf_out
 Xsfn VDD 0 vpd_n vph_n isf2 sf_out
+* The comparator's preamp loads the filter node as in the product; its outputs open
+Ipa VDD ipa 20u
+Xpa VDD 0 vpd_p vpd_n pa_p pa_n ipa preamp
 Cop vph_p 0 2p
 Rop vph_p 0 1meg
 Con vph_n 0 2p
@@ -229,7 +232,7 @@ let vphd = v(vph_p) - v(vph_n)
 meas tran vs1 avg vphd from=28n to=30n
 meas tran vs2 avg vphd from=58n to=60n
 let v63 = vs1 + 0.632 * (vs2 - vs1)
-meas tran t63 when vphd=$&v63 cross=1 from=30n
+meas tran t63 when vphd=$&v63 fall=1 from=30n
 let tau = t63 - 30e-9
 echo "tau = $&tau" >> params.txt
 .endc
