@@ -247,7 +247,7 @@ TONE_SCAN_NOTE = The Adler pair model with the parameters of the model bench's b
   5 % of the multiplier gain in volts per radian, and beats otherwise. The span of tones with VPH DC ends \
   at the first beating tone above it, and both its edges are halved down to 0.25 MHz. The tone is then set \
   at the span's centre and searched again. Tones are given from the detector's free-running frequency with \
-  its sensing baseline, 0 or 5 fF (csb).
+  its sensing baseline, 0 and 5 fF from one fit (figures _0ff and _5ff), the 5 fF as a 5000 aF change at the fitted K.
 tone-scan: all
 	$(call record,tone-scan,TONE_SCAN)
 

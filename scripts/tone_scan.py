@@ -13,6 +13,8 @@ START = -300.0
 STEP = 10.0
 LAST = 300.0
 RESOLUTION = 0.25
+# Sensing baselines of the specification, aF
+BASELINES_AF = (0.0, 5000.0)
 
 
 class ScanError(Exception):
@@ -81,26 +83,9 @@ def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=p
     return low, high, results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tone scan from a far tone on the Adler pair model")
-    parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
-    parser.add_argument("--baseline-af", type=float, default=None,
-                        help="sensing baseline, aF (default: the run's csb, SIGNOFF_CSB in farads, else 0)")
-    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/tone_scan)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "tone_scan")
-    baseline = args.baseline_af
-    if baseline is None:
-        try:
-            baseline = float(os.environ.get("SIGNOFF_CSB", "0")) * 1e18
-        except ValueError:
-            raise ScanError(f"SIGNOFF_CSB = {os.environ['SIGNOFF_CSB']!r} is not a capacitance in farads")
-    if not 0 <= baseline <= 10000:
-        raise ScanError(f"baseline {baseline} aF is not between 0 and 10 fF")
-    data = search_model.corner_parameters(args.params)
+def scan_baseline(data, osdi, folder, baseline, tag=""):
+    """The scan at one sensing baseline, aF; each figure's name carries tag."""
     params = data["params"]
-    osdi = adler.compile_model(os.path.join(folder, "osdi"))
-
     # Count tones from the detector's free-running frequency with its baseline; the model's from f_tone
     detector_mhz = (params["f0_det"] - params["k_hz_per_af"] * baseline) / 1e6
     base = detector_mhz - params["f_tone"] / 1e6
@@ -118,15 +103,37 @@ def main(argv=None):
     final = run(centre)
     if not final.locked:
         raise ScanError(f"VPH beats after the search with the tone at the span's centre ({centre:+.2f} MHz)")
-    print(f"searches = {len(results) + 1}")
-    print(f"span_low_mhz = {low:.2f}")
-    print(f"span_high_mhz = {high:.2f}")
-    print(f"span_centre_mhz = {centre:.2f}")
-    print(f"span_mhz = {high - low:.2f}")
-    print(f"residual_deg = {final.residual_deg:.3f}")
-    print(f"code = {final.code}")
-    print(f"trim_lsb = {final.trim_lsb:.2f}")
-    print(f"vph_swing_mv = {final.vph_swing * 1e3:.3f}")
+    print(f"searches{tag} = {len(results) + 1}")
+    print(f"span_low{tag}_mhz = {low:.2f}")
+    print(f"span_high{tag}_mhz = {high:.2f}")
+    print(f"span_centre{tag}_mhz = {centre:.2f}")
+    print(f"span{tag}_mhz = {high - low:.2f}")
+    print(f"residual{tag}_deg = {final.residual_deg:.3f}")
+    print(f"code{tag} = {final.code}")
+    print(f"trim{tag}_lsb = {final.trim_lsb:.2f}")
+    print(f"vph_swing{tag}_mv = {final.vph_swing * 1e3:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tone scan from a far tone on the Adler pair model")
+    parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
+    parser.add_argument("--baseline-af", type=float, default=None,
+                        help="one sensing baseline, aF (default: 0 and 5 fF, each figure named _0ff or _5ff)")
+    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/tone_scan)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "tone_scan")
+    if args.baseline_af is None:
+        # Both baselines of the specification from one fit: the block runs are the costly part
+        baselines = [(value, f"_{value / 1000:.0f}ff") for value in BASELINES_AF]
+    else:
+        baselines = [(args.baseline_af, "")]
+    for baseline, _ in baselines:
+        if not 0 <= baseline <= 10000:
+            raise ScanError(f"baseline {baseline} aF is not between 0 and 10 fF")
+    data = search_model.corner_parameters(args.params)
+    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+    for baseline, tag in baselines:
+        scan_baseline(data, osdi, folder, baseline, tag)
     return 0
 
 

@@ -138,7 +138,8 @@ def test_decks_carry_each_runs_change():
                          "cap_m500", "cap_m250", "cap_p0", "cap_p250", "cap_p500"}
     assert "acq_lo" not in mb.pair_runs(acq=False)
     deck = {name: mb.pair_deck(name, run, ENV, 1.2, 0.115) for name, run in runs.items()}
-    assert "Ibr VDD ibr 0\n" in deck["free_0"] and "Ibd VDD ibd 20u\n" in deck["free_0"]
+    assert "Ibr VDD ibr 20u\n" in deck["free_0"] and "Vb5 sb5 0 0\n" in deck["free_0"]
+    assert "Vb5 sb5 0 1.2\n" in deck["cap_p0"]
     assert "Ibd VDD ibd 0\n" in deck["free_ref"] and "Vb3 sb3 0 1.2\n" in deck["free_ref"]
     assert "alter vstep dc = 500" in deck["free_500"] and "alter vinjp" not in deck["free_500"]
     assert "let fnew = finj + -3e+06" in deck["slope_lo"]
@@ -164,3 +165,14 @@ def test_not_run_by_signoff_fails(monkeypatch):
 
 def test_injection_level_is_the_shared_one():
     assert mb.injection_level() == pytest.approx(0.115)
+
+
+def test_kicks_are_seeded_and_end():
+    deck = mb.pair_deck("free_0", mb.pair_runs()["free_0"], ENV, 1.2, 0.115)
+    assert not [line for line in deck.splitlines() if "trrandom(" in line]
+    assert mb.kicks() == mb.kicks()
+    line = next(line for line in deck.splitlines() if line.startswith("Ikickd"))
+    values = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+    times, currents = values[0::2], values[1::2]
+    assert times[-1] == pytest.approx(mb.KICK_END + mb.KICK_STEP) and currents[-1] == 0.0
+    assert np.std(currents[:-1]) == pytest.approx(mb.KICK_RMS, rel=0.05)

@@ -98,11 +98,11 @@ def test_command_fails_on_garbled_parameters(tmp_path):
     assert "fl_det" in result.stderr
 
 
-@pytest.mark.parametrize("environment, option", [({"SIGNOFF_CSB": "5 fF"}, []), ({}, ["--baseline-af", "-100"]),
+@pytest.mark.parametrize("environment, option", [({}, ["--baseline-af", "-100"]),
                                                  ({}, ["--baseline-af", "20000"])])
 def test_command_fails_on_a_bad_baseline(tmp_path, environment, option):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "tone_scan.py"), "--params", CASE,
                              "--folder", str(tmp_path / "run")] + option, capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_CORNER="tt", **environment))
     assert result.returncode != 0
-    assert "baseline" in result.stderr or "SIGNOFF_CSB" in result.stderr
+    assert "baseline" in result.stderr
