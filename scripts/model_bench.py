@@ -8,8 +8,10 @@ Every pair run starts from the same seeded kicks (on for the first 20 ns only); 
 at the detector's prefix frequency at 40 ns, the run's change comes at 60 ns, and its window ends at
 95 ns, so runs that share a history differ only by their change:
 
-  free_0, free_500   the detector free-running at 0 and +500 aF, the reference held off so that it
-                     does not pull the detector through the multiplier: f0_det and K
+  free_0, free_500   the detector free-running at 0 and +500 aF with the reference running at code 0,
+                     about 200 MHz above it, so that the multiplier switches as in the product while
+                     the reference's pull through it beats fast and averages out over the window:
+                     f0_det and K
   free_ref           the reference free-running at code 40, then 32, the detector held off: f0_ref
                      and the reference's shift per code
   slope_lo, slope_hi the pair locked, sense mode, the tone stepped -+ 3 MHz from the detector's
@@ -34,6 +36,8 @@ import math
 import os
 import subprocess
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adler  # noqa: E402
@@ -81,7 +85,7 @@ Xlr trp trn VDD ind_diff
 * The multiplier: the load both tanks carry in the product
 Xpd VDD 0 tdp tdn trp trn vpd_p vpd_n ipd gilbert_pd
 
-* Code 32, half and quarter cells on; bit 3 and acq from sources the run steps
+* Code 32, half and quarter cells on; bits 5 and 3 and acq from sources the run sets or steps
 Vacq sacq 0 0
 Vb3 sb3 0 {vb3}
 Racq sacq acq 1k
@@ -90,7 +94,8 @@ Rb1 b1 0 1k
 Rb2 b2 0 1k
 Rb3 sb3 b3 1k
 Rb4 b4 0 1k
-Rb5 b5 VDD 1k
+Vb5 sb5 0 {vb5}
+Rb5 sb5 b5 1k
 Rhalf half VDD 1k
 Rquarter quarter VDD 1k
 
@@ -113,12 +118,10 @@ Vsense ssense 0 0
 Bsense tdp tdn I = 1e-18*v(step) / 1p * i(Vsense)
 
 * Start-up kicks, seeded: 2 uA rms in 10 ps steps on each tank for the first 20 ns only, so that
-* the steady-state windows hold no random phase walk and two runs differ only by their change
-Vnd nd 0 dc 0 trrandom(2 10p 0 1)
-Vnr nr 0 dc 0 trrandom(2 10p 0 1)
-Vkick kick 0 PWL(0 2u 20n 2u 20.01n 0)
-Bkickd tdp tdn I = v(kick) * v(nd)
-Bkickr trp trn I = v(kick) * v(nr)
+* the steady-state windows hold no random phase walk and two runs differ only by their change. A
+* PWL from a fixed seed, not trrandom, whose 10 ps breakpoints would hold every step of the run to
+* about 2 ps and double its cost
+{kicks}
 
 .control
 set num_threads=1
@@ -269,15 +272,15 @@ def pair_runs(acq=False, caps=CAPS_AF):
     tone: None (free-running) or the tone's step in Hz at T_CHANGE, from the detector's prefix
     frequency at which it came on at T_PRE; cap: the detector's change in aF at T_CHANGE; idle: the
     oscillator held off (tail current 0) so that it does not pull the other; code40: the reference at
-    code 40 until T_CHANGE; acq: acquisition mode from T_CHANGE. The acquisition-mode runs serve the
+    code 40 until T_CHANGE; code0: the reference at code 0 throughout; acq: acquisition mode from T_CHANGE. The acquisition-mode runs serve the
     records' search (acq=True); the bench's comparison needs none.
     """
-    def run(tone=None, cap=0, idle=None, code40=False, acq=False):
-        return {"tone": tone, "cap": cap, "idle": idle, "code40": code40, "acq": acq}
+    def run(tone=None, cap=0, idle=None, code40=False, acq=False, code0=False):
+        return {"tone": tone, "cap": cap, "idle": idle, "code40": code40, "acq": acq, "code0": code0}
 
     runs = {
-        "free_0": run(idle="ref"),
-        "free_500": run(idle="ref", cap=FREE_AF),
+        "free_0": run(code0=True),
+        "free_500": run(code0=True, cap=FREE_AF),
         "free_ref": run(idle="det", code40=True),
         "slope_lo": run(tone=-SLOPE_HZ),
         "slope_hi": run(tone=SLOPE_HZ),
@@ -288,6 +291,24 @@ def pair_runs(acq=False, caps=CAPS_AF):
     for cap in caps:
         runs[f"cap_{'m' if cap < 0 else 'p'}{abs(cap)}"] = run(tone=0.0, cap=cap)
     return runs
+
+
+KICK_SEED = 20261223
+KICK_RMS = 2e-6
+KICK_STEP = 10e-12
+KICK_END = 20e-9
+
+
+def kicks():
+    """The start-up kick sources: one seeded PWL current across each tank, the same in every run."""
+    rng = np.random.default_rng(KICK_SEED)
+    lines = []
+    for name, plus, minus in (("Ikickd", "tdp", "tdn"), ("Ikickr", "trp", "trn")):
+        times = np.arange(0.0, KICK_END, KICK_STEP)
+        values = rng.normal(0.0, KICK_RMS, times.size)
+        points = " ".join(f"{t:.4g} {v:.4g}" for t, v in zip(times, values))
+        lines.append(f"{name} {plus} {minus} PWL({points} {KICK_END + KICK_STEP:.6g} 0)")
+    return "\n".join(lines)
 
 
 def pair_deck(name, run, env, vdd, vinj):
@@ -307,7 +328,8 @@ def pair_deck(name, run, env, vdd, vinj):
                        t_pre=f"{T_PRE:.6g}", t_change=f"{T_CHANGE:.6g}", t_end=f"{T_END:.6g}",
                        t_max=f"{T_MAX:.6g}", ibd="0" if run["idle"] == "det" else "20u",
                        ibr="0" if run["idle"] == "ref" else "20u", vb3=f"{vdd}" if run["code40"] else "0",
-                       at_pre="\n".join(at_pre), at_change="\n".join(at_change))
+                       vb5="0" if run.get("code0") else f"{vdd}",
+                       at_pre="\n".join(at_pre), at_change="\n".join(at_change), kicks=kicks())
 
 
 def run_deck(folder, deck):

@@ -130,6 +130,10 @@ checks), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenROAD-flow-sc
 | `make mismatch-spread` | The search with 30 mismatch samples at tt and at cold, 0 fF: mean and 3 sigma of the residual, outside CI, through `records/mismatch_spread.toml` (`doc/mismatch_spread.md`, about 65 minutes on 8 cores) |
 | `make tone-cases` | Searches with the tone 10 MHz off at tt and with the typical tone at fast, outside CI, through `records/tone_cases.toml` (`doc/tone_cases.md`, about 15 minutes on 8 cores) |
 | `make lock-range` | The sense bench at every corner with a 120 ns prefix: lock range and sensitivity, outside CI, through `records/lock_range.toml` (`doc/lock_range.md`, about 6 minutes on 8 cores) |
+| `make linearity` | The model bench at every corner: the model against the transistors, the lock range it takes, and phase over the whole lock range from the model, outside CI, through `records/linearity.toml` (`doc/linearity.md`) |
+| `make tone-scan` | The user's tone scan on the model at every corner, 0 and 5 fF, outside CI, through `records/tone_scan.toml` (`doc/tone_scan.md`) |
+| `make residual-draws` | The residual over 200 mismatch draws on the model at tt and cold, outside CI, through `records/residual_draws.toml` (`doc/residual_draws.md`) |
+| `make datasheet-plots` | The datasheet's curves at tt from bench runs: the search, the trim frequency against code, the start-up swing (`doc/datasheet_*.png`); `make datasheet-phase` adds phase against capacitance, transistors and model |
 
 `signoff` is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -143,7 +147,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group |
-| scripts/ | Waveform measurement, the benches' post-processing, the bank's floorplan and schematic generator, the extraction's finger joiner, and the writer that copies a record's table into its doc |
+| model/ | The Verilog-A Adler pair model (`ilo_pair.va`, OpenVAF) |
+| scripts/ | Waveform measurement, the benches' post-processing, the model bench and the model's search, tone scan and draws, the bank's floorplan and schematic generator, the extraction's finger joiner, the datasheet's plots and table, and the writer that copies a record's table into its doc |
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
 | tests/ | Tests of the measurement, floorplan, trim post, finger-joiner and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
