@@ -212,3 +212,23 @@ LOCK_RANGE_NOTE = The sense bench at every corner with a 120 ns prefix (records/
   the +500 aF step, at the code the deck finds.
 lock-range: all
 	$(call record,lock-range,LOCK_RANGE)
+
+# Noise estimate: the noise bench and the multiplier's bench at tt through records/noise.toml
+# (about 4 minutes on 2 cores), then scripts/noise_estimate.py turns signoff's values into
+# doc/noise.md. The lock range is the sense bench's at tt (doc/lock_range.md, 8872bbf) and the
+# sensitivity the CI's at tt (README, c2c0b6a). signoff sim exits 1 when a row misses; any
+# other exit fails the target, doc untouched
+.PHONY: noise
+NOISE_LOCK_MHZ ?= 33.645
+NOISE_SENS_DEG ?= 0.0344
+NOISE_CMD = signoff sim records/noise.toml noise pd --corner tt --samples 0 -j 2 \
+  --out $(RECORD_RUNS)/noise $(RECORD_OPTIONS)
+noise: all
+	@mkdir -p $(RECORD_RUNS) $(RECORD_DOCS)
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ', tree dirty')"; \
+	echo "$(strip $(NOISE_CMD))"; echo "log in $(RECORD_RUNS)/noise.log"; \
+	$(strip $(NOISE_CMD)) > $(RECORD_RUNS)/noise.log 2>&1; code=$$?; \
+	if [ $$code -gt 1 ]; then echo "signoff sim exited $$code: see $(RECORD_RUNS)/noise.log"; exit 1; fi; \
+	$(PYTHON) scripts/noise_estimate.py estimate --values $(RECORD_RUNS)/noise/spec/values.csv \
+	  --table $(RECORD_RUNS)/noise/spec/table.md --f-lock-mhz $(NOISE_LOCK_MHZ) --sens-deg $(NOISE_SENS_DEG) \
+	  --command "$(strip $(NOISE_CMD))" --commit "$$commit" $(RECORD_DOCS)/noise.md
