@@ -326,7 +326,7 @@ def estimate(v, inductance, f_lock, sens_deg, f_low, f_high):
 
     gain = v['kpd'] * v['sf_gain']
     parts['pd_lf'] = {'rad': v['vph_lf'] * 1e-6 / gain, 'gain': gain}
-    shift = v['push'] * v['ict_lf'] * 1e-3
+    shift = abs(v['push']) * v['ict_lf'] * 1e-3
     parts['pushing'] = {'rad': shift / f_lock, 'hz': shift}
 
     sens = math.radians(sens_deg)
@@ -385,8 +385,8 @@ def write_doc(path, args, v, parts, total):
         inductance=1e9 * args.inductance).split('\n')
     text += ['', '## The detector tank\'s noise at the carrier', '',
              'The shares of the noise bench\'s short-circuit density, before the pair\'s switching factor and the '
-             'tail are applied. The reference\'s differ only in its bank: the trim bank at code 32 gives '
-             f'{v["bank_ref"]:.3g} pA^2/Hz against the dummy bank\'s {v["bank_det"]:.3g}.', '',
+             f'tail are applied. The reference\'s total is {v["si_ref"]:.3g} pA^2/Hz, with its trim bank at code 32 '
+             f'giving {v["bank_ref"]:.3g} pA^2/Hz.', '',
              '| Share | pA^2/Hz |', '|---|---|']
     names = {'pair': 'Cross-coupled pair, at balance', 'injection': 'Injection devices, network and 50 ohm source',
              'bank': 'Dummy bank\'s switches', 'inductor': 'Inductor\'s series resistance',
@@ -401,7 +401,8 @@ def write_doc(path, args, v, parts, total):
             table = [ln.rstrip('\n') for ln in fh if ln.strip()]
         text += ['', '## signoff\'s table', '',
                  'The figures above, as signoff printed them for the record\'s rows (spec/table.md of the run, '
-                 'copied). Every row but the multiplier\'s is a stretch row with no limit.', ''] + table
+                 'copied). Every row but the multiplier\'s gain and the followers\' gain is a stretch row with no limit.',
+                 ''] + table
     with open(path, 'w') as fh:
         fh.write('\n'.join(text) + '\n')
 
@@ -411,8 +412,9 @@ SOURCES = """## How each part is made
 **Tanks.** The noise bench (`benches/noise.sp`) holds the extracted ilo_pair with both inductors, both
 injection networks on their 50 ohm sources, the multiplier, the followers and beta_ref, at code 32 in sense
 mode. Each tank is shorted differentially by a noiseless probe, so its short-circuit current is the tank's
-Norton noise current and the cross-coupled pair's differential loop is open. At {f0:.1f} MHz the detector's
-density is {si_det:.3g} pA^2/Hz and the reference's {si_ref:.3g}. It counts the inductor's series resistance,
+Norton noise current and the cross-coupled pair's differential loop is open. At the carrier (the bench's
+f0 parameter, within a few MHz of the measured frequency) the detector's density is {si_det:.3g} pA^2/Hz and
+the reference's {si_ref:.3g}. It counts the inductor's series resistance,
 the pair, the injection devices with their network and the source's 50 ohm, the bank switches and every
 other device that reaches the tank (table below). The pair's share at balance ({pair_det:.3g} pA^2/Hz) is
 scaled for its switching by min(1, 4 I / (pi A gm)) = {factor:.3g}, with the tail current I = {itail:.3g} mA

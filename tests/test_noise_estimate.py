@@ -161,6 +161,9 @@ def test_estimate_pushing_and_output_known_answer():
     assert parts['pushing']['af'] == pytest.approx(0.016656, rel=1e-3)
     assert parts['pd_lf']['rad'] == pytest.approx(1e-4, rel=1e-9)
     assert total['rad'] == pytest.approx(math.hypot(1e-5, 1e-4), rel=1e-9)
+    values['push'] = -1000.0
+    parts, _ = ne.estimate(values, 1e-9, 1e7, 0.0344, 1.0, 1001.0)
+    assert parts['pushing']['rad'] == pytest.approx(1e-5, rel=1e-9)
 
 
 def test_estimate_multiplier_gm_stage_counts_a_quarter():
