@@ -5,8 +5,10 @@ WAKELOCK-CAPTRIM noise at the operating point
 .param inoise=2u
 .param tup=24n
 .param twin=3.5n
-.param tset=4n
+.param tset=10n
 .param dib=2u
+.param tdown={tup+tset+twin}
+.param tstop={tdown+tset+twin}
 
 Vdd VDD 0 {vdd}
 
@@ -67,15 +69,17 @@ Vtrset vtrset 0 0.3
 Htd ntd 0 Vtrd 1
 Htr ntr 0 Vtrr 1
 
-* Start-up kicks, seeded; bias step on the reference for the pushing figure
+* Start-up kicks, seeded; the reference's bias up and then down for the pushing figure
 Ikickd TDP TDN dc 0 trrandom(2 10p 0 {inoise})
 Ikickr TRP TRN dc 0 trrandom(2 10p 0 {inoise})
-Ipush VDD ior dc 0 pwl(0 0 {tup} 0 {tup+50p} {dib})
+Ipush VDD ior dc 0 pwl(0 0 {tup} 0 {tup+50p} {dib} {tdown} {dib} {tdown+50p} {-dib})
 
 .csparam f0={f0}
 .csparam tup={tup}
 .csparam twin={twin}
 .csparam tset={tset}
+.csparam tdown={tdown}
+.csparam tstop={tstop}
 
 .control
 * meas echoes each result: only the figures below are printed
@@ -145,13 +149,11 @@ print all > noise_current.txt
 alter @vshd[acmag]=0
 
 * Free-running pair from rest, tanks open: frequency, swing and tank current, then
-* the reference's bias 10 % up for the pushing figure
+* the reference's bias 10 % up and 10 % down for the pushing figure
 alter rshd = 1e12
 alter rshr = 1e12
-let tstop = tup + tset + twin
-set tstopv = "$&tstop"
 save v(TDP) v(TDN) v(TRP) v(TRN) i(vctd) i(vctr)
-tran 1p $tstopv 0 2p
+tran 1p $&tstop 0 2p
 let vdet = v(TDP) - v(TDN)
 let vref = v(TRP) - v(TRN)
 let ta = tup - twin
@@ -165,19 +167,35 @@ meas tran ictd1 avg i(vctd) from=$&ta to=$&tup > /dev/null
 meas tran ictr1 avg i(vctr) from=$&ta to=$&tup > /dev/null
 let fdet1 = 24 / (d2 - d1)
 let fref1 = 24 / (r2 - r1)
-let tb = tup + tset
-meas tran d3 when vdet=0 rise=1 from=$&tb to=$tstopv > /dev/null
-meas tran d4 when vdet=0 rise=25 from=$&tb to=$tstopv > /dev/null
-meas tran r3 when vref=0 rise=1 from=$&tb to=$tstopv > /dev/null
-meas tran r4 when vref=0 rise=25 from=$&tb to=$tstopv > /dev/null
-meas tran ictd2 avg i(vctd) from=$&tb to=$tstopv > /dev/null
-meas tran ictr2 avg i(vctr) from=$&tb to=$tstopv > /dev/null
+
+* Bias up
+let ta = tup + tset
+let tb = ta + twin
+meas tran d3 when vdet=0 rise=1 from=$&ta to=$&tb > /dev/null
+meas tran d4 when vdet=0 rise=25 from=$&ta to=$&tb > /dev/null
+meas tran r3 when vref=0 rise=1 from=$&ta to=$&tb > /dev/null
+meas tran r4 when vref=0 rise=25 from=$&ta to=$&tb > /dev/null
+meas tran ictd2 avg i(vctd) from=$&ta to=$&tb > /dev/null
+meas tran ictr2 avg i(vctr) from=$&ta to=$&tb > /dev/null
 let fdet2 = 24 / (d4 - d3)
 let fref2 = 24 / (r4 - r3)
 
-* Pushing: the reference's shift against the detector's, per microampere of tank current
-let push_hz_per_ua = ((fref2 - fref1) - (fdet2 - fdet1)) / (1e6 * abs((ictr2 - ictr1) - (ictd2 - ictd1)))
-let dict_ua = 1e6 * abs((ictr2 - ictr1) - (ictd2 - ictd1))
+* Bias down
+let ta = tdown + tset
+meas tran d5 when vdet=0 rise=1 from=$&ta to=$&tstop > /dev/null
+meas tran d6 when vdet=0 rise=25 from=$&ta to=$&tstop > /dev/null
+meas tran r5 when vref=0 rise=1 from=$&ta to=$&tstop > /dev/null
+meas tran r6 when vref=0 rise=25 from=$&ta to=$&tstop > /dev/null
+meas tran ictd3 avg i(vctd) from=$&ta to=$&tstop > /dev/null
+meas tran ictr3 avg i(vctr) from=$&ta to=$&tstop > /dev/null
+let fdet3 = 24 / (d6 - d5)
+let fref3 = 24 / (r6 - r5)
+
+* Pushing, up against down: the reference's shift less the detector's drift, per microampere
+* of tank current; the detector's drift over the run shows how settled the start-up is
+let dict_ua = 1e6 * ((ictr2 - ictr3) - (ictd2 - ictd3))
+let push_hz_per_ua = ((fref2 - fref3) - (fdet2 - fdet3)) / dict_ua
+let drift_det_khz = (fdet3 - fdet1) / 1e3
 let f0_det_mhz = fdet1 / 1e6
 let f0_ref_mhz = fref1 / 1e6
 let swing_det_mvpp = 1000 * vpp_det
@@ -185,6 +203,7 @@ let swing_ref_mvpp = 1000 * vpp_ref
 let ict_det_ma = 1000 * abs(ictd1)
 let ict_ref_ma = 1000 * abs(ictr1)
 print f0_det_mhz f0_ref_mhz swing_det_mvpp swing_ref_mvpp ict_det_ma ict_ref_ma dict_ua push_hz_per_ua
+print drift_det_khz
 echo "itail_det_ma = $itail_det_ma"
 echo "itail_ref_ma = $itail_ref_ma"
 echo "si_det_pa2hz = $si_det_pa2hz"

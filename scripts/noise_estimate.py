@@ -444,8 +444,9 @@ diode and beta_ref's leg to that oscillator) moves its free-running frequency, a
 the frequency shift over f_L. The bench integrates the noise of the difference between the two centre-tap
 currents over the band ({ict:.3g} nA rms; beta_ref's shared noise cancels in the difference). At 100 Hz the
 oscillator cores give {ict_core:.0f} % of its power, most of it in their mirror diodes (XMB, 2 by 0.5 um),
-and beta_ref's two output legs {ict_bias:.0f} %, nearly all of it flicker noise. The same run measures the pushing: with the reference's bias 2 uA up, the reference
-moves {push:.4g} Hz per uA of tank current against the detector. That gives {shift:.3g} Hz rms between the
+and beta_ref's two output legs {ict_bias:.0f} %, nearly all of it flicker noise. The same run measures the pushing: between the reference's bias 2 uA up and 2 uA
+down, each read 10 ns after its step, the reference moves {push:.4g} Hz per uA of tank current against the
+detector. That gives {shift:.3g} Hz rms between the
 two free-running frequencies. Every source of the tank current is assumed to push as the bias does. This
 is the largest part of the estimate. Larger mirror devices in the oscillators' bias and in beta_ref's legs
 to them would lower it, since their flicker noise falls with gate area.
