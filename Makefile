@@ -214,7 +214,7 @@ lock-range: all
 	$(call record,lock-range,LOCK_RANGE)
 
 # Noise estimate: the noise bench and the multiplier's bench at tt through records/noise.toml
-# (about 2 minutes on 2 cores), then scripts/noise_estimate.py turns signoff's values into
+# (about 3 minutes on 2 cores), then scripts/noise_estimate.py turns signoff's values into
 # doc/noise.md. The lock range is the sense bench's at tt (doc/lock_range.md, 8872bbf) and the
 # sensitivity the CI's at tt (README, c2c0b6a). signoff sim exits 1 when a row misses; any
 # other exit fails the target, doc untouched

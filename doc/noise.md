@@ -1,20 +1,20 @@
 # Noise estimate
 
-Written by `make noise` (scripts/noise_estimate.py) from `signoff sim records/noise.toml noise pd --corner tt --samples 0 -j 2 --out build/records/noise`, at commit 3b86038, on 2026-12-23. Edit the script or the bench, not this file.
+Written by `make noise` (scripts/noise_estimate.py) from `signoff sim records/noise.toml noise pd --corner tt --samples 0 -j 2 --out build/records/noise`, at commit ee20133, on 2026-12-23. Edit the script or the bench, not this file.
 
 This is an estimate from .noise, not a simulation of noise in the running circuit: ngspice has no periodic noise analysis and its devices make no noise in a transient. Every density below comes from .noise at a DC operating point, or from a transient without noise, and the formulas and assumptions that turn it into the noise of the locked pair are given with it.
 
-The equivalent input noise is **1.11 aF rms** in a read-out band from 1 Hz to 1000 Hz, typical corner, extracted core. It is the residual phase noise (666 urad, 38.2 mdeg rms) over the sensitivity.
+The equivalent input noise is **1.06 aF rms** in a read-out band from 1 Hz to 1000 Hz, typical corner, extracted core. It is the residual phase noise (634 urad, 36.3 mdeg rms) over the sensitivity.
 
 | Contribution | urad rms | mdeg rms | aF rms |
 |---|---|---|---|
-| Tank currents' low-frequency noise, pushing the two frequencies apart | 645 | 37 | 1.07 |
+| Tank currents' low-frequency noise, pushing the two frequencies apart | 611 | 35 | 1.02 |
 | Multiplier and followers at VPH, low frequency (no LO switching) | 167 | 9.55 | 0.278 |
 | Detector tank, white noise at the carrier, locked | 5.54 | 0.317 | 0.00922 |
 | Reference tank, white noise at the carrier, locked | 5.54 | 0.317 | 0.00922 |
 | Multiplier gm stage on the detector, at the carrier | 0.377 | 0.0216 | 0.000628 |
 | Multiplier gm stage on the reference, at the carrier | 0.377 | 0.0216 | 0.000628 |
-| Total (sum of powers) | 666 | 38.2 | 1.11 |
+| Total (sum of powers) | 634 | 36.3 | 1.06 |
 
 ## How each part is made
 
@@ -53,8 +53,9 @@ diode and beta_ref's leg to that oscillator) moves its free-running frequency, a
 the frequency shift over f_L. The bench integrates the noise of the difference between the two centre-tap
 currents over the band (495 nA rms; beta_ref's shared noise cancels in the difference). At 100 Hz the
 oscillator cores give 57 % of its power, most of it in their mirror diodes (XMB, 2 by 0.5 um),
-and beta_ref's two output legs 43 %, nearly all of it flicker noise. The same run measures the pushing: with the reference's bias 2 uA up, the reference
-moves 4.383e+04 Hz per uA of tank current against the detector. That gives 2.17e+04 Hz rms between the
+and beta_ref's two output legs 43 %, nearly all of it flicker noise. The same run measures the pushing: between the reference's bias 2 uA up and 2 uA
+down, each read 10 ns after its step, the reference moves 4.152e+04 Hz per uA of tank current against the
+detector. That gives 2.06e+04 Hz rms between the
 two free-running frequencies. Every source of the tank current is assumed to push as the bias does. This
 is the largest part of the estimate. Larger mirror devices in the oscillators' bias and in beta_ref's legs
 to them would lower it, since their flicker noise falls with gate area.
@@ -131,5 +132,5 @@ The figures above, as signoff printed them for the record's rows (spec/table.md 
 | difference of the two tank currents from 1 Hz to 1 kHz, operating point, rms | no limit | 495.36 | nA | tt | 495.36 | 495.36 | measured on the schematic (stretch) |
 | the oscillator cores' share of the tank-current difference's noise power at 100 Hz | no limit | 57.27 | % | tt | 57.27 | 57.27 | measured on the schematic (stretch) |
 | beta_ref's share of the tank-current difference's noise power at 100 Hz | no limit | 42.73 | % | tt | 42.73 | 42.73 | measured on the schematic (stretch) |
-| pushing: free-running frequency per microampere of tank current, reference against detector | no limit | 43825 | Hz/uA | tt | 43825 | 43825 | measured on the schematic (stretch) |
+| pushing: free-running frequency per microampere of tank current, reference against detector | no limit | 41519 | Hz/uA | tt | 41519 | 41519 | measured on the schematic (stretch) |
 | follower gain from the multiplier output to VPH over +-10 deg | no limit | 0.85286 | V/V | tt | 0.85286 | 0.85286 | measured on the schematic (stretch) |
