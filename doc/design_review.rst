@@ -97,7 +97,8 @@ First review
      - serious
      - A model with the lock range from the lock edge misses agreement by about 3 deg at +500 aF.
      - The lock range is taken from the phase slope at the centre.
-     - Sense bench ``sense.f_lock_mhz``; the model (not built yet).
+     - Sense bench ``sense.f_lock_mhz``; the model bench's ``fl_mhz`` from two locked runs with the tone
+       stepped -+3 MHz (``model_lock_range`` at tt, every corner in ``doc/linearity.md``).
    * - R12
      - minor
      - The fine window could start at 58 and try codes 64 and 65, which wrap to 0 and 1.
@@ -307,9 +308,11 @@ the drawn core.
      - The sense bench takes K across its +500 aF step 10 ns after the prefix, while the bias settles and
        the code moves: 19.5 kHz/aF with a 70 ns prefix, 18.1 with 120 ns, against 19.0 in steady state on
        the pair alone. A model fitted to either misses its 1 deg.
-     - Not built yet: the model takes K from two free-running runs at a fixed code and f_L from the locked
-       phase slope at the centre (``model`` in ``signoff/pending``). The sense bench's K is not used.
-     - The model bench at tt (``model_agreement``, pending).
+     - The model bench (``scripts/model_bench.py``) takes K from two free-running runs at code 32 (the
+       detector at 0 and +500 aF, the reference far off at code 0) and f_L from the locked phase slope at
+       the centre; every run shares one start and changes one thing. The sense bench's K is not used.
+     - ``model_agreement`` at tt in CI (0.69 deg, model bench run of this change); every corner in
+       ``doc/linearity.md``.
    * - R30
      - minor
      - VPH fell to 60 mV at tt and fast during the search and sat near 0.2 V while sensing, so each
@@ -333,9 +336,9 @@ the drawn core.
      - serious
      - The planned inj_net fault, the sense and acquisition coupling capacitors swapped, moves f_L only 5 to
        13 %, inside the model's 28 to 45 MHz window, so the faults check would fail.
-     - Not built yet: the planted slip is a termination ten times too long or the sense cmim typed 2 um,
-       shown to move the fitted f_L out of the window (``faults`` in ``signoff/pending``).
-     - The model bench's f_L row under the fault.
+     - The planted slip is both terminations drawn ten times too long (rppd 16.55 um,
+       ``tests/faults/inj_termination_long.patch``): each pad sees about 1.8 times the drive.
+     - ``model_lock_range`` (28 to 45 MHz at tt) under the fault, in ``signoff run``'s faults check.
    * - R33
      - serious
      - Once ilo_pair is drawn, the bank bench (which holds cap_bank) and the trim bench (which holds
@@ -363,8 +366,9 @@ the drawn core.
      - The model bench's block runs (two free-running, five locked, the multiplier) cost about 13 CPU
        minutes, and the inj_net fault reruns them after everything else, so CI would reach about 33
        minutes.
-     - Not built yet: the model command starts its block runs side by side, one thread each.
-     - CI wall time in ``doc/run_times.md``, once the model is built.
+     - The model command starts its block runs side by side, one thread each (eleven pair runs and the
+       multiplier's). Its kicks are a seeded PWL that ends at 20 ns, which halved each run's cost (``doc/failures.md``).
+     - CI wall time in ``doc/run_times.md``.
 
 Fifth review
 ------------

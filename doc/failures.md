@@ -197,3 +197,29 @@ names only for the bits of one block (0, half and quarter cells): blocks a and b
 alone can't tell them apart, and their nets came out as net_x_y. The bank's script now labels each block's nets
 (SP, SN, MP, MN and each bit's gate line), and the top script writes them per bank (xbr_SP5a). A later DRC run
 found the dummy rows' TopVia1 off the 5 nm grid once Cu was 1.34 um wide; it is now snapped.
+
+## Model bench: a capacitance step that slipped a cycle
+The first model bench turned the tone on and stepped the sensing capacitance at the same instant. At -500 aF
+the detector pulled in the long way round, slipped a cycle, and 50 ns later was still 2 deg from its lock
+(residual -18.9 against -17.3 deg settled), so the model missed by 1.3 deg. Every locked run now locks at the
+centre tone first (tone on at 40 ns) and takes its change 20 ns later, a small step from a lock that every run
+shares, read 35 ns after it.
+
+## Model bench: free-running frequencies read through the other oscillator's pull
+With both oscillators free-running at code 32, 0.2 MHz apart, each pulled the other through the multiplier's
+inputs, and the detector's frequency at +500 aF (code 40 on the reference, 48 MHz away) wandered by 0.2 MHz
+with the beat: K, read from the difference, moved by 3 %. The start-up kicks also stayed on through the
+windows, adding a random phase walk. The kicks now stop at 20 ns, and K comes from the detector beside a
+reference running at code 0, about 200 MHz above it, whose pull beats fast and averages out over the 20 ns
+window while the multiplier switches as in the product. Held off instead (tail current 0), the reference left
+the multiplier unswitched and the model missed by 0.89 deg against 0.69.
+
+## Model bench: trrandom held every step to 2 ps
+The seeded trrandom kicks set a breakpoint every 10 ps for the whole run, so a 95 ns pair run took 250 CPU
+seconds at an average step of 2 ps. The kicks are now a PWL of the same statistics from a fixed seed, ending at
+20 ns: 120 CPU seconds, the step at its 4 ps maximum after the kicks.
+
+## Model bench: the multiplier's output time constant without its load
+The multiplier run first held only the followers on the filter node and read the output's time constant as
+1.09 ns. In the product the comparator's preamp also loads that node; with it the time constant is 3.19 ns
+(the pd bench reads 2.76 ns at the filter node itself).
