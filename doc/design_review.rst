@@ -336,8 +336,9 @@ the drawn core.
      - serious
      - The planned inj_net fault, the sense and acquisition coupling capacitors swapped, moves f_L only 5 to
        13 %, inside the model's 28 to 45 MHz window, so the faults check would fail.
-     - The planted slip is both terminations drawn ten times too long (rppd 16.55 um,
-       ``tests/faults/inj_termination_long.patch``): each pad sees about 1.8 times the drive.
+     - The planted slip is the sense coupling cmim typed 2 um a side (``tests/faults/inj_sense_cmim_2um.patch``):
+       f_L 21.5 MHz at tt. Both terminations ten times too long gave 45.9 MHz, outside the window by only
+       2 % (``doc/failures.md``), so that slip is not the plant.
      - ``model_lock_range`` (28 to 45 MHz at tt) under the fault, in ``signoff run``'s faults check.
    * - R33
      - serious

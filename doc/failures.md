@@ -223,3 +223,11 @@ seconds at an average step of 2 ps. The kicks are now a PWL of the same statisti
 The multiplier run first held only the followers on the filter node and read the output's time constant as
 1.09 ns. In the product the comparator's preamp also loads that node; with it the time constant is 3.19 ns
 (the pd bench reads 2.76 ns at the filter node itself).
+
+## Planted inj_net fault: a termination ten times too long stayed near the window's edge
+Both injection terminations drawn ten times too long (rppd 16.55 um) raised the model's fitted sense lock range
+at tt from 29.4 to 45.9 MHz (signoff's faults check, model bench under the patch): outside the 28 to 45 MHz
+window by 2 %, because the gate network's own impedance loads the pad, so the drive rose 1.56 times, not 1.8.
+A planted fault caught by so thin a margin would stop being caught after a small change of the design, so the
+plant is now the sense coupling cmim typed 2 um a side (tests/faults/inj_sense_cmim_2um.patch): f_L 21.5 MHz
+(model bench at tt under that patch, in a worktree), 23 % under the window.
