@@ -111,7 +111,7 @@ The whole `.ci/run` and its run times are in `doc/run_times.md`.
 ## Use
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout, Magic and netgen (for `signoff`'s
-checks), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with NumPy and pytest (Matplotlib for the plots), and `signoff`.
+checks), ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF (for the Verilog-A model), Icarus Verilog 13, OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with NumPy and pytest (Matplotlib for the plots), and `signoff`.
 
 | Command | What it does |
 |---|---|

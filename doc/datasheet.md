@@ -1,0 +1,198 @@
+# WAKELOCK-CAPTRIM datasheet
+
+A capacitance-sensing front end in IHP SG13G2 (1.2 V sg13_lv MOS) for a lab-on-chip dielectric-sensing die.
+A sensing capacitor across the CS_P/CS_N pads moves the phase at which an 8 GHz oscillator locks to an external
+tone; the front end gives that phase off chip as a differential DC voltage, VPH. An on-chip search trims a
+second, reference oscillator so that VPH starts at zero, at the centre of the linear range.
+
+This is a user guide. Every figure names the run that made it: the continuous-integration run (`.ci/run`, which
+runs `signoff run` on `signoff/captrim.toml` and `signoff/ilo_pair.toml`), or a record made outside CI by a make
+target (its doc in `doc/` names its command and commit). "Extracted" means the run simulated Magic's extraction
+of the drawn oscillator pair (ilo_pair) with the other blocks as schematics; "schematic" means a block that is
+not drawn; "model" means the Verilog-A Adler pair model (`model/ilo_pair.va`) with parameters fitted to
+transistor runs at the same corner.
+
+## What it is
+
+```
+INJ_P/N  (0 deg)  -> inj_net -+   +---------------- ilo_pair (drawn) ----------------+
+INJQ_P/N (90 deg) -> inj_net -+-> | detector oscillator + dummy bank (fixed)          |--> CS_P/N (sensor)
+                                  | reference oscillator + trim bank (CODE, half, qtr)|
+      tank inductors (off the core) +-------------------------------------------------+
+both tanks -> multiplier -> 2-pole RC -> source followers -> VPH_P/N
+                                     +--> preamp -> StrongARM -> search logic -> CODE[5:0], DONE
+```
+
+Two NMOS cross-coupled LC oscillators near 8.1 GHz are injection-locked to one tone: the detector at 0 deg
+(INJ), the reference at 90 deg (INJQ). Inside its lock range an oscillator follows Adler's equation: it lags
+its injection by phi with sin(phi) = (f_tone - f_free) / f_L, where f_L is its lock range. Added capacitance
+on the detector lowers its free-running frequency by K per attofarad and so raises its lag. The multiplier
+reads the detector's phase against the reference's, less the 90 deg between their tones: the residual, zero
+when the two oscillators' free-running frequencies are equal. The search sets the reference's bank so that the
+residual is zero before sensing.
+
+Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below:
+
+| | Typical | Source |
+|---|---|---|
+| Tone | the detector's free-running frequency, 8.13 GHz at tt (8128.8 MHz in the model bench, 8136.6 MHz in the search bench's prefix); found by the tone scan | extracted, model and search benches |
+| Sense lock range f_L | 29.4 MHz | extracted, model bench |
+| Pull of the sensing capacitor K | 18.1 kHz/aF | extracted, model bench |
+| Sensitivity | 0.034 deg/aF | extracted, sense and model benches |
+| Output per attofarad at VPH | 130 uV/aF | extracted, search bench at 5 fF |
+| Residual after the search | within +-2.1 deg | extracted, search bench |
+| Supply current | 3.9 mA | extracted, search bench |
+| Search time, RST_N released to DONE | 262 ns (53 cycles of a 200 MHz clock) | RTL, search bench |
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic; 0 to 70 C |
+| INJ_P, INJ_N | input | Detector injection. 50 ohm to VSS on chip, DC-blocked inside. Drive differentially from 50 ohm sources; every bench uses 0.115 V EMF a side (57.5 mV on each pad) |
+| INJQ_P, INJQ_N | input | Reference injection: the same tone, 90 deg ahead of INJ, same level |
+| CS_P, CS_N | analog | The detector's tank. The sensing capacitor sits across these two pads, 0 to 5 fF of baseline |
+| CLK | input | Search clock, 200 MHz |
+| RST_N | input | Reset, active low, asynchronous assertion; a search runs after each release |
+| VPH_P, VPH_N | output | Phase voltage, differential, from source followers. Load per side as benched: 2 pF and 1 Mohm |
+| CODE[5:0] | output | Trim code found by the search |
+| DONE | output | High once the search has ended; the code is held until RST_N falls |
+
+## Modes
+
+| Mode | When | What the front end does |
+|---|---|---|
+| Reset | RST_N low | Code 32 with the half and quarter cells on (32.75 steps, the setting of the detector's dummy bank), so a matched pair needs no trim; sense mode; DONE low |
+| Search | from two clock edges after RST_N rises to DONE | Acquisition mode (a wider lock range) for the four coarse bits, then sense mode for three fine trials over an eight-code window and a trial of the half cell; the quarter cell is turned on last, so the search rounds to a quarter step |
+| Sensing | DONE high | Sense mode; the code is held; VPH follows the sensing capacitance |
+
+## Procedure
+
+1. Power up with RST_N low. Apply the tone to INJ and INJQ in quadrature (INJQ 90 deg ahead).
+2. Set the tone at the detector's free-running frequency in sense mode with the sensor's baseline fitted. The
+   frequency moves with process, supply and temperature (8136.6 MHz at tt on the extraction; doc/tone_cases.md
+   shows that on a fast die the typical tone leaves neither oscillator locked). Where it is not known, scan:
+3. Tone scan. Start well below the expected frequency (300 MHz). At each tone step of at most 30 MHz, pulse
+   RST_N low and release it, wait for DONE, then watch VPH: it is DC while the tone is inside the common sense
+   lock range and beats outside it. Find the span of tones with VPH DC, set the tone at its centre, and search
+   once more. `make tone-scan` runs this procedure on the model at every corner (doc/tone_scan.md, commit
+   b1ebab6): with no baseline the span is 53 to 66 MHz wide and centred within 0.5 MHz of the detector at every
+   corner, and the search at its centre ends within 1.7 deg; with 5 fF the span is 16 MHz wide at tt (the
+   searches from tones above it end unlocked), and the search at its centre still ends within 1.8 deg at every
+   corner.
+4. Search: release RST_N. DONE rises 262 ns later; VPH settles within 25 ns of DONE.
+5. Read VPH_P - VPH_N. Its change from the value at DONE is the phase change, and the phase change over the
+   sensitivity is the capacitance change. A positive change of VPH means added capacitance.
+6. Search again (step 4) after a change of baseline or temperature that moves VPH more than a few degrees
+   from zero, or whenever the code should be re-trimmed; the code is held otherwise.
+
+## Output
+
+VPH is the multiplier's filtered output through two source followers (about 0.85 V/V each).
+
+| Figure | tt | slow | cold | fast | Source |
+|---|---|---|---|---|---|
+| VPH common mode at zero residual, V | 0.346 | 0.310 | 0.247 | 0.390 | schematic, pd bench |
+| VPH per side over +-30 deg, V | 0.278 to 0.378 | 0.243 to 0.334 | 0.200 to 0.289 | 0.323 to 0.427 | schematic, pd bench |
+| Multiplier gain at the filter, V/rad | 0.231 | 0.214 | 0.206 | 0.238 | schematic, pd bench |
+| Gain at VPH, differential, V/rad | 0.198 | | | | schematic, model bench's multiplier run |
+| Output per attofarad at VPH, uV/aF | 130 | | | | extracted, search bench, 5 fF |
+
+The pd bench figures come from the CI run's `signoff/captrim.toml` pd bench (tanks from 50 ohm sources at 1.1 Vpp
+differential). The differential range over +-30 deg of residual is about +-0.1 V at tt. The sign: the detector
+lagging (added capacitance) makes VPH_P - VPH_N positive.
+
+## Specification at every corner
+
+The corners are those of the specification: tt (tt MOS, typical passives, 1.2 V, 27 C), slow (ss, 1.08 V,
+70 C), cold (ss MOS, slow passives, 1.08 V, 0 C) and fast (ff, 1.32 V, 0 C). The limits are the
+specification's; the status of every row is signoff's (`spec/table.md` of the same run). Rows held at fewer
+corners name them in `signoff/captrim.limits.toml`; the model's rows hold tt in CI and every corner in the
+linearity record.
+
+<!-- specification table: written by scripts/datasheet_table.py -->
+<!-- end of specification table -->
+
+## The model
+
+`model/ilo_pair.va` is the Adler pair in Verilog-A (OpenVAF), for system simulation and for the records too long
+for CI. Inputs are voltages in readable units: `dcs` the sensing capacitance change in aF, `dtone` the tone's
+offset in MHz, `dref` the reference's free-running offset in MHz (the trim code), `acq` the mode (0 sense, 1
+acquisition). Outputs: `phd`, `phr` (each oscillator's lag behind its tone, rad), `res` (the residual, deg)
+and `vph` (V). Each phase obeys d(phi)/dt = 2 pi (f_tone - f_free) - 2 pi f_L sin(phi); VPH follows
+Kpd sin(res) through the output's time constant. It is continuous-time only.
+
+The model bench (`scripts/model_bench.py`, bench `model` of `signoff/captrim.toml`) fits it at the run's corner
+from steady-state transistor runs at code 32, side by side: K from the detector free-running at 0 and +500 aF
+with the reference held off; f_L from the locked phase slope at the centre (the tone stepped +-3 MHz); Kpd and
+the output's time constant from the multiplier with its loads alone. It then compares the model with the
+transistors' phase against capacitance change at -500, -250, 0, +250 and +500 aF.
+
+The model bench at tt in CI (the figures are the same in `doc/linearity.md`, which runs it at every corner):
+
+| Parameter | tt | Run |
+|---|---|---|
+| Detector free-running frequency f0_det, 95 ns from rest | 8128.8 MHz | model bench, free_0 |
+| Reference free-running frequency f0_ref, code 32 | 8126.9 MHz | model bench, free_ref |
+| K, detector's shift per attofarad | 18.13 kHz/aF | model bench, free_0 and free_500 |
+| f_L, detector / reference, sense mode | 29.45 / 29.48 MHz | model bench, slope runs |
+| Reference's shift per code | 6.00 MHz | model bench, free_ref |
+| Kpd at VPH, differential | 0.198 V/rad | model bench, multiplier run |
+| Largest difference, model against transistors, -500 to +500 aF | 0.69 deg | model bench (model_agreement, at most 1 deg) |
+
+The model's slope at the centre is about 2 % steeper than the transistors' (0.0353 against 0.0345 deg/aF):
+the transistors' locked phase responds to a capacitance step slightly less than to a tone step of the same
+frequency, which the first-order Adler model does not hold. The free-running frequencies are read 35 ns after
+each run's change and 95 ns from rest; the oscillators' frequency still drifts by about 0.4 MHz in 65 ns then
+(slow nodes of the bank and bias), and two starts from different seeded kicks settled up to 10 MHz apart at
+95 ns. Runs that are compared share one start, so this cancels in K and in the phase changes; the absolute
+frequencies are good to about 10 MHz.
+
+![Phase against capacitance, transistors and model](datasheet_phase.png)
+
+## Noise
+
+An estimate from .noise, not a simulation of noise in the running circuit (ngspice has no periodic noise
+analysis and its devices are silent in transient): `make noise`, doc/noise.md, at tt on the extracted pair.
+Within a read-out band of 1 Hz to 1 kHz the equivalent input noise is **1.06 aF rms** (634 urad of residual
+phase). Most of it (1.02 aF) is flicker noise of the bias mirrors pushing the two oscillators' frequencies
+apart; the multiplier and followers at VPH add 0.28 aF; the tanks' white noise, suppressed by locking within
+f_L, adds 0.009 aF each. doc/noise.md gives every contribution, its formula and its assumptions; it was made
+only at tt, with no mismatch.
+
+## Curves
+
+![The search at tt](datasheet_search.png)
+
+The search at tt with 0 fF (`make datasheet-plots`): the multiplier output at each strobe and the setting in
+steps, from RST_N's release to DONE.
+
+![Trim frequency against code](datasheet_trim.png)
+
+The reference's free-running frequency against code at tt: measured at codes 0, 32 and 63 by the trim bench,
+and between them from the bank bench's capacitance per code.
+
+![Start-up swing](datasheet_swing.png)
+
+Both tanks' differential voltage from the supply ramp at tt (swing bench).
+
+## Linearity
+
+Phase against capacitance over the detector's whole sense lock range, from the model at each corner's fitted
+parameters (`make linearity`, doc/linearity.md, commit b1ebab6): the lock range spans -1600 to +1650 aF at tt
+(-1346 to +2118 aF over the corners) with the tone at the detector's free-running frequency; the phase stays
+within 1 deg of the centre's straight line over +-772 aF at tt and at least +-657 aF at every corner (fast).
+Over +-500 aF the model meets the transistors within 0.69 deg at tt and 0.88 deg at worst (fast).
+
+## Known limits of this design
+
+Open items stand in `signoff/pending` with their reasons; each is printed by CI. For a user:
+
+- The sense lock range at fast is 26.9 MHz in steady state, under the plan's 28 to 45 MHz window; the
+  residual, sensitivity and model rows are met there all the same.
+- The free-running frequency depends on how the oscillators started for some hundreds of nanoseconds after
+  power-up (slow nodes of the bank and bias); set or scan the tone once the supply has settled.
+- The noise figure is an estimate at tt alone (above); its largest part, bias flicker pushing the two
+  oscillators apart, is not common to both oscillators in this design.
+- inj_net, the multiplier, the comparator, the followers and the bias are schematics; only the oscillator pair
+  with its banks is drawn and extracted.
