@@ -184,6 +184,15 @@ parameters (`make linearity`, doc/linearity.md, commit b1ebab6): the lock range 
 within 1 deg of the centre's straight line over +-772 aF at tt and at least +-657 aF at every corner (fast).
 Over +-500 aF the model meets the transistors within 0.69 deg at tt and 0.88 deg at worst (fast).
 
+## Residual under mismatch
+
+Over 200 mismatch draws on the model (`make residual-draws`, doc/residual_draws.md, commit b1ebab6), each with
+a multiplier offset, a comparator offset, a step error for each bank cell and a free-running offset between
+the tanks (sigmas from the CI's offset rows and records, or stated assumptions, listed in that doc), the search
+with the tone at the detector's frequency ends within 4.3 deg at tt and 4.2 deg at cold; mean +- 3 sigma is
+-4.9 to +5.0 deg at tt, and no draw was left beating. On the transistors, the CI's 8 samples at tt end within
+3.0 deg (table above).
+
 ## Known limits of this design
 
 Open items stand in `signoff/pending` with their reasons; each is printed by CI. For a user:
