@@ -126,6 +126,22 @@ def run_ngspice(deck, folder):
     return printed
 
 
+def deck_head(osdi, params, pwl, initial, stop, tstep):
+    """A model deck's lines up to its transient: the card, each input's PWL, the instance, its
+    initial phases and VPH, and a transient of stop seconds at tstep from them (uic)."""
+    lines = ["* Adler pair model run (written by scripts/adler.py)", model_card("adler", params)]
+    for name in INPUTS:
+        points = " ".join(f"{t:.9g} {v:.9g}" for t, v in pwl[name])
+        lines.append(f"V{name} {name} 0 PWL({points})")
+    lines.append("Nadler dcs dtone dref acq phd phr res vph adler")
+    lines.append(f".ic v(phd)={initial[0]:.12g} v(phr)={initial[1]:.12g} v(vph)={initial[2]:.12g}")
+    lines.append(".control")
+    lines.append(f"pre_osdi {osdi}")
+    lines.append("set num_threads=1")
+    lines.append(f"tran {tstep:.6g} {stop:.9g} 0 {tstep:.6g} uic")
+    return lines
+
+
 def phase_deck(osdi, params, steps, hold, tstep=0.05e-9, initial=(0.0, 0.0)):
     """A transient of the model through a list of input steps.
 
@@ -146,16 +162,7 @@ def phase_deck(osdi, params, steps, hold, tstep=0.05e-9, initial=(0.0, 0.0)):
             start = index * hold
             # 10 ps edges: the model has no bandwidth of its own above its Adler time constant
             pwl[name] += [(start + (1e-11 if index else 0.0), value), (start + hold, value)]
-    lines = ["* Adler pair model run (written by scripts/adler.py)", model_card("adler", params)]
-    for name in names:
-        points = " ".join(f"{t:.6g} {v:.9g}" for t, v in pwl[name])
-        lines.append(f"V{name} {name} 0 PWL({points})")
-    lines.append("Nadler dcs dtone dref acq phd phr res vph adler")
-    lines.append(f".ic v(phd)={initial[0]:.9g} v(phr)={initial[1]:.9g} v(vph)=0")
-    lines.append(".control")
-    lines.append(f"pre_osdi {osdi}")
-    lines.append("set num_threads=1")
-    lines.append(f"tran {tstep:.6g} {len(steps) * hold:.6g} 0 {tstep:.6g} uic")
+    lines = deck_head(osdi, params, pwl, (initial[0], initial[1], 0.0), len(steps) * hold, tstep)
     for index in range(len(steps)):
         at = (index + 1) * hold - tstep
         for node in ("res", "phd", "phr", "vph"):
@@ -224,16 +231,7 @@ def timed_deck(osdi, params, steps, holds, tstep=0.05e-9, initial=(0.0, 0.0, 0.0
             value = step.get(name, 0.0)
             start = starts[index] + (1e-11 if index else 0.0)
             pwl[name] += [(start, value), (starts[index] + holds[index], value)]
-    lines = ["* Adler pair model run (written by scripts/adler.py)", model_card("adler", params)]
-    for name in INPUTS:
-        points = " ".join(f"{t:.9g} {v:.9g}" for t, v in pwl[name])
-        lines.append(f"V{name} {name} 0 PWL({points})")
-    lines.append("Nadler dcs dtone dref acq phd phr res vph adler")
-    lines.append(f".ic v(phd)={initial[0]:.12g} v(phr)={initial[1]:.12g} v(vph)={initial[2]:.12g}")
-    lines.append(".control")
-    lines.append(f"pre_osdi {osdi}")
-    lines.append("set num_threads=1")
-    lines.append(f"tran {tstep:.6g} {stop:.9g} 0 {tstep:.6g} uic")
+    lines = deck_head(osdi, params, pwl, initial, stop, tstep)
 
     # Values at the end, at each probe time, and extremes over each window
     for node in ("res", "phd", "phr", "vph"):

@@ -21,6 +21,17 @@ class ScanError(Exception):
     """A scan that finds no span, or one it cannot close."""
 
 
+def halve_edge(dc, beating, locked, resolution):
+    """The span's edge between a tone with VPH DC and a beating one, halved down to resolution MHz."""
+    while abs(dc - beating) > resolution:
+        middle = (dc + beating) / 2
+        if locked(middle):
+            dc = middle
+        else:
+            beating = middle
+    return dc
+
+
 def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=print):
     """The user's scan: a fresh search at each tone from start upwards until a locked span ends.
 
@@ -64,22 +75,8 @@ def scan(run, start=START, step=STEP, last=LAST, resolution=RESOLUTION, report=p
     bottom = below + step
 
     # Halve each edge between the last beating and the first DC tone
-    beating, dc = below, bottom
-    while dc - beating > resolution:
-        middle = (beating + dc) / 2
-        if locked(middle):
-            dc = middle
-        else:
-            beating = middle
-    low = dc
-    dc, beating = top, above
-    while beating - dc > resolution:
-        middle = (beating + dc) / 2
-        if locked(middle):
-            dc = middle
-        else:
-            beating = middle
-    high = dc
+    low = halve_edge(bottom, below, locked, resolution)
+    high = halve_edge(top, above, locked, resolution)
     return low, high, results
 
 
