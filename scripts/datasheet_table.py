@@ -93,7 +93,7 @@ def corner_cell(entries, corner):
         return ""
     if len(mine) == 1:
         return fmt(mine[0])
-    return f"{fmt(min(mine))} to {fmt(max(mine))} ({len(mine)} runs)"
+    return f"{fmt(min(mine))} to {fmt(max(mine))} ({len(mine)} values)"
 
 
 def table(values):
@@ -122,8 +122,9 @@ def merge(paths):
     merged = {}
     for path in paths:
         for row, entries in read_values(path).items():
-            if row in merged:
-                raise TableError(f"row {row} is in more than one values file")
+            # Two configurations may hold one row (the drawn core's rows in both): equal values only
+            if row in merged and sorted(merged[row]) != sorted(entries):
+                raise TableError(f"row {row} differs between values files")
             merged[row] = entries
     return merged
 

@@ -18,9 +18,9 @@ def test_values_by_corner():
     assert "| 0.2307 | 0.2138 | 0.206 | 0.2377 | V/rad | schematic |" in gain
     residual = next(line for line in lines if "| residual |" in line)
     # Two runs at tt, least to greatest in either order of the file; fast alone; no slow or cold
-    assert "| -0.145 to 2.061 (2 runs) |  |  | 0.5 |" in residual
+    assert "| -0.145 to 2.061 (2 values) |  |  | 0.5 |" in residual
     offset = next(line for line in lines if "| pd_offset |" in line)
-    assert "-2.094 to 1.838 (2 runs)" in offset
+    assert "-2.094 to 1.838 (2 values)" in offset
 
 
 def test_rows_keep_the_datasheet_order():
@@ -52,7 +52,10 @@ def test_doc_without_markers_fails(tmp_path):
         dt.write(str(doc), ["x"], "run")
 
 
-def test_a_row_in_two_files_fails():
+def test_a_row_in_two_files_must_agree(tmp_path):
     path = os.path.join(CASES, "values.csv")
-    with pytest.raises(dt.TableError, match="more than one values file"):
-        dt.merge([path, path])
+    assert dt.merge([path, path]) == dt.read_values(path)
+    other = tmp_path / "other.csv"
+    other.write_text("row,where,value,unit,netlist\npd_gain,tt,0.5,V/rad,schematic\n")
+    with pytest.raises(dt.TableError, match="differs"):
+        dt.merge([path, str(other)])

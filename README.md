@@ -34,8 +34,11 @@ INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
 ## Status
 
 The oscillator pair with both banks (ilo_pair) is drawn and extracted; every other analog block is still a
-schematic of transistors, and the search logic runs in co-simulation. It is not signed off. Every row not met,
-and every part of the specification not built yet, stands in `signoff/pending` with its reason.
+schematic of transistors, and the search logic runs in co-simulation. Every part of the specification is built.
+In the last fresh-clone CI run (commit e35c6f6) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all
+25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
+SIGNOFF OPEN, so the IP as a whole is not signed off. Its three open rows and two project items (the lock range
+at fast, and the run cost of a search) stand in `signoff/pending` with their reasons.
 
 ![ilo_pair layout](doc/ilo_pair_layout.png)
 
@@ -47,7 +50,8 @@ xschem netlists, and `layout/ilo_pair.py` places the blocks and wires the level 
 Magic's extraction of it (capacitance only) with each device's fingers joined (`scripts/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
-that `.ci/run` made in a fresh clone of commit c2c0b6a (the same table as the run of ffa0c43), unless its row names a record made outside CI.
+that `.ci/run` made in a fresh clone of commit e35c6f6, unless its row names a record made outside CI; the datasheet
+(`doc/datasheet.md`) gives every row at every corner from the same run.
 "Extracted" means the run held the extracted ilo_pair, with the other blocks as schematics; "schematic" means a
 block that is not drawn. "Worst" is the worst value over the corners and samples that the row names.
 
@@ -72,7 +76,8 @@ block that is not drawn. "Worst" is the worst value over the corners and samples
 | Multiplier gain | 0.206 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
 | Multiplier offset, 3 sigma of 8 samples | -2.09 to +1.84 mV | at most 2.5 mV | tt | schematic |
 | Output follower gain, multiplier output to VPH over +-30 deg | 0.849 | at least 0.8 | every corner (worst slow) | schematic |
-| Model against transistors | not built | at most 1 deg | tt | model, **not built** |
+| Model against transistors, phase over -500 to +500 aF | 0.69 deg | at most 1 deg | tt (0.88 at fast, `doc/linearity.md`) | model, fitted to the extracted pair |
+| Sense lock range the model takes, locked phase slope at the centre | 29.4 MHz | 28 to 45 MHz (project row) | tt (26.9 at fast, `doc/linearity.md`) | extracted pair, model bench |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | none | RTL |
 | Slack at slow / fast at 200 MHz, 5 % derate | 0.293 / 0.099 ns | at least 0 | flow corners | routed netlist |
 | Routing and DRC violations | 0 | 0 | none | routed layout |
@@ -81,7 +86,9 @@ The three rows of `signoff/ilo_pair.toml` stand open: that configuration lists i
 for the injection gates' bias, as a schematic cell with no layout (the plan keeps it outside the drawn core), so
 signoff holds each row to that schematic; the figures above are the extracted ilo_pair's. The planted layout fault
 (one trim unit wired to the detector's tank, `tests/faults/layout_unit_on_detector.patch`) is caught by LVS, and
-the two planted faults of `signoff/captrim.toml` by their rows.
+the three planted faults of `signoff/captrim.toml` by their rows: the reference's start-up device on the wrong
+node (`bias_startup`), the search keeping a bit on the wrong comparator sense (`logic_bench`), and inj_net's
+sense coupling cmim typed 2 um (`model_lock_range`: the model's f_L falls to 21.5 MHz at tt).
 
 The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends within 0.02 LSB of a
 matched pair measured free-running after the search (`code_error_lsb`) at every corner; at 5 fF within 0.11 LSB.
@@ -102,11 +109,22 @@ bench's K taken across its step, not from steady-state runs. The 8 mismatch samp
 fast (`doc/mismatch_corners.md`, cd377b9) all end within 4.1 deg (worst -4.03 deg, slow). With the tone 10 MHz
 above or below the detector at tt the search still ends at code 32 (residual -0.19 and -0.13 deg); with the tone
 at the tt detector's frequency (8136.6 MHz) on a fast die neither oscillator locks and the search ends at code 59
-(`doc/tone_cases.md`, f5de3a7), which is why the tone scan (not built yet) runs a fresh search at each tone step.
+(`doc/tone_cases.md`, f5de3a7), which is why the user's tone scan runs a fresh search at each tone step.
 The 30-sample spread of the residual (`doc/mismatch_spread.md`, f174acf) was recorded on the schematics before
 the core was drawn and has not been remade: -5.43 to +5.25 deg at tt and -4.59 to +4.97 deg at cold.
 
-The whole `.ci/run` and its run times are in `doc/run_times.md`.
+The records on the Verilog-A model (`model/ilo_pair.va`), each fitted at its corner by the model bench's block
+runs on the extracted pair, were made at commit b1ebab6. The model meets the transistors within 0.69 deg at tt
+and 0.88 deg at worst (fast); the steady-state sense lock range is 29.4 MHz at tt, 33.7 at slow, 34.1 at cold and
+26.9 at fast, so fast stays under the plan's window (`doc/linearity.md`). The user's tone scan from 300 MHz
+below the detector, a fresh search every 10 MHz, finds the span where VPH is DC at every corner and, with the
+tone at its centre, the search ends within 1.7 deg at 0 fF and 1.8 deg at 5 fF (`doc/tone_scan.md`). Over 200
+mismatch draws the residual's mean +- 3 sigma is -4.9 to +5.0 deg at tt and the worst draw 4.3 deg
+(`doc/residual_draws.md`). The noise, an estimate from .noise at tt, is 1.06 aF rms in a 1 Hz to 1 kHz band,
+mostly bias flicker pushing the two oscillators apart (`doc/noise.md`).
+
+The datasheet, written as a user guide with its curves, is `doc/datasheet.md`. The whole `.ci/run` and its run
+times are in `doc/run_times.md`.
 
 ## Use
 
@@ -133,6 +151,7 @@ checks), ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF (for the Verilog-A mo
 | `make linearity` | The model bench at every corner: the model against the transistors, the lock range it takes, and phase over the whole lock range from the model, outside CI, through `records/linearity.toml` (`doc/linearity.md`) |
 | `make tone-scan` | The user's tone scan on the model at every corner, 0 and 5 fF, outside CI, through `records/tone_scan.toml` (`doc/tone_scan.md`) |
 | `make residual-draws` | The residual over 200 mismatch draws on the model at tt and cold, outside CI, through `records/residual_draws.toml` (`doc/residual_draws.md`) |
+| `make noise` | The noise estimate from .noise at tt, outside CI, through `records/noise.toml` (`doc/noise.md`, about 3 minutes) |
 | `make datasheet-plots` | The datasheet's curves at tt from bench runs: the search, the trim frequency against code, the start-up swing (`doc/datasheet_*.png`); `make datasheet-phase` adds phase against capacitance, transistors and model |
 
 `signoff` is the sign-off tool this project needs. Its last line is the verdict, and only SIGNOFF PASS is
@@ -152,4 +171,4 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
 | tests/ | Tests of the measurement, floorplan, trim post, finger-joiner and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
-| doc/ | Design review, design failures, run times, the floorplan and the records made outside CI |
+| doc/ | The datasheet and its curves, design review, design failures, run times, the floorplan, the noise estimate and the records made outside CI |

@@ -40,7 +40,7 @@ Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below
 | Pull of the sensing capacitor K | 18.1 kHz/aF | extracted, model bench |
 | Sensitivity | 0.034 deg/aF | extracted, sense and model benches |
 | Output per attofarad at VPH | 130 uV/aF | extracted, search bench at 5 fF |
-| Residual after the search | within +-2.1 deg | extracted, search bench |
+| Residual after the search | within +-2.1 deg (every corner, 0 and 5 fF) | extracted, search bench |
 | Supply current | 3.9 mA | extracted, search bench |
 | Search time, RST_N released to DONE | 262 ns (53 cycles of a 200 MHz clock) | RTL, search bench |
 
@@ -108,9 +108,46 @@ The corners are those of the specification: tt (tt MOS, typical passives, 1.2 V,
 70 C), cold (ss MOS, slow passives, 1.08 V, 0 C) and fast (ff, 1.32 V, 0 C). The limits are the
 specification's; the status of every row is signoff's (`spec/table.md` of the same run). Rows held at fewer
 corners name them in `signoff/captrim.limits.toml`; the model's rows hold tt in CI and every corner in the
-linearity record.
+linearity record. Where a cell holds several values it gives the least and the greatest: the runs at 0 and
+5 fF, the 8 mismatch samples, or the mean less and plus 3 sigma of a 3-sigma row. The logic and flow rows
+have no process corner and stand under tt; the flow's slack rows are its own slow and fast corners with a
+5 % derate. signoff labels the rows that hold inj_net "on the schematic" because that cell is not drawn; the
+pair in those runs is the extraction, as the source column says.
 
 <!-- specification table: written by scripts/datasheet_table.py -->
+Values from the `.ci/run` in a fresh clone of commit e35c6f6 (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold inj_net's schematic; spec/values.csv of each).
+
+| Figure | Row | tt | slow | cold | fast | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Trim range above mid-code | trim_range_up | 2.505 | 2.689 | 2.686 | 2.35 | % | extracted pair (trim bench) |
+| Trim range below mid-code | trim_range_down | 2.288 | 2.408 | 2.41 | 2.145 | % | extracted pair (trim bench) |
+| Largest trim step, every code and offset cell | trim_step | 336.6 |  |  |  | aF | extracted pair (bank bench) |
+| Coupling between the two tanks | tank_coupling | 0 |  |  |  | aF | extracted pair |
+| Residual after the whole search, 0 and 5 fF | residual | -0.145 to 2.061 (2 values) | -0.128 to 0.567 (2 values) | -0.075 to 0.263 (2 values) | -0.235 to 1.718 (2 values) | deg | extracted pair, other blocks schematic |
+| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.145 to 2.061 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -2.958 to 2.27 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -1146 to 335.5 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
+| Sensitivity, sense bench | sensitivity | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity after the search, 5 fF | main_sensitivity | 0.03379 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Output per attofarad off chip (reported) | main_output | 130.4 |  |  |  | uV/aF | extracted pair, other blocks schematic |
+| Supply current | supply_current | 3.892 |  |  |  | mA | extracted pair, other blocks schematic |
+| Tank swing after start-up from rest | swing |  | 728.2 |  |  | mVpp | extracted pair, other blocks schematic |
+| Largest device voltage of the pair | device_voltage |  |  |  | 1.424 | V | extracted pair, other blocks schematic |
+| Reference start-up ratio | bias_startup | 1 | 1 | 1 | 1 |  | schematic |
+| Reference loop gain | bias_loop | 0.484 | 0.4976 | 0.4955 | 0.4743 |  | schematic |
+| Comparator offset, 3 sigma of 8 samples | comp_offset | -2.01 to 2.365 (2 values) |  |  |  | mV | schematic |
+| Smallest input resolved in one 5 ns cycle | comp_resolve | 200 | 200 | 100 | 100 | uV | schematic |
+| Multiplier gain | pd_gain | 0.2307 | 0.2138 | 0.206 | 0.2377 | V/rad | schematic |
+| Multiplier offset, 3 sigma of 8 samples | pd_offset | -2.094 to 1.838 (2 values) |  |  |  | mV | schematic |
+| Output follower gain | follower_gain | 0.854 | 0.849 | 0.8553 | 0.8601 | V/V | schematic |
+| Model against transistors over +-500 aF | model_agreement | 0.692 |  |  |  | deg | model, fitted to the extracted pair |
+| Sense lock range the model takes | model_lock_range | 29.45 |  |  |  | MHz | extracted pair (model bench) |
+| Logic bench failures | logic_bench | 0 |  |  |  |  | RTL |
+| Outputs unknown after reset | logic_reset | 0 |  |  |  |  | RTL |
+| Slack at slow, 5 % derate | flow_slack_slow | 0.293 |  |  |  | ns | routed netlist |
+| Slack at fast, 5 % derate | flow_slack_fast | 0.099 |  |  |  | ns | routed netlist |
+| Routing and DRC violations | flow_violations | 0 |  |  |  |  | routed layout |
 <!-- end of specification table -->
 
 ## The model

@@ -170,10 +170,22 @@ eight searches are about 22 of the spec group's 27 minutes. The CPU of one searc
 (`run_cost` in `signoff/pending`). The drawn core's own configuration (DRC 12 s, LVS 2 s, the trim bench at four
 corners 257 s, its layout fault 7 s) runs beside it.
 
+## Model bench
+
+The model bench (`scripts/model_bench.py`) runs eleven pair runs of 95 ns and the multiplier's run side by side,
+one thread each. One pair run (cap_p250 at tt) took 250 CPU seconds alone with trrandom kicks, whose 10 ps
+breakpoints held the average step to 2 ps, and 120 CPU seconds with the kicks a seeded PWL ending at 20 ns
+(`/usr/bin/time -v ngspice -b run.sp` on the bench's deck, alone on 8 cores). The whole bench at tt then took
+2.6 minutes wall and 18.9 CPU minutes (`time signoff sim signoff/captrim.toml model --corner tt --samples 0`,
+alone). The planted inj_net fault reruns it once. In the fresh-clone CI run of e35c6f6 the bench ran beside the
+searches and the captrim spec group took 1880 s against 1511 s before it, and the fault's rerun 196 s after
+everything else: `.ci/run` took 35.2 minutes, five over its 30-minute aim.
+
 ## Whole runs
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of e35c6f6, with the model bench and its planted fault, alone on 8 cores (captrim spec group 1880 s, faults 196 s; ilo_pair spec group 294 s) | 35.2 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | `.ci/run` in a fresh clone of c2c0b6a, the same design with the records remade, alone on 8 cores (captrim spec group 1511 s, ilo_pair 231 s); the same table as ffa0c43's | 25.5 min | 196 min | `time bash .ci/run` with HOME unset and CI=true |
 | `.ci/run` in a fresh clone of ffa0c43, drawn core extracted, both configurations side by side, installs, build, layout and extraction included (captrim spec group 1619 s, ilo_pair spec group 257 s) | 27.3 min | 211 min | `time bash .ci/run` with HOME unset and CI=true |
 | Whole `signoff run` of captrim.toml at c9c0167 (the same design), with signoff/ilo_pair.toml and single-bench trials beside it (spec group 1643 s) | 32.4 min | not measured | `signoff run signoff/captrim.toml` |
