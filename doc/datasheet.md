@@ -77,8 +77,8 @@ Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below
    lock range and beats outside it. Find the span of tones with VPH DC, set the tone at its centre, and search
    once more. `make tone-scan` runs this procedure on the model at every corner (doc/tone_scan.md, commit
    b1ebab6): with no baseline the span is 53 to 66 MHz wide and centred within 0.5 MHz of the detector at every
-   corner, and the search at its centre ends within 1.7 deg; with 5 fF the span is 16 MHz wide at tt (the
-   searches from tones above it end unlocked), and the search at its centre still ends within 1.8 deg at every
+   corner, and the search at its centre ends within 1.7 deg; with 5 fF the span is 16 MHz wide at tt (tones
+   above it leave VPH beating after the search), and the search at its centre still ends within 1.8 deg at every
    corner.
 4. Search: release RST_N. DONE rises 262 ns later; VPH settles within 25 ns of DONE.
 5. Read VPH_P - VPH_N. Its change from the value at DONE is the phase change, and the phase change over the
@@ -98,7 +98,7 @@ VPH is the multiplier's filtered output through two source followers (about 0.85
 | Gain at VPH, differential, V/rad | 0.198 | | | | schematic, model bench's multiplier run |
 | Output per attofarad at VPH, uV/aF | 130 | | | | extracted, search bench, 5 fF |
 
-The pd bench figures come from the CI run's `signoff/captrim.toml` pd bench (tanks from 50 ohm sources at 1.1 Vpp
+The pd bench figures come from the pd bench of `signoff/captrim.toml` in the fresh-clone CI run of e35c6f6 (tanks from 50 ohm sources at 1.1 Vpp
 differential). The differential range over +-30 deg of residual is about +-0.1 V at tt. The sign: the detector
 lagging (added capacitance) makes VPH_P - VPH_N positive.
 
@@ -161,7 +161,7 @@ Kpd sin(res) through the output's time constant. It is continuous-time only.
 
 The model bench (`scripts/model_bench.py`, bench `model` of `signoff/captrim.toml`) fits it at the run's corner
 from steady-state transistor runs at code 32, side by side: K from the detector free-running at 0 and +500 aF
-with the reference held off; f_L from the locked phase slope at the centre (the tone stepped +-3 MHz); Kpd and
+beside the reference running at code 0, about 200 MHz away; f_L from the locked phase slope at the centre (the tone stepped +-3 MHz); Kpd and
 the output's time constant from the multiplier with its loads alone. It then compares the model with the
 transistors' phase against capacitance change at -500, -250, 0, +250 and +500 aF.
 
@@ -181,8 +181,8 @@ The model's slope at the centre is about 2 % steeper than the transistors' (0.03
 the transistors' locked phase responds to a capacitance step slightly less than to a tone step of the same
 frequency, which the first-order Adler model does not hold. The free-running frequencies are read 35 ns after
 each run's change and 95 ns from rest; the oscillators' frequency still drifts by about 0.4 MHz in 65 ns then
-(slow nodes of the bank and bias), and two starts from different seeded kicks settled up to 10 MHz apart at
-95 ns. Runs that are compared share one start, so this cancels in K and in the phase changes; the absolute
+(slow nodes of the bank and bias), and in trial runs of the bench with other start-up kicks the detector read up
+to 10 MHz apart at 95 ns. Runs that are compared share one start, so this cancels in K and in the phase changes; the absolute
 frequencies are good to about 10 MHz.
 
 ![Phase against capacitance, transistors and model](datasheet_phase.png)
