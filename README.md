@@ -50,7 +50,8 @@ xschem netlists, and `layout/ilo_pair.py` places the blocks and wires the level 
 Magic's extraction of it (capacitance only) with each device's fingers joined (`scripts/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
-that `.ci/run` made in a fresh clone of commit e35c6f6, unless its row names a record made outside CI; the datasheet
+that `.ci/run` made in a fresh clone of commit e35c6f6 (the run of 84f17f1 wrote the same values), unless its row
+names a record made outside CI; the datasheet
 (`doc/datasheet.md`) gives every row at every corner from the same run.
 "Extracted" means the run held the extracted ilo_pair, with the other blocks as schematics; "schematic" means a
 block that is not drawn. "Worst" is the worst value over the corners and samples that the row names.

@@ -179,12 +179,14 @@ breakpoints held the average step to 2 ps, and 120 CPU seconds with the kicks a 
 2.6 minutes wall and 18.9 CPU minutes (`time signoff sim signoff/captrim.toml model --corner tt --samples 0`,
 alone). The planted inj_net fault reruns it once. In the fresh-clone CI run of e35c6f6 the bench ran beside the
 searches and the captrim spec group took 1880 s against 1511 s before it, and the fault's rerun 196 s after
-everything else: `.ci/run` took 35.2 minutes, five over its 30-minute aim.
+everything else: `.ci/run` took 35.2 minutes, five over its 30-minute aim. The next run, of 84f17f1 with the
+same design, took 47.3 minutes with every group slower in proportion; its cause was not traced.
 
 ## Whole runs
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of 84f17f1 (e35c6f6 with docs and two script tidies), alone on 8 cores; the same values.csv of both configurations as e35c6f6's, but slower throughout (captrim spec group 2588 s, faults 187 s; ilo_pair spec group 379 s, DRC 20 s against 12): not traced | 47.3 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | `.ci/run` in a fresh clone of e35c6f6, with the model bench and its planted fault, alone on 8 cores (captrim spec group 1880 s, faults 196 s; ilo_pair spec group 294 s) | 35.2 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | `.ci/run` in a fresh clone of c2c0b6a, the same design with the records remade, alone on 8 cores (captrim spec group 1511 s, ilo_pair 231 s); the same table as ffa0c43's | 25.5 min | 196 min | `time bash .ci/run` with HOME unset and CI=true |
 | `.ci/run` in a fresh clone of ffa0c43, drawn core extracted, both configurations side by side, installs, build, layout and extraction included (captrim spec group 1619 s, ilo_pair spec group 257 s) | 27.3 min | 211 min | `time bash .ci/run` with HOME unset and CI=true |
