@@ -238,27 +238,30 @@ def post(folder):
 
 # The estimate from a record's values
 
+# Each figure the estimate needs, by the name of the row of records/noise.toml (and of
+# signoff/captrim.toml for the multiplier's gain) that prints it. The values come from the record's
+# values.csv, which signoff wrote; no configuration or limit is read here.
 NEEDED = {
-    'f0_det': 'noise.f0_det_mhz', 'f0_ref': 'noise.f0_ref_mhz',
-    'swing_det': 'noise.swing_det_mvpp', 'swing_ref': 'noise.swing_ref_mvpp',
-    'itail_det': 'noise.itail_det_ma', 'itail_ref': 'noise.itail_ref_ma',
-    'si_det': 'noise.si_det_pa2hz', 'si_ref': 'noise.si_ref_pa2hz',
-    'pair_det': 'noise.si_det_pair_pa2hz', 'pair_ref': 'noise.si_ref_pair_pa2hz',
-    'injection_det': 'noise.si_det_injection_pa2hz', 'bank_det': 'noise.si_det_bank_pa2hz',
-    'inductor_det': 'noise.si_det_inductor_pa2hz', 'other_det': 'noise.si_det_other_pa2hz',
-    'bank_ref': 'noise.si_ref_bank_pa2hz',
-    'vph_bias': 'noise.vph_100hz_bias_pct', 'vph_pd': 'noise.vph_100hz_pd_pct', 'vph_sf': 'noise.vph_100hz_sf_pct',
-    'ict_core': 'noise.ict_100hz_core_pct', 'ict_bias': 'noise.ict_100hz_bias_pct',
-    'gm_det': 'noise.gm_pair_det_ms', 'gm_ref': 'noise.gm_pair_ref_ms',
-    'stail_det': 'noise.stail_det_pa2hz', 'stail_ref': 'noise.stail_ref_pa2hz',
-    'vn_pd_det': 'noise.vn_pd_det_nv', 'vn_pd_ref': 'noise.vn_pd_ref_nv',
-    'vph_lf': 'noise.vph_lf_uv', 'ict_lf': 'noise.ict_lf_na', 'push': 'noise.push_hz_per_ua',
-    'kpd': 'pd.kpd_v_per_rad', 'sf_gain': 'pd.sf_gain',
+    'f0_det': 'noise_f0_det', 'f0_ref': 'noise_f0_ref',
+    'swing_det': 'noise_swing_det', 'swing_ref': 'noise_swing_ref',
+    'itail_det': 'noise_itail_det', 'itail_ref': 'noise_itail_ref',
+    'si_det': 'noise_si_det', 'si_ref': 'noise_si_ref',
+    'pair_det': 'noise_si_det_pair', 'pair_ref': 'noise_si_ref_pair',
+    'injection_det': 'noise_si_det_injection', 'bank_det': 'noise_si_det_bank',
+    'inductor_det': 'noise_si_det_inductor', 'other_det': 'noise_si_det_other',
+    'bank_ref': 'noise_si_ref_bank',
+    'vph_bias': 'noise_vph_bias_share', 'vph_pd': 'noise_vph_pd_share', 'vph_sf': 'noise_vph_sf_share',
+    'ict_core': 'noise_ict_core_share', 'ict_bias': 'noise_ict_bias_share',
+    'gm_det': 'noise_gm_pair_det', 'gm_ref': 'noise_gm_pair_ref',
+    'stail_det': 'noise_stail_det', 'stail_ref': 'noise_stail_ref',
+    'vn_pd_det': 'noise_vn_pd_det', 'vn_pd_ref': 'noise_vn_pd_ref',
+    'vph_lf': 'noise_vph_lf', 'ict_lf': 'noise_ict_lf', 'push': 'noise_push',
+    'kpd': 'pd_gain', 'sf_gain': 'noise_sf_gain',
 }
 
 
-def read_record(path, rows, where):
-    """Each needed figure from signoff's values.csv: rows maps a figure to its row's name."""
+def read_record(path, where):
+    """Each needed figure from signoff's values.csv, by its row's name (NEEDED)."""
     if not os.path.exists(path):
         raise NoiseError(f'{path} is missing: signoff sim wrote no values')
     with open(path, newline='') as fh:
@@ -267,10 +270,7 @@ def read_record(path, rows, where):
             raise NoiseError(f'{path} lacks the columns row, where, value')
         lines = [line for line in reader if line['where'] == where]
     values = {}
-    for key, figure in NEEDED.items():
-        row = rows.get(figure)
-        if row is None:
-            raise NoiseError(f'no row in the record reads {figure}')
+    for key, row in NEEDED.items():
         found = [line['value'] for line in lines if line['row'] == row]
         if len(found) != 1:
             raise NoiseError(f'{path}: {len(found)} values of row {row} at {where}, not 1')
@@ -281,26 +281,6 @@ def read_record(path, rows, where):
         if not math.isfinite(values[key]):
             raise NoiseError(f'{path}: row {row} at {where} is {found[0]}')
     return values
-
-
-def rows_of(config):
-    """figure -> row name of every [[spec]] in a record configuration and the files it includes."""
-    import tomllib
-    rows, todo, seen = {}, [config], set()
-    while todo:
-        path = todo.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        if not os.path.exists(path):
-            raise NoiseError(f'{path} is missing')
-        with open(path, 'rb') as fh:
-            data = tomllib.load(fh)
-        if 'include' in data:
-            todo.append(data['include'])
-        for spec in data.get('spec', []):
-            rows.setdefault(spec['figure'], spec['name'])
-    return rows
 
 
 def estimate(v, inductance, f_lock, sens_deg, f_low, f_high):
@@ -483,7 +463,6 @@ def main(argv=None):
     e = sub.add_parser('estimate', help='the estimate from a record and its doc')
     e.add_argument('--values', required=True, help='spec/values.csv of the record')
     e.add_argument('--table', help='spec/table.md of the record, copied into the doc')
-    e.add_argument('--config', default='records/noise.toml')
     e.add_argument('--where', default='tt')
     e.add_argument('--inductance', type=float, default=1.7e-9)
     e.add_argument('--f-lock-mhz', type=float, required=True)
@@ -503,7 +482,7 @@ def main(argv=None):
         if not (args.f_lock_mhz > 0 and args.sens_deg > 0 and 0 < args.f_low < args.f_high):
             raise NoiseError('the lock range, sensitivity and band must be positive, the band rising')
         print(f'reading {args.values}')
-        values = read_record(args.values, rows_of(args.config), args.where)
+        values = read_record(args.values, args.where)
         parts, total = estimate(values, args.inductance, args.f_lock_mhz * 1e6, args.sens_deg,
                                 args.f_low, args.f_high)
         for key, part in parts.items():

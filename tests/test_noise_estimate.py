@@ -175,37 +175,41 @@ def test_estimate_multiplier_gm_stage_counts_a_quarter():
 
 
 def write_values(path, values, drop=None, garble=None):
-    rows = ne.rows_of(os.path.join(ROOT, 'records', 'noise.toml'))
     with open(path, 'w', newline='') as fh:
         out = csv.writer(fh)
         out.writerow(['row', 'where', 'value', 'unit', 'netlist'])
-        for key, figure in ne.NEEDED.items():
+        for key, row in ne.NEEDED.items():
             if key == drop:
                 continue
             value = 'n/a' if key == garble else repr(values[key])
-            out.writerow([rows[figure], 'tt', value, '', 'schematic'])
+            out.writerow([row, 'tt', value, '', 'schematic'])
 
 
 def test_record_reads_every_figure(tmp_path):
     values = base_values()
     values['push'] = 1234.5
     write_values(tmp_path / 'values.csv', values)
-    rows = ne.rows_of(os.path.join(ROOT, 'records', 'noise.toml'))
-    found = ne.read_record(str(tmp_path / 'values.csv'), rows, 'tt')
+    found = ne.read_record(str(tmp_path / 'values.csv'), 'tt')
     assert found['push'] == 1234.5
     assert found['kpd'] == 0.25
 
 
 def test_record_missing_or_garbled_fails(tmp_path):
-    rows = ne.rows_of(os.path.join(ROOT, 'records', 'noise.toml'))
     write_values(tmp_path / 'values.csv', base_values(), drop='ict_lf')
     with pytest.raises(ne.NoiseError):
-        ne.read_record(str(tmp_path / 'values.csv'), rows, 'tt')
+        ne.read_record(str(tmp_path / 'values.csv'), 'tt')
     write_values(tmp_path / 'values.csv', base_values(), garble='kpd')
     with pytest.raises(ne.NoiseError):
-        ne.read_record(str(tmp_path / 'values.csv'), rows, 'tt')
-    code = ne.main(['estimate', '--values', str(tmp_path / 'none.csv'), '--config',
-                    os.path.join(ROOT, 'records', 'noise.toml'), '--f-lock-mhz', '33', '--sens-deg', '0.0344',
+        ne.read_record(str(tmp_path / 'values.csv'), 'tt')
+    code = ne.main(['estimate', '--values', str(tmp_path / 'none.csv'), '--f-lock-mhz', '33', '--sens-deg', '0.0344',
                     str(tmp_path / 'noise.md')])
     assert code == 1
     assert not os.path.exists(tmp_path / 'noise.md')
+
+
+def test_every_row_the_estimate_reads_is_the_records():
+    # The row names in NEEDED are those the record prints: its own rows and the multiplier's gain row
+    with open(os.path.join(ROOT, 'records', 'noise.toml')) as fh:
+        text = fh.read()
+    for key, row in ne.NEEDED.items():
+        assert row == 'pd_gain' or f'name = "{row}"' in text, key
