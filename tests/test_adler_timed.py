@@ -7,15 +7,10 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(__file__))
 import adler  # noqa: E402
-
-BASE = dict(f_tone=8.1e9, f0_det=8.1e9, f0_ref=8.1e9, k_hz_per_af=20e3, fl_det=30e6, fl_ref=40e6,
-            fl_det_acq=150e6, fl_ref_acq=160e6, phi_port=0.0, kpd=0.25, vph_off=0.0, tau=5e-9)
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    return adler.compile_model(str(tmp_path_factory.mktemp("osdi")))
+# The model's own test's parameters and compiled model, shared
+from test_adler import BASE, osdi  # noqa: E402,F401
 
 
 def test_steps_of_their_own_lengths(osdi, tmp_path):
