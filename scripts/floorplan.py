@@ -86,6 +86,21 @@ ROW_MIM_L = 1.40
 # line an offset cell's plate is cut back to one unit's (the Cu and its enclosure), so the
 # tank line couples to it as to one unit.
 OFFSET_MIM_L = 8.4
+# Cx per cell (w, l) in um, fitted at tt for equal unit steps (328 aF) on the drawn core's
+# extraction (the bank bench holds ilo_pair): each unit's switch node holds about 9 fF there, this
+# plan's wire loads being estimates that read about 40 % low. 1.14 um tall and wide,
+# so the rows stay 2 um; sides in 10 nm steps, so the PCell's centred vias stay on the 5 nm grid.
+# H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
+CX = {
+    '0': (1.46, 1.14),
+    '1': (1.31, 1.14),
+    '2': (2.16, 1.14),
+    '3': (2.43, 1.14),
+    '4': (2.57, 1.14),
+    '5': (2.63, 1.14),
+    'H': (2.8, 3.65),
+    'Q': (2.8, 8.29),
+}
 # Boundary between blocks: gap, grounded Metal5 strip, gap
 BOUND_GAP = 0.6
 BOUND_STRIP = 0.5
@@ -263,9 +278,7 @@ def report(cx=None):
 
 
 if __name__ == '__main__':
-    sys.path.insert(0, __file__.rsplit('/', 1)[0])
-    import gen_cap_bank
-    text = report(gen_cap_bank.CX)
+    text = report(CX)
     if len(sys.argv) > 1:
         with open(sys.argv[1], 'w') as fh:
             fh.write(text)

@@ -12,6 +12,8 @@ import floorplan
 
 # Unit coupling cap: the smallest cmim that meets MIM.f
 CU = floorplan.CU
+# Cx per cell (w, l) in um, fitted on the drawn core's extraction
+CX = floorplan.CX
 # Switch finger width per cell; length
 SW_W = {'0': 1.6, '1': 2.0, '2': 2.0, '3': 2.0, '4': 2.0, '5': 2.0, 'H': 1.6, 'Q': 1.6}
 SW_L = 0.13
@@ -30,21 +32,6 @@ RHIGH_SQ = 1360.0                # ohm per square, typical
 RHIGH_HEAD = 2 * 80e-6 / 0.5e-6  # both heads, ohm, at w = 0.5 um
 # Wire loads from the floorplan of the bank array (R19): each switch node, each tank line
 BLOCKS = floorplan.blocks()
-# Cx per cell (w, l) in um, fitted at tt for equal unit steps (328 aF) on the drawn core's
-# extraction (the bank bench holds ilo_pair): each unit's switch node holds about 9 fF there, the
-# floorplan's wire loads below being estimates that read about 40 % low. 1.14 um tall and wide,
-# so the rows stay 2 um; sides in 10 nm steps, so the PCell's centred vias stay on the 5 nm grid.
-# H and Q are one unit each, Cx fitted for half and a quarter of the unit step.
-CX = {
-    '0': (1.46, 1.14),
-    '1': (1.31, 1.14),
-    '2': (2.16, 1.14),
-    '3': (2.43, 1.14),
-    '4': (2.57, 1.14),
-    '5': (2.63, 1.14),
-    'H': (2.8, 3.65),
-    'Q': (2.8, 8.29),
-}
 CELLS = ['0', '1', '2', '3', '4', '5', 'H', 'Q']
 FLOOR = floorplan.loads(CX)
 WIRE_FF = {name: d['total_ff'] for name, d in FLOOR['node'].items()}
