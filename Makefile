@@ -32,7 +32,7 @@ build/layout/osc_core.gds: layout/osc_core.py build/xschem/osc_core.spice
 	@mkdir -p build/layout
 	klayout -zz -r layout/osc_core.py -rd netlist=build/xschem/osc_core.spice -rd out=$@
 
-build/layout/cap_bank.gds: layout/cap_bank.py scripts/floorplan.py build/xschem/cap_bank.spice
+build/layout/cap_bank.gds: layout/cap_bank.py layout/floorplan.py build/xschem/cap_bank.spice
 	@mkdir -p build/layout
 	klayout -zz -r layout/cap_bank.py
 
@@ -40,7 +40,7 @@ build/layout/ilo_pair.gds: layout/ilo_pair.py build/layout/osc_core.gds build/la
 	klayout -zz -r layout/ilo_pair.py -rd out=$@
 
 # The netlist every bench simulates: Magic's extraction (capacitance only, by signoff extract,
-# which matches it with the schematic first) with each device's fingers joined (scripts/merge_fingers.py).
+# which matches it with the schematic first) with each device's fingers joined (layout/merge_fingers.py).
 # signoff extract reads the configuration's own extracted netlist where one is named, so Magic's comes
 # from a copy of signoff/ilo_pair.toml without that key
 build/extracted/ilo_pair.spice: $(LAYOUT) build/lvs/ilo_pair.spice signoff/ilo_pair.toml
@@ -48,8 +48,8 @@ build/extracted/ilo_pair.spice: $(LAYOUT) build/lvs/ilo_pair.spice signoff/ilo_p
 	signoff extract build/magic_extract.toml ilo_pair
 	@head -1 $@ | grep -q 'extracted by Magic' || { echo "$@ is not Magic's extraction"; exit 1; }
 
-$(EXTRACTED): build/extracted/ilo_pair.spice scripts/merge_fingers.py
-	$(PYTHON) scripts/merge_fingers.py $< $@
+$(EXTRACTED): build/extracted/ilo_pair.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # Layout pictures for the datasheet: the whole core and one oscillator
 layout-plot: $(LAYOUT)
@@ -113,11 +113,11 @@ step-trap:
 
 # Trim bank schematic, written by its generator with the floorplan's wire loads
 cap-bank:
-	$(PYTHON) scripts/gen_cap_bank.py xschem/cap_bank.sch
+	$(PYTHON) layout/gen_cap_bank.py xschem/cap_bank.sch
 
 # Bank array floorplan: unit pitch, strip and line lengths, and the wire load of each node
 floorplan:
-	$(PYTHON) scripts/floorplan.py doc/floorplan.md
+	$(PYTHON) layout/floorplan.py doc/floorplan.md
 
 # CPU time and peak memory of each bench at tt and of the search at slow, four runs at a time
 run-cost: all

@@ -164,7 +164,7 @@ Second review
      - serious
      - The drawn array adds switch-node wire that the schematic lacks, enough to use up the margin of
        ``trim_range_down`` at the fast corner.
-     - ``scripts/floorplan.py`` plans the array (columns R_P, R_N, D_N, D_P mirrored about the axis
+     - ``layout/floorplan.py`` plans the array (columns R_P, R_N, D_N, D_P mirrored about the axis
        between the tanks; each bit's units in adjacent rows of one Metal5 strip; switches under the P/N
        boundary) and gives each switch node (0.59 fF for bit 0 to 9.26 fF for bit 5) and each tank line
        (19.5 fF) its load as cparasitic in ``cap_bank``. Each bit's Cx was refitted and the fixed tank
@@ -297,7 +297,7 @@ the drawn core.
        largest outermost (5a 4a 3a 2a 1a H 0 Q 1b ... 5b), each block with its own switch and pulls beside
        it and the two sharing only the bit's gate line, with a dummy row at each end; the detector's dummy
        bank is the trim bank's mirror image about the axis between the tanks, 25.5 um of array and two VSS
-       lines between their nearest tank lines (``scripts/floorplan.py``, ``layout/cap_bank.py``,
+       lines between their nearest tank lines (``layout/floorplan.py``, ``layout/cap_bank.py``,
        ``layout/ilo_pair.py``).
      - ``signoff/ilo_pair.toml``: zero DRC errors, LVS matched, ``trim_range_up`` and ``trim_range_down``
        at every corner on the extracted core (worst 2.35 and 2.14 % at fast), ``tank_coupling`` (Magic
@@ -393,7 +393,7 @@ cores, ``doc/run_times.md``). Each finding was run before it was fixed.
        schematic has 212 devices, and the trim bench at tt took 16 CPU minutes against 2, so the searches
        on the extraction would not fit CI's 30 minutes. Joined as one device with w the sum and ng the
        count, a 16-finger switch reads 31 % less drain capacitance than its fingers.
-     - ``scripts/merge_fingers.py`` joins each device's parallel fingers as one finger's width with m the
+     - ``layout/merge_fingers.py`` joins each device's parallel fingers as one finger's width with m the
        count and each junction the fingers' mean: the same drain capacitance and conductance at 8 GHz, on
        and off, and one mismatch draw over the whole area, as for the schematic's device. The configurations
        name that netlist as the cell's extraction (``extracted``); signoff matches it with the schematic.

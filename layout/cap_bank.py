@@ -4,7 +4,7 @@ Run from the repository root:
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cap_bank.py
 It writes build/layout/cap_bank.gds.
 
-The plan is scripts/floorplan.py's: two columns, P (left) and N (right), mirror images about
+The plan is layout/floorplan.py's: two columns, P (left) and N (right), mirror images about
 the device strip between them (x = 0). Each column, from the foot (y small, where the tank
 lines leave on TopMetal2) up: dummy, 5a .. 1a, H, 0, Q, 1b .. 5b, dummy. A block's units share
 one Metal5 plate, the switch node: Cu (top plate under the tank line, inner side) and Cx (top
@@ -17,7 +17,7 @@ Metal2 carries the switch-node run at the block's centre and each block's gate b
 devices; Metal3 the eight gate lines along the strip's centre; Metal4 the VDD and VSS rails;
 Metal5 the grounded strips, which also join the VSS rails across the strip.
 
-Geometry comes from scripts/floorplan.py, every device size from build/xschem/cap_bank.spice
+Geometry comes from layout/floorplan.py, every device size from build/xschem/cap_bank.spice
 by instance name (make build/xschem/cap_bank.spice writes it).
 """
 import os
@@ -26,7 +26,7 @@ import sys
 import pya
 
 ROOT = os.getcwd()
-sys.path.insert(0, os.path.join(ROOT, 'scripts'))
+sys.path.insert(0, os.path.join(ROOT, 'layout'))
 import floorplan as fp  # noqa: E402
 
 NETLIST = os.path.join(ROOT, 'build/xschem/cap_bank.spice')

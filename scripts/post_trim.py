@@ -23,7 +23,7 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'layout'))
 import floorplan  # noqa: E402
 import gen_cap_bank  # noqa: E402
 

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 HERE = os.path.dirname(__file__)
-sys.path.insert(0, os.path.join(HERE, '..', 'scripts'))
+sys.path.insert(0, os.path.join(HERE, '..', 'layout'))
 import merge_fingers  # noqa: E402
 
 CASE = os.path.join(HERE, 'cases', 'merge_fingers_in.spice')
@@ -57,7 +57,7 @@ def test_missing_parameter_or_garbled_number_fails():
 
 def test_command_counts_and_refuses_no_subcircuit(tmp_path):
     out = tmp_path / 'out.spice'
-    script = os.path.join(HERE, '..', 'scripts', 'merge_fingers.py')
+    script = os.path.join(HERE, '..', 'layout', 'merge_fingers.py')
     r = subprocess.run([sys.executable, script, CASE, str(out)], capture_output=True, text=True)
     assert r.returncode == 0
     assert '5 MOS fingers into 4 devices' in r.stdout

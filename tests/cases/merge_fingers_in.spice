@@ -1,4 +1,4 @@
-* Made-up extracted cell for scripts/merge_fingers.py: fingers typed by hand
+* Made-up extracted cell for layout/merge_fingers.py: fingers typed by hand
 .subckt pair D G S B
 X1 D G S B sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=1u l=0.13u pre_layout=0
 X2 S G D B sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u w=1u l=0.13u pre_layout=0

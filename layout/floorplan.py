@@ -2,9 +2,9 @@
 
 The array is planned before it is drawn, so that the schematics on which the
 corners are closed carry the wire the drawn core will add (R19). The loads are
-written into the trim bank by scripts/gen_cap_bank.py (cparasitic on each
+written into the trim bank by layout/gen_cap_bank.py (cparasitic on each
 switch node, between each tank line and the switch nodes under it, and on each
-tank line); `make floorplan` writes doc/floorplan.md. layout/ilo_pair.py takes
+tank line); `make floorplan` writes doc/floorplan.md. layout/cap_bank.py takes
 its pitches and the block order from here, so the two stay one plan.
 
 Plan
@@ -248,9 +248,9 @@ def report(cx=None):
     w, h = f['array_um']
     worst, code = code_coupling(f['between_ff'])
     out = ['# Bank array floorplan and wire loads', '',
-           'Written by scripts/floorplan.py (`make floorplan`); the plan and the coefficients are in its '
+           'Written by layout/floorplan.py (`make floorplan`); the plan and the coefficients are in its '
            'docstring. These are estimates from line lengths, before the array is drawn; the loads go into '
-           'xschem/cap_bank.sch through scripts/gen_cap_bank.py. The drawn core\'s extraction reads each switch '
+           'xschem/cap_bank.sch through layout/gen_cap_bank.py. The drawn core\'s extraction reads each switch '
            'node about 40 % above these figures and each tank line\'s coupling to the plates under it about 40 % '
            'below; the trim bench prints both for every bit (node_BIT_ff beside node_BIT_plan_ff), and Cu and Cx '
            'are fitted on the extraction (doc/failures.md).', '',

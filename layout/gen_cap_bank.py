@@ -3,8 +3,8 @@
 Writes xschem/cap_bank.sch: six binary bits, a half-LSB cell and a quarter-LSB
 offset cell, every unit's cmims as their own instances. Each bit of more than one unit is
 two blocks of half its units, as the floorplan places them about the column's centre
-(scripts/floorplan.py): each block has its own switch, pulls and cascodes, and the two share
-the bit's gate resistor. Run: python3 scripts/gen_cap_bank.py [OUT.sch]
+(layout/floorplan.py): each block has its own switch, pulls and cascodes, and the two share
+the bit's gate resistor. Run: python3 layout/gen_cap_bank.py [OUT.sch]
 """
 import sys
 
@@ -115,7 +115,7 @@ def sheet(cx=CX, sw_w=SW_W, pu=PU, pd=PD, pc=PC, wire=WIRE_FF, tank=TANK_FF, tan
     for i, (kind, net) in enumerate(pins):
         sh.lines.append(f'C {{{kind}.sym}} -200 {-400 + 30 * i} 0 0 {{name=p{i} lab={net}}}')
     sh.text(0, -680, 'Switched-capacitor trim bank', 0.4)
-    sh.text(0, -620, 'Written by scripts/gen_cap_bank.py.')
+    sh.text(0, -620, 'Written by layout/gen_cap_bank.py.')
     sh.text(0, -590, 'Unit: Cu from the tank node, Cx from the switch node to VSS (top plate on VSS, as drawn); step Cu^2/(2(Cu+Cs)), '
             'Cu with the tank line over its plate, Cs the whole switch node, about 0.325 fF diff at tt.')
     sh.text(0, -560, 'Every cmim is its own instance so each draws its own mismatch. Bits of more than one unit are '

@@ -14,7 +14,7 @@ count, the PSP model reads the extracted junctions per finger again and gives 31
 less drain capacitance. Every other line (capacitors, resistors, MIMs) is copied as it is,
 so the wire Magic extracted is all there.
 
-    python3 scripts/merge_fingers.py IN.spice OUT.spice
+    python3 layout/merge_fingers.py IN.spice OUT.spice
 """
 import re
 import sys
@@ -105,7 +105,7 @@ def main(argv):
     before = sum(1 for line in lines if parse_mos(line.split()) if line[:1] in 'Xx')
     after = sum(1 for line in text if parse_mos(line.split()) if line[:1] in 'Xx')
     with open(argv[2], 'w') as fh:
-        fh.write(f'* {argv[2]}: written by scripts/merge_fingers.py from {argv[1]}, '
+        fh.write(f'* {argv[2]}: written by layout/merge_fingers.py from {argv[1]}, '
                  f'{before} fingers joined into {after} devices\n')
         fh.write('\n'.join(text) + '\n')
     print(f'merge_fingers: {before} MOS fingers into {after} devices')

@@ -47,7 +47,7 @@ image, above the two oscillator cores (`doc/osc_core_layout.png`). Each bit of m
 placed symmetrically about its column's centre, with a grounded strip between blocks and a dummy row at each end
 (`doc/floorplan.md`). `layout/osc_core.py` and `layout/cap_bank.py` place the kit's PCells at the sizes of the
 xschem netlists, and `layout/ilo_pair.py` places the blocks and wires the level above. Every bench simulates
-Magic's extraction of it (capacitance only) with each device's fingers joined (`scripts/merge_fingers.py`).
+Magic's extraction of it (capacitance only) with each device's fingers joined (`layout/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
 that `.ci/run` made in a fresh clone of commit e35c6f6 (the run of 84f17f1 wrote the same values), unless its row
@@ -163,12 +163,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells |
-| layout/ | KLayout scripts of the drawn core: the oscillator core, the trim bank and ilo_pair placing them |
+| layout/ | KLayout scripts of the drawn core: the oscillator core, the trim bank and ilo_pair placing them; the bank's floorplan and schematic generator, and the extraction's finger joiner |
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group |
 | model/ | The Verilog-A Adler pair model (`ilo_pair.va`, OpenVAF) |
-| scripts/ | Waveform measurement, the benches' post-processing, the model bench and the model's search, tone scan and draws, the bank's floorplan and schematic generator, the extraction's finger joiner, the datasheet's plots and table, and the writer that copies a record's table into its doc |
+| scripts/ | Waveform measurement, the benches' post-processing, the model bench and the model's search, tone scan and draws, the datasheet's plots and table, and the writer that copies a record's table into its doc |
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
 | tests/ | Tests of the measurement, floorplan, trim post, finger-joiner and record-doc scripts, with their cases; planted faults (`tests/faults/`) |

@@ -139,7 +139,7 @@ The trim bank's unit Cu, 1.14 x 1.14 um, is the smallest MIM width but 1.2996 um
 first DRC run of one unit in KLayout's deck flagged it, along with the cmim PCell's TopMetal1 (1.26 um, under
 TM1.a's 1.64 um). Cu is now 1.14 x 1.15 um, and its top plate is part of the 1.64 um tank line that runs over the
 column. That line lies over each unit's plate outside the MIM and adds about 0.36 fF a unit to Cu, so each switch
-node was refitted to about 7 fF (Cx 1.6 to 2.5 um wide, 1.14 um tall, from scripts/floorplan.py's loads): the
+node was refitted to about 7 fF (Cx 1.6 to 2.5 um wide, 1.14 um tall, from layout/floorplan.py's loads): the
 bank's capacitance at code 32 rose from 69.0 to 79.4 fF diff, and the fixed cmim went from 6.09 to 5.8 um a side
 to hold f0 (8233.4 MHz at tt against 8232.9).
 
@@ -184,7 +184,7 @@ refit keeps the quarter cell's Cx inside it (8.29 um).
 
 ## Extracted core five times slower to simulate
 Magic extracts one device a finger: the drawn pair's netlist held 1174 MOS instances where the schematic has 212
-devices, and the trim bench at tt took 16 CPU minutes against 2. `scripts/merge_fingers.py` joins the fingers of
+devices, and the trim bench at tt took 16 CPU minutes against 2. `layout/merge_fingers.py` joins the fingers of
 each device. Written first as one device with w the sum and ng the count, a 16-finger switch read 13.4 fF at its
 drain at 8 GHz against 19.4 fF for its fingers, because the PSP model treats extracted junctions differently
 with ng; the trim bench's reference moved from 8318 to 8436 MHz. Written as one finger's width with m the count

@@ -1,6 +1,6 @@
 # Bank array floorplan and wire loads
 
-Written by scripts/floorplan.py (`make floorplan`); the plan and the coefficients are in its docstring. These are estimates from line lengths, before the array is drawn; the loads go into xschem/cap_bank.sch through scripts/gen_cap_bank.py. The drawn core's extraction reads each switch node about 40 % above these figures and each tank line's coupling to the plates under it about 40 % below; the trim bench prints both for every bit (node_BIT_ff beside node_BIT_plan_ff), and Cu and Cx are fitted on the extraction (doc/failures.md).
+Written by layout/floorplan.py (`make floorplan`); the plan and the coefficients are in its docstring. These are estimates from line lengths, before the array is drawn; the loads go into xschem/cap_bank.sch through layout/gen_cap_bank.py. The drawn core's extraction reads each switch node about 40 % above these figures and each tank line's coupling to the plates under it about 40 % below; the trim bench prints both for every bit (node_BIT_ff beside node_BIT_plan_ff), and Cu and Cx are fitted on the extraction (doc/failures.md).
 
 - Unit: 7.19 um wide, row pitch 2.00 um (9.00 um for the half and quarter cells)
 - Column order from the foot: dummy, 5a, 4a, 3a, 2a, 1a, H, 0, Q, 1b, 2b, 3b, 4b, 5b, dummy; 12 boundaries, each a 0.5 um grounded Metal5 strip 0.6 um from both plates

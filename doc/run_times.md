@@ -161,7 +161,7 @@ nodes, far below the 4 ps bound that the tanks need.
 
 Every bench that holds ilo_pair now simulates its extraction. Magic extracts one device a finger (1174 MOS
 instances against the schematic's 212 devices, and 1512 wire capacitors): the trim bench at tt on that netlist
-took 16 CPU minutes, against 2 on the schematic. `scripts/merge_fingers.py` joins each device's fingers (one
+took 16 CPU minutes, against 2 on the schematic. `layout/merge_fingers.py` joins each device's fingers (one
 finger's width with m the count), after which the trim bench at tt and fast took 2.4 CPU minutes a corner
 (`signoff sim signoff/ilo_pair.toml trim --corner tt,fast -j 2`, 2.4 min wall). In the whole `signoff run` of
 captrim.toml on the extraction, eight searches at a time on 8 cores, each search took 9.2 to 12.3 minutes
