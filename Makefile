@@ -126,7 +126,7 @@ run-cost: all
 # Comparator input at each strobe of a search at slow with 5 fF
 settle-plot: all
 	signoff sim signoff/captrim.toml search --corner slow --samples 0 --at csb=5e-15 --out build/settle
-	$(PYTHON) scripts/plot_settling.py build/settle/spec/search/slow_csb_5e-15 doc/search_settling.png
+	$(PYTHON) benches/plot_settling.py build/settle/spec/search/slow_csb_5e-15 doc/search_settling.png
 
 # Records outside CI: each runs signoff sim on a configuration in records/ and copies signoff's table
 # into its doc under the command and the commit. signoff sim exits 1 when a row misses (the doc shows
@@ -303,7 +303,7 @@ datasheet-phase: all
 	$(PYTHON) scripts/plot_datasheet.py phase $(DATASHEET_RUNS)/model/spec/model/tt doc/datasheet_phase.png \
 	  --commit "$(DATASHEET_COMMIT)"
 # Noise estimate: the noise bench and the multiplier's bench at tt through records/noise.toml
-# (about 3 minutes on 2 cores), then scripts/noise_estimate.py turns signoff's values into
+# (about 3 minutes on 2 cores), then benches/noise_estimate.py turns signoff's values into
 # doc/noise.md. The lock range is the sense bench's at tt (doc/lock_range.md, 8872bbf) and the
 # sensitivity the CI's at tt (README, c2c0b6a). signoff sim exits 1 when a row misses; any
 # other exit fails the target, doc untouched
@@ -318,6 +318,6 @@ noise: all
 	echo "$(strip $(NOISE_CMD))"; echo "log in $(RECORD_RUNS)/noise.log"; \
 	$(strip $(NOISE_CMD)) > $(RECORD_RUNS)/noise.log 2>&1; code=$$?; \
 	if [ $$code -gt 1 ]; then echo "signoff sim exited $$code: see $(RECORD_RUNS)/noise.log"; exit 1; fi; \
-	$(PYTHON) scripts/noise_estimate.py estimate --values $(RECORD_RUNS)/noise/spec/values.csv \
+	$(PYTHON) benches/noise_estimate.py estimate --values $(RECORD_RUNS)/noise/spec/values.csv \
 	  --table $(RECORD_RUNS)/noise/spec/table.md --f-lock-mhz $(NOISE_LOCK_MHZ) --sens-deg $(NOISE_SENS_DEG) \
 	  --command "$(strip $(NOISE_CMD))" --commit "$$commit" $(RECORD_DOCS)/noise.md

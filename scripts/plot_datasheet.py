@@ -26,10 +26,10 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import wavemeas as wm  # noqa: E402
 
-# Trim setting in LSB: code, half cell 0.5, quarter cell 0.25 (as scripts/post_search.py)
+# Trim setting in LSB: code, half cell 0.5, quarter cell 0.25 (as benches/post_search.py)
 HALF_LSB = 0.5
 QUARTER_LSB = 0.25
 CODES = 64
@@ -267,7 +267,7 @@ def plot_search(folder, out, commit):
     t_done = time[high[0]]
     strobes = wm.rising_crossings(time, waves["v(xdut.strobe)"], time[0], time[-1], vdd / 2)
     held = float(setting[-1])
-    # the residual as scripts/post_search.py measured it, where its log is in the folder
+    # the residual as benches/post_search.py measured it, where its log is in the folder
     post = os.path.join(folder, "post.log")
     residual = read_figures(post).get("residual_deg") if os.path.exists(post) else None
 

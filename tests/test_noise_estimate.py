@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'scripts'))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
 import noise_estimate as ne  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), 'cases', 'noise_post')

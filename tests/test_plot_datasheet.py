@@ -12,6 +12,7 @@ HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, 'cases', 'plot_datasheet')
 SCRIPT = os.path.join(HERE, '..', 'scripts', 'plot_datasheet.py')
 sys.path.insert(0, os.path.join(HERE, '..', 'scripts'))
+sys.path.insert(0, os.path.join(HERE, '..', 'benches'))
 import plot_datasheet as pd  # noqa: E402
 import wavemeas as wm  # noqa: E402
 

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 HERE = os.path.dirname(__file__)
-sys.path.insert(0, os.path.join(HERE, '..', 'scripts'))
+sys.path.insert(0, os.path.join(HERE, '..', 'benches'))
 import post_trim  # noqa: E402
 
 CASE = os.path.join(HERE, 'cases', 'post_trim_pair.spice')
@@ -64,7 +64,7 @@ def test_missing_switch_node_fails():
 def run(tmp_path, text):
     (tmp_path / 'cells.spice').write_text(text)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, os.path.join(HERE, '..', 'scripts', 'post_trim.py')],
+    return subprocess.run([sys.executable, os.path.join(HERE, '..', 'benches', 'post_trim.py')],
                           env=env, capture_output=True, text=True)
 
 
@@ -77,7 +77,7 @@ def test_schematic_prints_no_figure(tmp_path):
 
 def test_no_netlist_or_no_node_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    r = subprocess.run([sys.executable, os.path.join(HERE, '..', 'scripts', 'post_trim.py')],
+    r = subprocess.run([sys.executable, os.path.join(HERE, '..', 'benches', 'post_trim.py')],
                        env=env, capture_output=True, text=True)
     assert r.returncode != 0
     # wire present but the banks' switch nodes absent

@@ -1,4 +1,4 @@
-* A made-up extracted pair for scripts/post_trim.py: tank-to-tank capacitors typed by hand
+* A made-up extracted pair for benches/post_trim.py: tank-to-tank capacitors typed by hand
 .subckt ilo_pair VDD VSS TDP TDN TRP TRN ACQ
 X0 TRP xbr_sp0 cap_cmim l=1.15u w=1.14u
 Cw0 TDP TRP 10a

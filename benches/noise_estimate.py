@@ -334,7 +334,7 @@ def write_doc(path, args, v, parts, total):
     text = [
         '# Noise estimate',
         '',
-        f'Written by `make noise` (scripts/noise_estimate.py) from `{args.command}`, at commit {args.commit}, on '
+        f'Written by `make noise` (benches/noise_estimate.py) from `{args.command}`, at commit {args.commit}, on '
         f'{datetime.date.today().isoformat()}. Edit the script or the bench, not this file.',
         '',
         'This is an estimate from .noise, not a simulation of noise in the running circuit: ngspice has no '
@@ -450,7 +450,7 @@ noise of the injection source beyond its 50 ohm are not counted.
 
 **Runs.** The record simulated Magic's extraction of ilo_pair with its fingers joined (the run's
 cells.spice) and every other block as its schematic; signoff's table labels each row 'on the schematic'
-for that reason. scripts/noise_estimate.py checks that each device's share sums to the total that ngspice
+for that reason. benches/noise_estimate.py checks that each device's share sums to the total that ngspice
 printed. Its tests check the phase-noise formula against a noisy oscillator integrated in time, the pair's
 factor against the current-limited result F = 1 + gamma, and the tail's factor against a switched tone."""
 

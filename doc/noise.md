@@ -1,6 +1,6 @@
 # Noise estimate
 
-Written by `make noise` (scripts/noise_estimate.py) from `signoff sim records/noise.toml noise pd --corner tt --samples 0 -j 2 --out build/records/noise`, at commit ee20133, on 2026-12-23. Edit the script or the bench, not this file.
+Written by `make noise` (benches/noise_estimate.py) from `signoff sim records/noise.toml noise pd --corner tt --samples 0 -j 2 --out build/records/noise`, at commit ee20133, on 2026-12-23. Edit the script or the bench, not this file.
 
 This is an estimate from .noise, not a simulation of noise in the running circuit: ngspice has no periodic noise analysis and its devices make no noise in a transient. Every density below comes from .noise at a DC operating point, or from a transient without noise, and the formulas and assumptions that turn it into the noise of the locked pair are given with it.
 
@@ -79,7 +79,7 @@ noise of the injection source beyond its 50 ohm are not counted.
 
 **Runs.** The record simulated Magic's extraction of ilo_pair with its fingers joined (the run's
 cells.spice) and every other block as its schematic; signoff's table labels each row 'on the schematic'
-for that reason. scripts/noise_estimate.py checks that each device's share sums to the total that ngspice
+for that reason. benches/noise_estimate.py checks that each device's share sums to the total that ngspice
 printed. Its tests check the phase-noise formula against a noisy oscillator integrated in time, the pair's
 factor against the current-limited result F = 1 + gamma, and the tail's factor against a switched tone.
 

@@ -108,7 +108,7 @@ so DONE now rises 262 ns after release.
 | HALF_SETTLE | 4 | 2 |
 
 `make settle-plot` runs the search at slow with 5 fF and plots the comparator's input and the code
-(`doc/search_settling.png`, made by `scripts/plot_settling.py`), with the input and its drift over the last clock
+(`doc/search_settling.png`, made by `benches/plot_settling.py`), with the input and its drift over the last clock
 cycle before each strobe:
 
 | Trial | Mode | Code | Input (mV) | Drift over the last 5 ns (mV) |
