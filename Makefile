@@ -226,7 +226,7 @@ LINEARITY_CMD = signoff sim records/linearity.toml model --samples 0 -j $(MODEL_
   --out $(RECORD_RUNS)/linearity $(RECORD_OPTIONS)
 LINEARITY_DOC = linearity.md
 LINEARITY_TITLE = The model at every corner: agreement, lock range and linearity
-LINEARITY_NOTE = The model bench (scripts/model_bench.py) at every corner (records/linearity.toml): its \
+LINEARITY_NOTE = The model bench (model/model_bench.py) at every corner (records/linearity.toml): its \
   block runs on the extracted pair, the Adler model fitted to them, the model against the transistors over \
   -500 to +500 aF, and the model alone over the detector's whole sense lock range with the tone at the \
   detector's free-running frequency (phase_edge_* at 98 % of the way to each edge). linear_half_span_af is \
@@ -241,7 +241,7 @@ TONE_SCAN_CMD = signoff sim records/tone_scan.toml tone_scan --samples 0 -j $(MO
 TONE_SCAN_DOC = tone_scan.md
 TONE_SCAN_TITLE = Tone scan on the model
 TONE_SCAN_NOTE = The Adler pair model with the parameters of the model bench's block runs at each corner \
-  (records/tone_scan.toml, scripts/tone_scan.py). From 300 MHz below the detector's free-running frequency \
+  (records/tone_scan.toml, model/tone_scan.py). From 300 MHz below the detector's free-running frequency \
   the tone steps up by 10 MHz, and each tone gets a fresh search (reset, then the whole search, as \
   rtl/sar_trim.sv sequences it). VPH is DC when its swing over 400 ns, from 100 ns after DONE, stays below \
   5 % of the multiplier gain in volts per radian, and beats otherwise. The span of tones with VPH DC ends \
@@ -257,7 +257,7 @@ DRAWS_CMD = signoff sim records/residual_draws.toml residual_draws --samples 0 -
 DRAWS_DOC = residual_draws.md
 DRAWS_TITLE = Residual over mismatch draws on the model
 DRAWS_NOTE = The Adler pair model with the parameters of the model bench's block runs at tt and cold \
-  (records/residual_draws.toml, scripts/residual_draws.py), 200 draws with numpy's default_rng and seed \
+  (records/residual_draws.toml, model/residual_draws.py), 200 draws with numpy's default_rng and seed \
   20261223, the same draws at both corners, each searched once with the tone at the detector's free-running \
   frequency. Each draw holds a multiplier output offset (sigma 0.655 mV, from the README's multiplier offset \
   row, -2.09 to +1.84 mV at 3 sigma), a comparator input offset (sigma 0.787 mV, from its row, 2.36 mV at 3 \

@@ -308,7 +308,7 @@ the drawn core.
      - The sense bench takes K across its +500 aF step 10 ns after the prefix, while the bias settles and
        the code moves: 19.5 kHz/aF with a 70 ns prefix, 18.1 with 120 ns, against 19.0 in steady state on
        the pair alone. A model fitted to either misses its 1 deg.
-     - The model bench (``scripts/model_bench.py``) takes K from two free-running runs at code 32 (the
+     - The model bench (``model/model_bench.py``) takes K from two free-running runs at code 32 (the
        detector at 0 and +500 aF, the reference far off at code 0) and f_L from the locked phase slope at
        the centre; every run shares one start and changes one thing. The sense bench's K is not used.
      - ``model_agreement`` at tt in CI (0.69 deg, model bench run of this change); every corner in

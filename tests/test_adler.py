@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import adler  # noqa: E402
 
 BASE = dict(f_tone=8.1e9, f0_det=8.1e9, f0_ref=8.1e9, k_hz_per_af=20e3, fl_det=30e6, fl_ref=40e6,

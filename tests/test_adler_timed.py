@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 sys.path.insert(0, os.path.dirname(__file__))
 import adler  # noqa: E402
 # The model's own test's parameters and compiled model, shared

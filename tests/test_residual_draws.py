@@ -1,4 +1,4 @@
-"""Residual over mismatch draws on the Adler pair model (scripts/residual_draws.py)"""
+"""Residual over mismatch draws on the Adler pair model (model/residual_draws.py)"""
 
 import json
 import math
@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import adler  # noqa: E402
 import residual_draws  # noqa: E402
 import search_model  # noqa: E402
@@ -103,7 +103,7 @@ def test_command_fails_on_garbled_parameters(tmp_path):
     raw["f_lsb_hz"] = None
     path = tmp_path / "params.json"
     path.write_text(json.dumps(raw))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "residual_draws.py"), "--params", str(path),
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "residual_draws.py"), "--params", str(path),
                              "--folder", str(tmp_path / "run")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "f_lsb_hz" in result.stderr

@@ -1,4 +1,4 @@
-"""Trim search on the Adler pair model (scripts/search_model.py)"""
+"""Trim search on the Adler pair model (model/search_model.py)"""
 
 import copy
 import json
@@ -12,7 +12,7 @@ import types
 import pytest
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import adler  # noqa: E402
 import search_model  # noqa: E402
 
@@ -258,14 +258,14 @@ def test_model_bench_is_asked_for_the_run_folder(monkeypatch, tmp_path):
 def test_command_fails_on_garbled_parameters(tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(garble("fl_ref", None)))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "search_model.py"), "--params", str(path),
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "search_model.py"), "--params", str(path),
                              "--folder", str(tmp_path / "run")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "fl_ref" in result.stderr
 
 
 def test_command_prints_the_setting(tmp_path):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "search_model.py"), "--params", CASE,
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "search_model.py"), "--params", CASE,
                              "--folder", str(tmp_path)], capture_output=True, text=True, env=dict(os.environ,
                                                                                                   SIGNOFF_CORNER=""))
     assert result.returncode == 0, result.stderr

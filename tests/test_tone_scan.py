@@ -1,4 +1,4 @@
-"""Tone scan on the Adler pair model (scripts/tone_scan.py)"""
+"""Tone scan on the Adler pair model (model/tone_scan.py)"""
 
 import json
 import os
@@ -8,7 +8,7 @@ import sys
 import pytest
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import adler  # noqa: E402
 import search_model  # noqa: E402
 import tone_scan  # noqa: E402
@@ -92,7 +92,7 @@ def test_command_fails_on_garbled_parameters(tmp_path):
     raw["params"]["fl_det"] = "thirty"
     path = tmp_path / "params.json"
     path.write_text(json.dumps(raw))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "tone_scan.py"), "--params", str(path),
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "tone_scan.py"), "--params", str(path),
                              "--folder", str(tmp_path / "run")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "fl_det" in result.stderr
@@ -101,7 +101,7 @@ def test_command_fails_on_garbled_parameters(tmp_path):
 @pytest.mark.parametrize("environment, option", [({}, ["--baseline-af", "-100"]),
                                                  ({}, ["--baseline-af", "20000"])])
 def test_command_fails_on_a_bad_baseline(tmp_path, environment, option):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "tone_scan.py"), "--params", CASE,
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "tone_scan.py"), "--params", CASE,
                              "--folder", str(tmp_path / "run")] + option, capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_CORNER="tt", **environment))
     assert result.returncode != 0

@@ -3,7 +3,7 @@
 
 // Releases RST_N half a clock period before a rising edge, then prints the logic's outputs after
 // each edge (at the falling edge) with trim_plant as its comparator. +null, +acq and +sense give
-// the plant's null and offsets in hundredths of an LSB. A test case for scripts/search_model.py's
+// the plant's null and offsets in hundredths of an LSB. A test case for model/search_model.py's
 // copy of the sequence (tests/test_search_model.py).
 module sar_trim_trace_tb;
 

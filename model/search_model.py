@@ -205,7 +205,7 @@ def corner_parameters(path=None):
         try:
             import model_bench
         except ImportError as error:
-            raise SearchError(f"the model bench (scripts/model_bench.py) can't be imported: {error}")
+            raise SearchError(f"the model bench (model/model_bench.py) can't be imported: {error}")
         print(f"block runs for the model's parameters in {folder}", flush=True)
         data = check_parameters(model_bench.fit_parameters(folder))
     corner = os.environ.get("SIGNOFF_CORNER")

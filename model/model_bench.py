@@ -64,7 +64,7 @@ FREE_CODE = 40
 PD_AMP = 0.275
 PD_LAG_DEG = 10.0
 
-PAIR = """* WAKELOCK-CAPTRIM model block run {name} (written by scripts/model_bench.py)
+PAIR = """* WAKELOCK-CAPTRIM model block run {name} (written by model/model_bench.py)
 .include {header}
 .include {netlist}
 .include {root}/netlist/ind_diff.spice
@@ -170,7 +170,7 @@ alter vinjqp sin = [ 0 $&vinj $&fnew $&tdel 0 90 ]
 alter vinjqn sin = [ 0 $&vinj $&fnew $&tdel 0 270 ]
 let finj = fnew"""
 
-PD = """* WAKELOCK-CAPTRIM model block run pd: the multiplier alone (written by scripts/model_bench.py)
+PD = """* WAKELOCK-CAPTRIM model block run pd: the multiplier alone (written by model/model_bench.py)
 .include {header}
 .include {netlist}
 .param fosc=8.1e9

@@ -129,7 +129,7 @@ def run_ngspice(deck, folder):
 def deck_head(osdi, params, pwl, initial, stop, tstep):
     """A model deck's lines up to its transient: the card, each input's PWL, the instance, its
     initial phases and VPH, and a transient of stop seconds at tstep from them (uic)."""
-    lines = ["* Adler pair model run (written by scripts/adler.py)", model_card("adler", params)]
+    lines = ["* Adler pair model run (written by model/adler.py)", model_card("adler", params)]
     for name in INPUTS:
         points = " ".join(f"{t:.9g} {v:.9g}" for t, v in pwl[name])
         lines.append(f"V{name} {name} 0 PWL({points})")

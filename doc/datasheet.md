@@ -159,7 +159,7 @@ acquisition). Outputs: `phd`, `phr` (each oscillator's lag behind its tone, rad)
 and `vph` (V). Each phase obeys d(phi)/dt = 2 pi (f_tone - f_free) - 2 pi f_L sin(phi); VPH follows
 Kpd sin(res) through the output's time constant. It is continuous-time only.
 
-The model bench (`scripts/model_bench.py`, bench `model` of `signoff/captrim.toml`) fits it at the run's corner
+The model bench (`model/model_bench.py`, bench `model` of `signoff/captrim.toml`) fits it at the run's corner
 from steady-state transistor runs at code 32, side by side: K from the detector free-running at 0 and +500 aF
 beside the reference running at code 0, about 200 MHz away; f_L from the locked phase slope at the centre (the tone stepped +-3 MHz); Kpd and
 the output's time constant from the multiplier with its loads alone. It then compares the model with the

@@ -2,7 +2,7 @@
 
 Written by `make linearity` (scripts/record_doc.py) from `signoff sim records/linearity.toml model --samples 0 -j 2 --out build/records/linearity`, at commit b1ebab6, on 2026-12-23. signoff sim exited 0: every row that gates was met. A stretch row is printed and gates nothing. The table is signoff's own (spec/table.md of the run), copied.
 
-The model bench (scripts/model_bench.py) at every corner (records/linearity.toml): its block runs on the extracted pair, the Adler model fitted to them, the model against the transistors over -500 to +500 aF, and the model alone over the detector's whole sense lock range with the tone at the detector's free-running frequency (phase_edge_* at 98 % of the way to each edge). linear_half_span_af is the half-span about the centre within which the phase stays within 1 deg of the centre's straight line.
+The model bench (model/model_bench.py) at every corner (records/linearity.toml): its block runs on the extracted pair, the Adler model fitted to them, the model against the transistors over -500 to +500 aF, and the model alone over the detector's whole sense lock range with the tone at the detector's free-running frequency (phase_edge_* at 98 % of the way to each edge). linear_half_span_af is the half-span about the centre within which the phase stays within 1 deg of the centre's straight line.
 
 ## signoff's table
 

@@ -2,7 +2,7 @@
 
 Written by `make residual-draws` (scripts/record_doc.py) from `signoff sim records/residual_draws.toml residual_draws --samples 0 -j 2 --out build/records/residual-draws`, at commit 34c38b7, on 2026-12-23. signoff sim exited 0: every row that gates was met. A stretch row is printed and gates nothing. The table is signoff's own (spec/table.md of the run), copied.
 
-The Adler pair model with the parameters of the model bench's block runs at tt and cold (records/residual_draws.toml, scripts/residual_draws.py), 200 draws with numpy's default_rng and seed 20261223, the same draws at both corners, each searched once with the tone at the detector's free-running frequency. Each draw holds a multiplier output offset (sigma 0.655 mV, from the README's multiplier offset row, -2.09 to +1.84 mV at 3 sigma), a comparator input offset (sigma 0.787 mV, from its row, 2.36 mV at 3 sigma), a free-running offset between the tanks from the devices (sigma 500 ppm, offset_before_trim of the 16 samples at slow and fast in doc/mismatch_corners.md) and from the inductors (1 % of L taken as 3 sigma, an assumption), and a step error for each bank cell (the plan's 0.09 LSB sigma at the 31 to 32 step, units drawn one by one, an assumption, since no bank run under mismatch exists). Cold uses the same sigmas. The low and high figures are the residual's mean less and plus 3 sigma over the draws that lock.
+The Adler pair model with the parameters of the model bench's block runs at tt and cold (records/residual_draws.toml, model/residual_draws.py), 200 draws with numpy's default_rng and seed 20261223, the same draws at both corners, each searched once with the tone at the detector's free-running frequency. Each draw holds a multiplier output offset (sigma 0.655 mV, from the README's multiplier offset row, -2.09 to +1.84 mV at 3 sigma), a comparator input offset (sigma 0.787 mV, from its row, 2.36 mV at 3 sigma), a free-running offset between the tanks from the devices (sigma 500 ppm, offset_before_trim of the 16 samples at slow and fast in doc/mismatch_corners.md) and from the inductors (1 % of L taken as 3 sigma, an assumption), and a step error for each bank cell (the plan's 0.09 LSB sigma at the 31 to 32 step, units drawn one by one, an assumption, since no bank run under mismatch exists). Cold uses the same sigmas. The low and high figures are the residual's mean less and plus 3 sigma over the draws that lock.
 
 ## signoff's table
 

@@ -172,7 +172,7 @@ corners 257 s, its layout fault 7 s) runs beside it.
 
 ## Model bench
 
-The model bench (`scripts/model_bench.py`) runs eleven pair runs of 95 ns and the multiplier's run side by side,
+The model bench (`model/model_bench.py`) runs eleven pair runs of 95 ns and the multiplier's run side by side,
 one thread each. One pair run (cap_p250 at tt) took 250 CPU seconds alone with trrandom kicks, whose 10 ps
 breakpoints held the average step to 2 ps, and 120 CPU seconds with the kicks a seeded PWL ending at 20 ns
 (`/usr/bin/time -v ngspice -b run.sp` on the bench's deck, alone on 8 cores). The whole bench at tt then took

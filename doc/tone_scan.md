@@ -2,7 +2,7 @@
 
 Written by `make tone-scan` (scripts/record_doc.py) from `signoff sim records/tone_scan.toml tone_scan --samples 0 -j 2 --out build/records/tone-scan`, at commit b1ebab6, on 2026-12-23. signoff sim exited 0: every row that gates was met. A stretch row is printed and gates nothing. The table is signoff's own (spec/table.md of the run), copied.
 
-The Adler pair model with the parameters of the model bench's block runs at each corner (records/tone_scan.toml, scripts/tone_scan.py). From 300 MHz below the detector's free-running frequency the tone steps up by 10 MHz, and each tone gets a fresh search (reset, then the whole search, as rtl/sar_trim.sv sequences it). VPH is DC when its swing over 400 ns, from 100 ns after DONE, stays below 5 % of the multiplier gain in volts per radian, and beats otherwise. The span of tones with VPH DC ends at the first beating tone above it, and both its edges are halved down to 0.25 MHz. The tone is then set at the span's centre and searched again. Tones are given from the detector's free-running frequency with its sensing baseline, 0 and 5 fF from one fit (figures _0ff and _5ff), the 5 fF as a 5000 aF change at the fitted K.
+The Adler pair model with the parameters of the model bench's block runs at each corner (records/tone_scan.toml, model/tone_scan.py). From 300 MHz below the detector's free-running frequency the tone steps up by 10 MHz, and each tone gets a fresh search (reset, then the whole search, as rtl/sar_trim.sv sequences it). VPH is DC when its swing over 400 ns, from 100 ns after DONE, stays below 5 % of the multiplier gain in volts per radian, and beats otherwise. The span of tones with VPH DC ends at the first beating tone above it, and both its edges are halved down to 0.25 MHz. The tone is then set at the span's centre and searched again. Tones are given from the detector's free-running frequency with its sensing baseline, 0 and 5 fF from one fit (figures _0ff and _5ff), the 5 fF as a 5000 aF change at the fitted K.
 
 ## signoff's table
 
