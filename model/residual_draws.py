@@ -1,6 +1,5 @@
 """Residual over mismatch draws on the Adler pair model"""
 
-import argparse
 import math
 import os
 import sys
@@ -8,7 +7,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import adler  # noqa: E402
+import search_command  # noqa: E402
 import search_model  # noqa: E402
 
 DRAWS = 200
@@ -80,15 +79,11 @@ def run_draws(search, data, count=DRAWS, seed=SEED, report=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Residual after the search over mismatch draws, on the model")
-    parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
+    parser = search_command.arguments("Residual after the search over mismatch draws, on the model", "residual_draws")
     parser.add_argument("--draws", type=int, default=DRAWS)
     parser.add_argument("--seed", type=int, default=SEED)
-    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/residual_draws)")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "residual_draws")
-    data = search_model.corner_parameters(args.params)
-    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+    folder, data, osdi = search_command.prepare(args, "residual_draws", search_model.corner_parameters)
 
     # Set the tone at the detector's free-running frequency, where the tone scan centres it
     dtone = (data["params"]["f0_det"] - data["params"]["f_tone"]) / 1e6
@@ -116,8 +111,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (DrawError, search_model.SearchError, adler.ModelError) as error:
-        print(f"residual_draws: {error}", file=sys.stderr)
-        sys.exit(1)
+    search_command.run(main, "residual_draws", (DrawError, search_model.SearchError))

@@ -1,6 +1,5 @@
 """Trim search on the Adler pair model"""
 
-import argparse
 import json
 import math
 import numbers
@@ -9,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adler  # noqa: E402
+import search_command  # noqa: E402
 
 # Search clock and the RTL's wait counts (rtl/sar_trim.sv parameters)
 PERIOD = 5e-9
@@ -291,16 +291,12 @@ def print_result(result, prefix=""):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="One trim search on the Adler pair model")
-    parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
+    parser = search_command.arguments("One trim search on the Adler pair model", "search_model")
     parser.add_argument("--dtone", type=float, default=0.0, help="tone offset from the fitted tone, MHz")
     parser.add_argument("--dcs", type=float, default=0.0, help="sensing capacitance change, aF")
     parser.add_argument("--offset-mv", type=float, default=0.0, help="comparator input offset, mV")
-    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/search_model)")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "search_model")
-    data = corner_parameters(args.params)
-    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+    folder, data, osdi = search_command.prepare(args, "search_model", corner_parameters)
     result = search(osdi, data, os.path.join(folder, "run"), dtone=args.dtone, dcs=args.dcs,
                     cmp_offset=args.offset_mv * 1e-3)
     for trial in result.trials:
@@ -311,8 +307,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SearchError, adler.ModelError) as error:
-        print(f"search_model: {error}", file=sys.stderr)
-        sys.exit(1)
+    search_command.run(main, "search_model", (SearchError,))

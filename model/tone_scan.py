@@ -1,11 +1,10 @@
 """Tone scan on the Adler pair model"""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import adler  # noqa: E402
+import search_command  # noqa: E402
 import search_model  # noqa: E402
 
 # Tone against the detector's free-running frequency, MHz: start, step, last tone tried, edge resolution
@@ -112,13 +111,10 @@ def scan_baseline(data, osdi, folder, baseline, tag=""):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tone scan from a far tone on the Adler pair model")
-    parser.add_argument("--params", help="model parameters (JSON); default: the model bench's block runs")
+    parser = search_command.arguments("Tone scan from a far tone on the Adler pair model", "tone_scan")
     parser.add_argument("--baseline-af", type=float, default=None,
                         help="one sensing baseline, aF (default: 0 and 5 fF, each figure named _0ff or _5ff)")
-    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR or build/tone_scan)")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "tone_scan")
     if args.baseline_af is None:
         # Both baselines of the specification from one fit: the block runs are the costly part
         baselines = [(value, f"_{value / 1000:.0f}ff") for value in BASELINES_AF]
@@ -127,16 +123,11 @@ def main(argv=None):
     for baseline, _ in baselines:
         if not 0 <= baseline <= 10000:
             raise ScanError(f"baseline {baseline} aF is not between 0 and 10 fF")
-    data = search_model.corner_parameters(args.params)
-    osdi = adler.compile_model(os.path.join(folder, "osdi"))
+    folder, data, osdi = search_command.prepare(args, "tone_scan", search_model.corner_parameters)
     for baseline, tag in baselines:
         scan_baseline(data, osdi, folder, baseline, tag)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ScanError, search_model.SearchError, adler.ModelError) as error:
-        print(f"tone_scan: {error}", file=sys.stderr)
-        sys.exit(1)
+    search_command.run(main, "tone_scan", (ScanError, search_model.SearchError))
