@@ -7,10 +7,10 @@ doc/datasheet.md. It copies figures; it judges none (the status is signoff's, in
     python3 scripts/datasheet_table.py doc/datasheet.md --run "NAME" VALUES.csv [VALUES.csv ...]
 """
 
-import argparse
 import csv
 import math
-import sys
+
+import doc_command
 
 CORNERS = ("tt", "slow", "cold", "fast")
 BEGIN = "<!-- specification table: written by scripts/datasheet_table.py -->"
@@ -145,8 +145,7 @@ def write(doc, lines, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("doc")
+    parser = doc_command.arguments(__doc__)
     parser.add_argument("--run", required=True, help="the run the values come from, named in the doc")
     parser.add_argument("values", nargs="+")
     args = parser.parse_args(argv)
@@ -155,8 +154,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except TableError as error:
-        print(f"datasheet_table: {error}", file=sys.stderr)
-        sys.exit(1)
+    doc_command.run(main, "datasheet_table", TableError)

@@ -12,11 +12,11 @@ exit is a run that did not finish (2: the configuration or a row can't be run). 
 fails leaves its rows 'not measured' in the table. So the doc is written on exit 0 or 1 with a
 whole table and no row 'not measured'; otherwise nothing is written and the script exits 1.
 """
-import argparse
 import csv
 import datetime
 import os
-import sys
+
+import doc_command
 
 HEADER = ['Row', 'Limit', 'Worst', 'Unit', 'Where', 'Least', 'Greatest', 'Status']
 VALUES = ['row', 'where', 'value', 'unit']
@@ -117,8 +117,7 @@ def write_doc(path, a, table_lines, values):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
-    ap.add_argument('doc')
+    ap = doc_command.arguments(__doc__)
     ap.add_argument('--runs', required=True, help='the --out folder of signoff sim')
     ap.add_argument('--exit', type=int, required=True, help="signoff sim's exit status")
     ap.add_argument('--command', required=True)
@@ -142,8 +141,4 @@ def main(argv=None):
 
 
 if __name__ == '__main__':
-    try:
-        sys.exit(main())
-    except RecordError as e:
-        print(f'record_doc: {e}; the doc is left as it was', file=sys.stderr)
-        sys.exit(1)
+    doc_command.run(main, 'record_doc', RecordError, '; the doc is left as it was')
