@@ -168,7 +168,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group; their waveform measurement, post scripts, the search's settling plot and the noise estimate |
 | model/ | The Verilog-A Adler pair model (`ilo_pair.va`, OpenVAF), its equations and fit, the model bench, and the model's search, tone scan and draws |
-| scripts/ | The datasheet's plots and table, and the writer that copies a record's table into its doc |
+| scripts/ | The datasheet's plots and table, the benches' run costs, and the writer that copies a record's table into its doc |
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
 | tests/ | Tests of the measurement, floorplan, trim post, finger-joiner and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
