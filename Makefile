@@ -40,7 +40,8 @@ build/layout/ilo_pair.gds: layout/ilo_pair.py build/layout/osc_core.gds build/la
 	klayout -zz -r layout/ilo_pair.py -rd out=$@
 
 # The netlist every bench simulates: Magic's extraction (capacitance only, by signoff extract,
-# which matches it with the schematic first) with each device's fingers joined (layout/merge_fingers.py).
+# which matches it with the schematic first) with each device's fingers joined, parallel MIM units joined and
+# couplings under 3 % of a net moved to ground (layout/merge_fingers.py).
 # signoff extract reads the configuration's own extracted netlist where one is named, so Magic's comes
 # from a copy of signoff/ilo_pair.toml without that key
 build/extracted/ilo_pair.spice: $(LAYOUT) build/lvs/ilo_pair.spice signoff/ilo_pair.toml
@@ -67,9 +68,21 @@ build/lvs/%.spice: build/xschem/%.spice
 build/lvs/ilo_pair.spice: netlist/ilo_pair.spice build/lvs/osc_core.spice build/lvs/cap_bank.spice
 	cat $^ > $@
 
-# Whole-circuit search at the typical corner
+# One whole-circuit search at tt with 5 fF, no mismatch samples: its figures and a plot
+SIM_RUN := build/sim
+SIM_MINUTES := 10
+SIM_FOLDER := $(SIM_RUN)/spec/search/tt_csb_5e-15
 sim: all
-	signoff sim signoff/captrim.toml search --corner tt
+	@echo "make sim: one whole-circuit search at tt with 5 fF on the extracted core, one ngspice thread;"
+	@echo "it takes about $(SIM_MINUTES) minutes on one core (doc/run_times.md); log in $(SIM_RUN).log"
+	@rm -rf $(SIM_RUN); mkdir -p $(SIM_RUN)
+	@signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=5e-15 --out $(SIM_RUN) \
+	  > $(SIM_RUN).log 2>&1; code=$$?; \
+	test -f $(SIM_FOLDER)/post.log || { echo "make sim: the search wrote no figures (exit $$code)"; exit 1; }; \
+	grep -E '^(residual_deg|code|sens_deg_per_af|vout_uv_per_af|idd_ma) = ' $(SIM_FOLDER)/post.log \
+	  || { echo "make sim: figures missing from $(SIM_FOLDER)/post.log"; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py search $(SIM_FOLDER) build/sim_search.png \
+	  --commit "$$(git rev-parse --short HEAD)"
 
 # Project's own tests
 test:

@@ -106,29 +106,42 @@ def read_mims(lines, cell='ilo_pair'):
     return mims
 
 
+def units(w, l, unit, tolerance=1e-3):
+    """How many MIM units of size unit (w, l in um) one MIM of w x l stands for: 1 for the unit
+    itself, n for n units joined with their total area and half-perimeter kept
+    (layout/merge_fingers.py), 0 for any other size."""
+    uw, ul = unit
+    n = round(w * l / (uw * ul))
+    if n < 1:
+        return 0
+    if abs(w * l - n * uw * ul) > tolerance * n * uw * ul or abs(w + l - n * (uw + ul)) > tolerance * n * (uw + ul):
+        return 0
+    return n
+
+
 def switch_nodes(mims, tanks):
     """Each bank block's switch nodes, found by what hangs on them (the extraction keeps few
     of the schematic's inner names): a node under the tank's Cu's, its count of Cu's and the
     size of its Cx (VSS on top) give its bit. Returns {bit: [nodes]}; a node whose Cx are of
-    more than one size or match no bit, or a bit with the wrong count of nodes, fails."""
+    more than one bit's size or match no bit, or a bit with the wrong count of nodes, fails."""
     cu = tuple(gen_cap_bank.CU)
     count, cx = {}, {}
     for top, bottom, w, l in mims:
-        if top in tanks and abs(w - cu[0]) < 1e-3 and abs(l - cu[1]) < 1e-3:
-            count[bottom] = count.get(bottom, 0) + 1
+        if top in tanks and units(w, l, cu):
+            count[bottom] = count.get(bottom, 0) + units(w, l, cu)
         elif top == 'VSS':
-            cx.setdefault(bottom, set()).add((round(w, 3), round(l, 3)))
+            found = [b for b, size in gen_cap_bank.CX.items() if units(w, l, size)]
+            cx.setdefault(bottom, set()).add(found[0] if len(found) == 1 else f'{w:g} x {l:g} um')
     bits = {}
     for node, n in count.items():
         if node not in cx:
             raise ValueError(f'switch node {node} has no Cx')
         if len(cx[node]) != 1:
             raise ValueError(f'switch node {node} has Cx of {len(cx[node])} sizes')
-        (w, l), = cx[node]
-        found = [b for b, (bw, bl) in gen_cap_bank.CX.items() if abs(bw - w) < 1e-3 and abs(bl - l) < 1e-3]
-        if len(found) != 1:
-            raise ValueError(f'switch node {node}: Cx {w:g} x {l:g} um is no bit\'s')
-        bits.setdefault(found[0], []).append(node)
+        bit, = cx[node]
+        if bit not in gen_cap_bank.CX:
+            raise ValueError(f'switch node {node}: Cx {bit} is no bit\'s')
+        bits.setdefault(bit, []).append(node)
     for bit, n in gen_cap_bank.CX.items():
         want = 4 if bit in ('0', 'H', 'Q') else 8
         got = len(bits.get(bit, []))

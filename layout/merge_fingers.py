@@ -14,12 +14,24 @@ count, the PSP model reads the extracted junctions per finger again and gives 31
 less drain capacitance. Every other line (capacitors, resistors, MIMs) is copied as it is,
 so the wire Magic extracted is all there.
 
+Two reductions follow, each keeping every net's capacitance. Identical MIM units in parallel
+between the same two nets (a bank bit's 16 units) become one MIM whose width and length keep
+the units' total area and perimeter, so the kit's area and fringe terms give the same
+capacitance and its mismatch draw scales with the total area as the units' sum does. A
+coupling capacitor smaller than COUPLING_SHARE of the wire capacitance of either net it joins
+moves to ground on both nets; couplings that touch a tank are kept whatever their size.
+
     python3 layout/merge_fingers.py IN.spice OUT.spice
 """
+import collections
+import math
 import re
 import sys
 
 MOS = ('sg13_lv_nmos', 'sg13_lv_pmos')
+MIM = 'cap_cmim'
+COUPLING_SHARE = 0.03
+TANKS = ('TDP', 'TDN', 'TRP', 'TRN')
 UNIT = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
 
 
@@ -92,6 +104,67 @@ def merge(lines):
     return text
 
 
+def merge_mims(lines):
+    """The lines with each group of identical MIM units between the same two nets as one MIM."""
+    out, groups = [], {}
+    for line in lines:
+        words = line.split()
+        if len(words) != 6 or words[3] != MIM or words[0][0] not in 'Xx':
+            out.append(line)
+            continue
+        params = dict(word.split('=', 1) for word in words[4:])
+        key = (words[1], words[2], params['w'], params['l'])
+        if key not in groups:
+            groups[key] = [words[0], 0]
+            out.append(key)
+        groups[key][1] += 1
+    text = []
+    for item in out:
+        if not isinstance(item, tuple):
+            text.append(item)
+            continue
+        name, count = groups[item]
+        width, length = number(item[2]), number(item[3])
+        if count == 1:
+            text.append(f'{name} {item[0]} {item[1]} {MIM} l={item[3]} w={item[2]}')
+            continue
+        # Sides with the units' total area and half-perimeter
+        area, half = count * width * length, count * (width + length)
+        short = (half - math.sqrt(half * half - 4 * area)) / 2
+        text.append(f'{name} {item[0]} {item[1]} {MIM} l={fmt(short, "m")} w={fmt(area / short, "m")}')
+    return text
+
+
+def ground_couplings(lines, share=COUPLING_SHARE):
+    """The lines with small couplings moved to ground on both nets, ground being the subcircuit's VSS."""
+    wire = collections.Counter()
+    caps = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 4 and words[0][0] in 'Cc':
+            value = number(words[3])
+            wire[words[1]] += value
+            wire[words[2]] += value
+            caps.append((index, words[1], words[2], value))
+    moved = collections.Counter()
+    drop = set()
+    for index, first, second, value in caps:
+        if 'VSS' in (first, second) or first in TANKS or second in TANKS:
+            continue
+        if value < share * min(wire[first], wire[second]):
+            moved[first] += value
+            moved[second] += value
+            drop.add(index)
+    text = []
+    for index, line in enumerate(lines):
+        if index in drop:
+            continue
+        if line.startswith('.ends'):
+            text.extend(f'Cg{number_} {net} VSS {value:.5g}' for number_, (net, value) in enumerate(sorted(moved.items())))
+        text.append(line)
+    return text, len(drop)
+
+
 def main(argv):
     if len(argv) != 3:
         sys.stderr.write('usage: merge_fingers.py IN.spice OUT.spice\n')
@@ -102,13 +175,19 @@ def main(argv):
         sys.stderr.write(f'{argv[1]}: no subcircuit\n')
         return 1
     text = merge(lines)
+    mims_before = sum(1 for line in text if MIM in line.split()[3:4])
+    text = merge_mims(text)
+    mims_after = sum(1 for line in text if MIM in line.split()[3:4])
+    text, grounded = ground_couplings(text)
     before = sum(1 for line in lines if parse_mos(line.split()) if line[:1] in 'Xx')
     after = sum(1 for line in text if parse_mos(line.split()) if line[:1] in 'Xx')
     with open(argv[2], 'w') as fh:
         fh.write(f'* {argv[2]}: written by layout/merge_fingers.py from {argv[1]}, '
-                 f'{before} fingers joined into {after} devices\n')
+                 f'{before} fingers joined into {after} devices, {mims_before} MIM units into {mims_after}, '
+                 f'{grounded} couplings under {COUPLING_SHARE:.0%} of a net moved to ground\n')
         fh.write('\n'.join(text) + '\n')
-    print(f'merge_fingers: {before} MOS fingers into {after} devices')
+    print(f'merge_fingers: {before} MOS fingers into {after} devices, {mims_before} MIM units into {mims_after}, '
+          f'{grounded} couplings moved to ground')
     return 0
 
 

@@ -282,6 +282,10 @@ def plot_search(folder, out, commit):
     upper.legend(loc="lower left", fontsize=7)
     lower.step(ns, setting, where="post", lw=1.0, color="tab:green")
     lower.set_ylabel("trim setting (LSB)")
+    done = lower.twinx()
+    done.plot(ns, waves["v(done)"], lw=0.8, color="tab:red")
+    done.set_ylabel("DONE (V)", color="tab:red")
+    done.set_ylim(-0.1 * vdd, 3.0 * vdd)
     lower.set_xlabel("time (ns); dashed: tone on, at the end of the free-running prefix; dotted: DONE")
     text = f"DONE at {t_done * 1e9:.1f} ns, setting held {held:.2f} LSB, "
     text += "residual not in the run folder" if residual is None else f"residual {residual:.3f} deg"

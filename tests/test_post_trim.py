@@ -118,3 +118,31 @@ def test_switch_node_with_a_strange_cx_or_missing_fails():
     short = [m for m in synthetic_mims() if m[1] != 'XBR_SP0']
     with pytest.raises(ValueError):
         post_trim.switch_nodes(short, ('TDP', 'TDN', 'TRP', 'TRN'))
+
+
+def test_units_of_joined_mims():
+    cu = tuple(post_trim.gen_cap_bank.CU)
+    assert post_trim.units(*cu, cu) == 1
+    assert post_trim.units(cu[1], cu[0], cu) == 1
+    # 16 units with their area and half-perimeter kept, as merge_fingers writes them
+    area, half = 16 * cu[0] * cu[1], 16 * (cu[0] + cu[1])
+    short = (half - (half * half - 4 * area) ** 0.5) / 2
+    assert post_trim.units(area / short, short, cu) == 16
+    # the same area as one square plate is no group of units
+    assert post_trim.units(area ** 0.5, area ** 0.5, cu) == 0
+    assert post_trim.units(cu[0] + 0.05, cu[1], cu) == 0
+
+
+def test_switch_nodes_found_in_joined_mims():
+    import merge_fingers
+    lines = [f'X{index} {top} {node} cap_cmim l={l}u w={w}u'
+             for index, (top, node, w, l) in enumerate(synthetic_mims())]
+    joined = []
+    for line in merge_fingers.merge_mims(lines):
+        words = line.split()
+        p = dict(word.split('=') for word in words[4:])
+        joined.append((words[1], words[2], post_trim.value(p['w']) * 1e6, post_trim.value(p['l']) * 1e6))
+    assert len(joined) < len(lines)
+    nodes = post_trim.switch_nodes(joined, ('TDP', 'TDN', 'TRP', 'TRN'))
+    assert sorted(nodes['5']) == sorted(f'XB{b}_S{s}5{h}' for b in 'RD' for s in 'PN' for h in 'AB')
+    assert len(nodes['0']) == 4 and len(nodes['H']) == 4 and len(nodes['Q']) == 4
