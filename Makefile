@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists layout layout-plot lvs-netlists sim test check clean step-compare step-gear step-trap cap-bank floorplan run-cost settle-plot mismatch-corners mismatch-spread tone-cases lock-range crossings
 
-all: netlists rtl layout
+all: netlists rtl layout build/kicks.inc
 
 # Netlist each leaf cell as a subcircuit
 netlists: $(NETLISTS)
@@ -19,6 +19,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Start-up kicks for the benches, seeded
+build/kicks.inc: benches/kicks.py
+	@mkdir -p build
+	$(PYTHON) benches/kicks.py $@
 
 # Drawn core: each block's KLayout script places the kit's PCells at the sizes of its xschem netlist,
 # and layout/ilo_pair.py places the blocks and wires the level above

@@ -1,7 +1,7 @@
 WAKELOCK-CAPTRIM trim range and acquisition shift, free-running pair
 .include $ROOT/netlist/ind_diff.spice
+.include $ROOT/build/kicks.inc
 
-.param inoise=2u
 .param tup=24n
 .param tset=4n
 .param tacq=12n
@@ -50,9 +50,9 @@ Rhalf shalf HALF 1k
 Rquarter squarter QUARTER 1k
 Racq sacq ACQ 1k
 
-* Start-up kicks, seeded
-Ikickd TDP TDN dc 0 trrandom(2 10p 0 {inoise})
-Ikickr TRP TRN dc 0 trrandom(2 10p 0 {inoise})
+* Start-up kicks, seeded, over the first 20 ns
+Xkickd TDP TDN kick20_detector
+Xkickr TRP TRN kick20_reference
 
 * Oscillator pair with its inductors and injection networks
 Xilo VDD 0 TDP TDN TRP TRN ACQ B0 B1 B2 B3 B4 B5 HALF QUARTER IBD IBR
@@ -73,7 +73,11 @@ Xir INJQ_P INJQ_N GRSP GRSN GRAP GRAN VBR 0 inj_net
 .control
 * meas echoes each result: only the figures below are printed
 save v(TDP) v(TDN) v(TRP) v(TRN)
-tran 1p $&tstop 0 2p
+* Trapezoidal at 4 ps, as the whole-circuit benches: the range is a ratio of frequencies, and
+* the step's frequency error, common to every code, moves it by 0.2 % against gear at 2 ps
+option method=trap
+option reltol=1e-3
+tran 1p $&tstop 0 4p
 let vref = v(TRP) - v(TRN)
 let vdet = v(TDP) - v(TDN)
 
