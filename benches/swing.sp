@@ -1,10 +1,10 @@
 WAKELOCK-CAPTRIM start-up from rest and tank swing
 .include $ROOT/netlist/ind_diff.spice
 .include $ROOT/netlist/captrim.spice
+.include $ROOT/build/kicks.inc
 
 .param tramp=5n
 .param tstop=100n
-.param inoise=2u
 
 * Supply ramp from rest, with its package
 Vsup vsup 0 PWL(0 0 {tramp} {vdd})
@@ -32,10 +32,10 @@ Racq ACQ 0 1k
 Rstrobe STROBE 0 1k
 Rrstn RST_N VDD 1k
 
-* Start-up kicks, seeded
+* Start-up kicks, seeded, over the first 60 ns: the start-up from rest at slow ends near 46 ns
 * 2 uA rms in 10 ps steps: the tank's and the pair's white noise, about 8 pA/rtHz up to 50 GHz.
-Ikickd CS_P CS_N dc 0 trrandom(2 10p 0 {inoise})
-Ikickr xdut.trp xdut.trn dc 0 trrandom(2 10p 0 {inoise})
+Xkickd CS_P CS_N kick60_detector
+Xkickr xdut.trp xdut.trn kick60_reference
 
 * Off-chip load
 Cphp VPH_P 0 2p
