@@ -231,3 +231,19 @@ window by 2 %, because the gate network's own impedance loads the pad, so the dr
 A planted fault caught by so thin a margin would stop being caught after a small change of the design, so the
 plant is now the sense coupling cmim typed 2 um a side (tests/faults/inj_sense_cmim_2um.patch): f_L 21.5 MHz
 (model bench at tt under that patch, in a worktree), 23 % under the window.
+
+## Trim post script lost the bank's switch nodes
+Once the simulated extraction joined each group of parallel MIM units into one MIM (`layout/merge_fingers.py`),
+`benches/post_trim.py` found no unit Cu under the tanks and no bit's Cx under VSS, and every trim run failed on
+"bit 2: 0 switch nodes". A joined MIM keeps its units' total area and half-perimeter, so the script now counts
+the units in each MIM from both and names the bit from the Cx it matches. Every figure it prints is unchanged
+on the joined netlist, and `tests/test_post_trim.py` finds the switch nodes in a joined bank.
+
+## Start-up kicks that end at 20 ns moved the device voltage
+The trim, swing and device-voltage benches held trrandom kick sources for the whole run, whose 10 ps
+breakpoints held the step near 1.3 ps under a 2 ps bound. With a seeded kick that ends at 20 ns, the trim bench
+at tt took 117 CPU s in place of 155 (and 56 s at 4 ps trapezoidal), and the swing bench with a 60 ns kick took
+252 s in place of 330, each figure within 1.5 %. The device-voltage bench at fast took 107 s in place of 152 but
+read 1.461 V in place of 1.425 V: its acquisition-mode peak depends on the oscillators' state when ACQ switches,
+so another seeded start moves it by 36 mV. The bench keeps its trrandom kicks, so its figure stays comparable,
+and the spread of that peak under the start-up noise is not yet recorded.
