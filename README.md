@@ -47,7 +47,8 @@ image, above the two oscillator cores (`doc/osc_core_layout.png`). Each bit of m
 placed symmetrically about its column's centre, with a grounded strip between blocks and a dummy row at each end
 (`doc/floorplan.md`). `layout/osc_core.py` and `layout/cap_bank.py` place the kit's PCells at the sizes of the
 xschem netlists, and `layout/ilo_pair.py` places the blocks and wires the level above. Every bench simulates
-Magic's extraction of it (capacitance only) with each device's fingers joined (`layout/merge_fingers.py`).
+Magic's extraction of it (capacitance only) with each device's fingers joined, each group of parallel MIM units
+joined and couplings under 3 % of a net moved to ground (`layout/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
 that `.ci/run` made in a fresh clone of commit e35c6f6 (the run of 84f17f1 wrote the same values), unless its row
@@ -135,7 +136,7 @@ checks), ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF (for the Verilog-A mo
 | Command | What it does |
 |---|---|
 | `make check` | The test command: builds everything from source, runs the project's tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
-| `make sim` | Netlists the cells, compiles the RTL and runs the whole-circuit search at the typical corner |
+| `make sim` | Builds everything and runs one whole-circuit search at tt with 5 fF on the extracted core, no mismatch samples (about 10 minutes on one core); prints the residual, the code, the sensitivity, the output per attofarad and the supply current, and plots the multiplier output, the code and DONE against time (`build/sim_search.png`) |
 | `make logic-bench` | The search logic's self-checking bench and reset test |
 | `make flow` | The search logic through the stock OpenROAD flow at the slow and fast corners |
 | `make -j2 step-compare` | The sense bench at tt with gear at 1, 2 and 4 ps and trapezoidal integration at 4 to 8 ps (`doc/run_times.md`) |
@@ -163,13 +164,13 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells |
-| layout/ | KLayout scripts of the drawn core: the oscillator core, the trim bank and ilo_pair placing them; the bank's floorplan and schematic generator, and the extraction's finger joiner |
+| layout/ | KLayout scripts of the drawn core: the oscillator core, the trim bank and ilo_pair placing them; the bank's floorplan and schematic generator, and the extraction's joiner (fingers, MIM units, small couplings) |
 | netlist/ | Hand-written levels above them: `ind_diff`, `ilo_pair`, `captrim`, and the logic's co-simulation view |
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
-| benches/ | ngspice decks, one per figure group; their waveform measurement, post scripts, the search's settling plot and the noise estimate |
+| benches/ | ngspice decks, one per figure group; their waveform measurement, post scripts, start-up kicks, the search's settling plot and the noise estimate |
 | model/ | The Verilog-A Adler pair model (`ilo_pair.va`, OpenVAF), its equations and fit, the model bench, and the model's search, tone scan and draws |
 | scripts/ | The datasheet's plots and table, the benches' run costs, and the writer that copies a record's table into its doc |
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
-| tests/ | Tests of the measurement, floorplan, trim post, finger-joiner and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
+| tests/ | Tests of the measurement, post, kick, floorplan, extraction-joiner, model, datasheet, noise and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
 | doc/ | The datasheet and its curves, design review, design failures, run times, the floorplan, the noise estimate and the records made outside CI |
