@@ -21,7 +21,7 @@ at the detector's prefix frequency at 40 ns, the run's change comes at 60 ns, an
   cap_m500 .. cap_p500  the pair locked at the centre tone, the detector stepped by -500, -250, 0,
                      +250 and +500 aF: the transistors' phase against capacitance change
   pd                 the multiplier with its followers and the preamp that load it, tanks from
-                     sources: Kpd at VPH, offset and the output's time constant
+                     sources, in one run: Kpd at VPH, offset and the output's time constant
 
 The pair's runs hold ilo_pair (extracted), both inj_nets, the tank inductors and the multiplier as
 the tanks' load; bias currents come from 20 uA bench sources standing for beta_ref's legs. Then
@@ -60,9 +60,13 @@ CAPS_AF = (-500, -250, 0, 250, 500)
 FREE_AF = 500
 FREE_CODE = 40
 
-# Multiplier run: tanks 1.1 Vpp differential, 10 deg either side of quadrature
+# Multiplier run: tanks 1.1 Vpp differential, 10 deg either side of quadrature; the detector
+# lagging until PD_LEAD, leading until PD_QUAD, then at quadrature until PD_END
 PD_AMP = 0.275
 PD_LAG_DEG = 10.0
+PD_LEAD = 30e-9
+PD_QUAD = 60e-9
+PD_END = 90e-9
 
 PAIR = """* WAKELOCK-CAPTRIM model block run {name} (written by model/model_bench.py)
 .include {header}
@@ -175,16 +179,13 @@ PD = """* WAKELOCK-CAPTRIM model block run pd: the multiplier alone (written by 
 .include {netlist}
 .param fosc=8.1e9
 .param amp={amp}
-.param lag=0
-.param lag2=0
-.param tstep=1
 Vdd VDD 0 {{vdd}}
 Ipd VDD ipd 20u
 Isf1 VDD isf1 20u
 Isf2 VDD isf2 20u
 * Tanks from 50 ohm sources, centre at VDD; the reference leads by 90 deg, the detector lags it by
-* lag, stepping to lag2 at tstep
-Vlag lagd 0 PWL(0 {{lag}} {{tstep}} {{lag}} {{tstep+10p}} {{lag2}})
+* lag, then leads it by as much, then is at quadrature
+Vlag lagd 0 PWL(0 {lag} {lead} {lag} {lead_edge} -{lag} {quad} -{lag} {quad_edge} 0)
 Bdp sdp 0 V={{vdd}} + amp*sin(2*pi*fosc*time - pi/180*v(lagd))
 Bdn sdn 0 V={{vdd}} - amp*sin(2*pi*fosc*time - pi/180*v(lagd))
 Vrp srp 0 SIN({{vdd}} {{amp}} {{fosc}} 0 0 90)
@@ -206,39 +207,26 @@ Ron vph_n 0 1meg
 .control
 set num_threads=1
 save vph_p vph_n
-let tb = 40e-9
-let te = tb + 16 / 8.1e9
-* Detector lagging, then leading, then at quadrature; each figure written as it is measured
-alterparam lag={lag}
-reset
-tran 2p $&te 0 2p
+let period = 1 / 8.1e9
+let tlead = {lead}
+let tquad = {quad}
+let tend = {end}
+tran 2p $&tend 0 2p
 let vphd = v(vph_p) - v(vph_n)
-meas tran vlag avg vphd from=$&tb to=$&te
+* Each state averaged over the 16 periods before it ends
+let tb = tlead - 16 * period
+meas tran vlag avg vphd from=$&tb to=$&tlead
+let tb = tquad - 16 * period
+meas tran vlead avg vphd from=$&tb to=$&tquad
+let tb = tend - 16 * period
+meas tran vquad avg vphd from=$&tb to=$&tend
 echo "vph_lag = $&vlag" > params.txt
-alterparam lag=-{lag}
-reset
-tran 2p $&te 0 2p
-let vphd = v(vph_p) - v(vph_n)
-meas tran vlead avg vphd from=$&tb to=$&te
 echo "vph_lead = $&vlead" >> params.txt
-alterparam lag=0
-reset
-tran 2p $&te 0 2p
-let vphd = v(vph_p) - v(vph_n)
-meas tran vquad avg vphd from=$&tb to=$&te
 echo "vph_quad = $&vquad" >> params.txt
-* From lag to lead at 30 ns: the output's settling time constant
-alterparam lag={lag}
-alterparam lag2=-{lag}
-alterparam tstep=30n
-reset
-tran 2p 60n 0 2p
-let vphd = v(vph_p) - v(vph_n)
-meas tran vs1 avg vphd from=28n to=30n
-meas tran vs2 avg vphd from=58n to=60n
-let v63 = vs1 + 0.632 * (vs2 - vs1)
-meas tran t63 when vphd=$&v63 fall=1 from=30n
-let tau = t63 - 30e-9
+* From lag to lead: the output's settling time constant
+let v63 = vlag + 0.632 * (vlead - vlag)
+meas tran t63 when vphd=$&v63 fall=1 from=$&tlead
+let tau = t63 - tlead
 echo "tau = $&tau" >> params.txt
 .endc
 .end
@@ -393,8 +381,9 @@ def measure_pd(folder):
     lag, lead = wm.need(params, "vph_lag"), wm.need(params, "vph_lead")
     kpd = (lag - lead) / (2 * math.sin(math.radians(PD_LAG_DEG)))
     tau = wm.need(params, "tau")
-    if not 0 < tau < 30e-9:
-        raise adler.ModelError(f"multiplier output time constant {tau:.4g} s is not within the 30 ns step")
+    if not 0 < tau < PD_QUAD - PD_LEAD:
+        raise adler.ModelError(f"multiplier output time constant {tau:.4g} s is not within its "
+                               f"{(PD_QUAD - PD_LEAD) * 1e9:.0f} ns step")
     return {"kpd": kpd, "vph_off": wm.need(params, "vph_quad"), "tau": tau}
 
 
@@ -402,13 +391,18 @@ def wrap(angle):
     return wm.wrap_degrees(angle)
 
 
+def pd_deck(env):
+    return PD.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], amp=PD_AMP, lag=PD_LAG_DEG,
+                     lead=f"{PD_LEAD:.6g}", lead_edge=f"{PD_LEAD + 10e-12:.6g}", quad=f"{PD_QUAD:.6g}",
+                     quad_edge=f"{PD_QUAD + 10e-12:.6g}", end=f"{PD_END:.6g}")
+
+
 def block_runs(folder, env, jobs, runs):
     """Run the pair's runs and the multiplier's side by side; return each run's folder."""
     vdd = float(env["SIGNOFF_VDD"])
     vinj = injection_level()
     decks = {name: pair_deck(name, run, env, vdd, vinj) for name, run in runs.items()}
-    decks["pd"] = PD.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-                            amp=PD_AMP, lag=PD_LAG_DEG)
+    decks["pd"] = pd_deck(env)
     folders = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_deck, os.path.join(folder, name), deck): name for name, deck in decks.items()}

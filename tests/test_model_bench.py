@@ -156,6 +156,21 @@ def test_tone_step_keeps_phase():
     assert "let tdel = tchange - finj * (tchange - tpre) / fnew" in mb.TONE_STEP
 
 
+def test_pd_deck_steps_lag_lead_quadrature():
+    deck = mb.pd_deck(ENV)
+    assert "PWL(0 10.0 3e-08 10.0 3.001e-08 -10.0 6e-08 -10.0 6.001e-08 0)" in deck
+    assert deck.index("meas tran vlag") < deck.index("meas tran vlead") < deck.index("meas tran vquad")
+    assert "meas tran t63 when vphd=$&v63 fall=1 from=$&tlead" in deck
+    assert "tran 2p $&tend 0 2p" in deck and "let tend = 9e-08" in deck
+
+
+def test_pd_time_constant_outside_its_step_fails(tmp_path):
+    with open(tmp_path / "params.txt", "w") as handle:
+        handle.write("tau = 4e-8\nvph_lag = 0.03\nvph_lead = -0.03\nvph_quad = 0\n")
+    with pytest.raises(adler.ModelError, match="time constant"):
+        mb.measure_pd(str(tmp_path))
+
+
 def test_not_run_by_signoff_fails(monkeypatch):
     for name in ENV:
         monkeypatch.delenv(name, raising=False)
