@@ -1,27 +1,32 @@
 """Model bench: block runs on the transistors, the Adler model's fit, and the model against them
 
 A signoff command bench. At its corner it simulates, side by side and one thread each, the block
-runs that give the model its parameters, each a steady-state run at a fixed code (code 32 with the
-half and quarter cells on, as after reset), never across a step while the bias settles (R29):
+runs that give the model its parameters, held at code 32 with the half and quarter cells on (as
+after reset) except where a run moves the reference's code. Every pair run starts from the same
+kick, one 30 fC pulse into each tank at 0.1 ns, which brings both to full swing in about 4 ns;
+its first window or its tone begins at T_PRE. A run then steps through its changes one at a time,
+each window read once its change has settled:
 
-Every pair run starts from the same seeded kicks (on for the first 20 ns only); the tone comes on
-at the detector's prefix frequency at 40 ns, the run's change comes at 60 ns, and its window ends at
-95 ns, so runs that share a history differ only by their change:
-
-  free_0, free_500   the detector free-running at 0 and +500 aF with the reference running at code 0,
-                     about 200 MHz above it, so that the multiplier switches as in the product while
-                     the reference's pull through it beats fast and averages out over the window:
-                     f0_det and K
-  free_ref           the reference free-running at code 40, then 32, the detector held off: f0_ref
-                     and the reference's shift per code
-  slope_lo, slope_hi the pair locked, sense mode, the tone stepped -+ 3 MHz from the detector's
-                     frequency with its phase continuous: f_L of each oscillator from its phase
-                     slope at the centre (R11)
-  acq_lo, acq_hi     the same in acquisition mode, -+ 20 MHz (records only)
-  cap_m500 .. cap_p500  the pair locked at the centre tone, the detector stepped by -500, -250, 0,
-                     +250 and +500 aF: the transistors' phase against capacitance change
-  pd                 the multiplier with its followers and the preamp that load it, tanks from
-                     sources, in one run: Kpd at VPH, offset and the output's time constant
+  free_0, free_500  the detector free-running at 0 and +500 aF with the reference running at code
+                    0, about 200 MHz above it, so that the multiplier switches as in the product while
+                    the reference's pull through it beats fast and averages out: f0_det and K. Then
+                    the detector is held off (tail current 0) and, once it has died away, the
+                    reference reads at code 32 in free_0 and at code 40 in free_500: f0_ref and the
+                    shift per code. The two runs share every time and differ only by the 500 aF, so
+                    the slow settling of the bias after start-up falls out of K and the shift (R29)
+  locked            the tone on at the detector's prefix frequency, in phase with where both tanks
+                    lock, and the pair locked through a sequence, each step held SETTLE (about 6
+                    Adler time constants) before its window: the detector at -500, -250, 0, +250 and
+                    +500 aF (cap_*: the transistors' phase against capacitance change), then the tone
+                    3 MHz above and below the detector's frequency with its phase continuous
+                    (slope_hi, slope_lo: f_L of each oscillator from its phase slope at the centre,
+                    R11). The residual holds no drift, both tanks drifting alike; each lag alone
+                    follows its tank's slow settling, so the slope windows come last, where it is
+                    slowest
+  acq               the same start with the tone in acquisition mode 20 MHz below the detector's
+                    frequency, then above it (records only)
+  pd                the multiplier with its followers and the preamp that load it, tanks from
+                    sources, in one run: Kpd at VPH, offset and the output's time constant
 
 The pair's runs hold ilo_pair (extracted), both inj_nets, the tank inductors and the multiplier as
 the tanks' load; bias currents come from 20 uA bench sources standing for beta_ref's legs. Then
@@ -37,8 +42,6 @@ import os
 import subprocess
 import sys
 
-import numpy as np
-
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
@@ -47,18 +50,35 @@ import wavemeas as wm  # noqa: E402
 
 ROOT = adler.ROOT
 
-# Timing of the pair's runs, s: a free-running prefix, then the tone (or the change) and a settled window
-T_PRE = 40e-9
-T_CHANGE = 60e-9
-T_END = 95e-9
-WINDOW = 5e-9
-FREE_WINDOW = 20e-9
+# Timing of the pair's runs, s: the kick; the first window or the tone; the tone's acquisition and
+# each later step's settling before its window (6 Adler time constants at 29 MHz, 32.4 ns); the
+# detector's decay to a few % of its swing before the reference's window
+T_KICK = 0.1e-9
+T_PRE = 10e-9
+ACQUIRE = 38e-9
+SETTLE = 32e-9
+WINDOW = 3e-9
+FREE_WINDOW = 12e-9
+REF_SETTLE = 10e-9
+REF_WINDOW = 6e-9
 T_MAX = 4e-12
 SLOPE_HZ = 3e6
 ACQ_SLOPE_HZ = 20e6
 CAPS_AF = (-500, -250, 0, 250, 500)
 FREE_AF = 500
 FREE_CODE = 40
+# Each window's length (s) and the periods it reads: the detector's over two beats with the
+# reference 200 MHz away; the reference's alone once the detector has died away; locked, 20 cycles
+WINDOWS = {"det": (FREE_WINDOW, wm.MIN_CYCLES * 4), "ref": (REF_WINDOW, wm.MIN_CYCLES * 2),
+           "locked": (WINDOW, wm.MIN_CYCLES)}
+# Each tank's lag behind its tone when locked at the centre, roughly: where the tone comes on
+LOCK_LAG_DEG = 20.0
+
+# Start kicks: 30 fC into each tank, the reference first and the detector a quarter period later,
+# so that the pair starts near its locked quadrature
+KICK_CHARGE = 30e-15
+KICK_WIDTH = 20e-12
+KICK_QUARTER = 0.25 / 8.13e9
 
 # Multiplier run: tanks 1.1 Vpp differential, 10 deg either side of quadrature; the detector
 # lagging until PD_LEAD, leading until PD_QUAD, then at quadrature until PD_END
@@ -76,8 +96,8 @@ PAIR = """* WAKELOCK-CAPTRIM model block run {name} (written by model/model_benc
 
 * Supply; bias from bench sources standing for beta_ref's 20 uA legs
 Vdd VDD 0 {{vdd}}
-Ibd VDD ibd {ibd}
-Ibr VDD ibr {ibr}
+Ibd VDD ibd 20u
+Ibr VDD ibr 20u
 Ipd VDD ipd 20u
 
 * Oscillator pair with its inductors and injection networks
@@ -91,9 +111,9 @@ Xlr trp trn VDD ind_diff
 * The multiplier: the load both tanks carry in the product
 Xpd VDD 0 tdp tdn trp trn vpd_p vpd_n ipd gilbert_pd
 
-* Code 32, half and quarter cells on; bits 5 and 3 and acq from sources the run sets or steps
+* Code 32 (or 0), half and quarter cells on; bits 5 and 3 and acq from sources the run steps
 Vacq sacq 0 0
-Vb3 sb3 0 {vb3}
+Vb3 sb3 0 0
 Racq sacq acq 1k
 Rb0 b0 0 1k
 Rb1 b1 0 1k
@@ -116,17 +136,15 @@ Rinjqp sinjqp injqp 50
 Rinjqn sinjqn injqn 50
 
 * Sensing capacitor: a change in aF on node step (as the lock bench's)
-Vstep step 0 0
+Vstep step 0 {cap}
 Ecopy scopy 0 tdp tdn 1
 Caux scopy saux 1p
 Raux saux ssense 0.1
 Vsense ssense 0 0
 Bsense tdp tdn I = 1e-18*v(step) / 1p * i(Vsense)
 
-* Start-up kicks, seeded: 2 uA rms in 10 ps steps on each tank for the first 20 ns only, so that
-* the steady-state windows hold no random phase walk and two runs differ only by their change. A
-* PWL from a fixed seed, not trrandom, whose 10 ps breakpoints would hold every step of the run to
-* about 2 ps and double its cost
+* Start-up kicks: one 30 fC pulse into each tank once the operating point holds, the same in
+* every run, so that the windows hold no random phase walk and two runs differ only by their change
 {kicks}
 
 .control
@@ -137,37 +155,39 @@ option numdgt=12
 option method=trap
 save v(tdp) v(tdn) v(trp) v(trn) v(sinjp) v(sinjn) v(sinjqp) v(sinjqn)
 let tpre = {t_pre}
-let tchange = {t_change}
 let tend = {t_end}
-stop when time = {t_pre}
-stop when time = {t_change}
+{stops}
 tran 1p $&tend 0 {t_max}
-echo "t_change = $&tchange" > params.txt
-{at_pre}
-resume
-{at_change}
-resume
+echo "t_pre = $&tpre" > params.txt
+{events}
 wrdata waves.txt v(tdp) v(tdn) v(trp) v(trn) v(sinjp) v(sinjn) v(sinjqp) v(sinjqn)
 .endc
 .end
 """
 
-# The detector's frequency over the prefix's last 30 periods, and the tone on at it
-PREFIX = """let tfrom = tpre - 6n
+# The detector's frequency over 30 periods at the prefix's end, and the tone on at it at one of its
+# rising crossings: the detector's last one and the reference's next, each less the lag at lock,
+# put the tone where each tank wants it; the tone takes the mean of the two
+PREFIX = """let tfrom = tpre - 4.5n
 meas tran tfirst when v(tdp)=v(tdn) rise=1 from=$&tfrom to=$&tpre
 meas tran tlast when v(tdp)=v(tdn) rise=31 from=$&tfrom to=$&tpre
+meas tran tref when v(trp)=v(trn) rise=1 from=$&tlast to=$&tpre
 let fpre = 30 / (tlast - tfirst)
 let finj = fpre
 let vinj = {vinj}
 echo "f_pre = $&fpre" >> params.txt
-alter vinjp sin = [ 0 $&vinj $&finj $&tpre 0 0 ]
-alter vinjn sin = [ 0 $&vinj $&finj $&tpre 0 180 ]
-alter vinjqp sin = [ 0 $&vinj $&finj $&tpre 0 90 ]
-alter vinjqn sin = [ 0 $&vinj $&finj $&tpre 0 270 ]"""
+let apart = tref + 0.25 / fpre - tlast
+let apart = apart - floor(apart * fpre + 0.5) / fpre
+let tdel = tlast - {lag} / 360 / fpre + apart / 2
+let tdel = tdel + ceil((tpre - tdel) * fpre) / fpre
+alter vinjp sin = [ 0 $&vinj $&finj $&tdel 0 0 ]
+alter vinjn sin = [ 0 $&vinj $&finj $&tdel 0 180 ]
+alter vinjqp sin = [ 0 $&vinj $&finj $&tdel 0 90 ]
+alter vinjqn sin = [ 0 $&vinj $&finj $&tdel 0 270 ]"""
 
-# The tone moved by {detune} Hz at tchange with its phase continuous
-TONE_STEP = """let fnew = finj + {detune}
-let tdel = tchange - finj * (tchange - tpre) / fnew
+# The tone moved to {offset} Hz from the prefix frequency at time {at} with its phase continuous
+TONE_STEP = """let fnew = fpre + {offset}
+let tdel = {at} - finj * ({at} - tdel) / fnew
 alter vinjp sin = [ 0 $&vinj $&fnew $&tdel 0 0 ]
 alter vinjn sin = [ 0 $&vinj $&fnew $&tdel 0 180 ]
 alter vinjqp sin = [ 0 $&vinj $&fnew $&tdel 0 90 ]
@@ -256,70 +276,93 @@ def injection_level():
     raise adler.ModelError(f"{path}: no .param vinj=")
 
 
-def pair_runs(acq=False, caps=CAPS_AF):
-    """Each pair run: name -> what it changes at T_CHANGE and how it starts.
+def step(name, hold, kind, cap=None, tone=None, code=None, det_off=False, acq=False):
+    """One step of a pair run: its window's name, how long it holds from its change (s), what its
+    window reads (det or ref free-running, or locked), and what changes at its start: the
+    detector's capacitance (aF), the tone's offset from the prefix frequency (Hz), the reference's
+    code (0, 32 or 40), the detector held off (tail current 0) and acquisition mode."""
+    return {"name": name, "hold": hold, "kind": kind, "cap": cap, "tone": tone, "code": code,
+            "det_off": det_off, "acq": acq}
 
-    tone: None (free-running) or the tone's step in Hz at T_CHANGE, from the detector's prefix
-    frequency at which it came on at T_PRE; cap: the detector's change in aF at T_CHANGE; idle: the
-    oscillator held off (tail current 0) so that it does not pull the other; code40: the reference at
-    code 40 until T_CHANGE; code0: the reference at code 0 throughout; acq: acquisition mode from T_CHANGE. The acquisition-mode runs serve the
-    records' search (acq=True); the bench's comparison needs none.
-    """
-    def run(tone=None, cap=0, idle=None, code40=False, acq=False, code0=False):
-        return {"tone": tone, "cap": cap, "idle": idle, "code40": code40, "acq": acq, "code0": code0}
 
-    runs = {
-        "free_0": run(code0=True),
-        "free_500": run(code0=True, cap=FREE_AF),
-        "free_ref": run(idle="det", code40=True),
-        "slope_lo": run(tone=-SLOPE_HZ),
-        "slope_hi": run(tone=SLOPE_HZ),
-    }
+def pair_runs(acq=False):
+    """Each pair run: name -> its start (the reference's code, the detector's capacitance, whether
+    the tone comes on at T_PRE) and its steps, the first starting at T_PRE. The acquisition-mode run
+    serves the records (acq=True); the bench's comparison needs none."""
+    def free(cap, code):
+        return {"code": 0, "cap": cap, "tone": False, "steps": [
+            step(f"free_{cap}", FREE_WINDOW, "det"),
+            step(f"ref_{code}", REF_SETTLE + REF_WINDOW, "ref", code=code, det_off=True)]}
+
+    locked = [step(f"cap_{'m' if cap < 0 else 'p'}{abs(cap)}", SETTLE + WINDOW, "locked", cap=cap, tone=0.0)
+              for cap in sorted(CAPS_AF)]
+    locked[0]["hold"] = ACQUIRE + WINDOW
+    locked += [step("slope_hi", SETTLE + WINDOW, "locked", cap=0, tone=SLOPE_HZ),
+               step("slope_lo", SETTLE + WINDOW, "locked", tone=-SLOPE_HZ)]
+    runs = {"free_0": free(0, 32), "free_500": free(FREE_AF, FREE_CODE),
+            "locked": {"code": 32, "cap": 0, "tone": True, "steps": locked}}
     if acq:
-        runs["acq_lo"] = run(tone=-ACQ_SLOPE_HZ, acq=True)
-        runs["acq_hi"] = run(tone=ACQ_SLOPE_HZ, acq=True)
-    for cap in caps:
-        runs[f"cap_{'m' if cap < 0 else 'p'}{abs(cap)}"] = run(tone=0.0, cap=cap)
+        runs["acq"] = {"code": 32, "cap": 0, "tone": True, "steps": [
+            step("acq_lo", ACQUIRE + WINDOW, "locked", tone=-ACQ_SLOPE_HZ, acq=True),
+            step("acq_hi", SETTLE + WINDOW, "locked", tone=ACQ_SLOPE_HZ)]}
     return runs
 
 
-KICK_SEED = 20261223
-KICK_RMS = 2e-6
-KICK_STEP = 10e-12
-KICK_END = 20e-9
+def windows(run):
+    """Each step's window, name -> (start, stop) in s, and the run's end."""
+    out = {}
+    start = T_PRE
+    for item in run["steps"]:
+        stop = start + item["hold"]
+        out[item["name"]] = (stop - WINDOWS[item["kind"]][0], stop)
+        start = stop
+    return out, start
 
 
 def kicks():
-    """The start-up kick sources: one seeded PWL current across each tank, the same in every run."""
-    rng = np.random.default_rng(KICK_SEED)
+    """The start kicks: a 30 fC triangle into each tank, the reference's a quarter period first."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
     lines = []
-    for name, plus, minus in (("Ikickd", "tdp", "tdn"), ("Ikickr", "trp", "trn")):
-        times = np.arange(0.0, KICK_END, KICK_STEP)
-        values = rng.normal(0.0, KICK_RMS, times.size)
-        points = " ".join(f"{t:.4g} {v:.4g}" for t, v in zip(times, values))
-        lines.append(f"{name} {plus} {minus} PWL({points} {KICK_END + KICK_STEP:.6g} 0)")
+    for name, plus, minus, at in (("Ikickr", "trp", "trn", T_KICK), ("Ikickd", "tdp", "tdn", T_KICK + KICK_QUARTER)):
+        points = f"0 0 {at:.6g} 0 {at + KICK_WIDTH / 2:.6g} {peak:.6g} {at + KICK_WIDTH:.6g} 0"
+        lines.append(f"{name} {plus} {minus} PWL({points})")
     return "\n".join(lines)
 
 
 def pair_deck(name, run, env, vdd, vinj):
-    at_pre, at_change = [], []
-    if run["tone"] is not None:
-        at_pre.append(PREFIX.format(vinj=f"{vinj:.6g}"))
+    """A pair run's deck: the circuit at the run's start, and at each step's start its changes."""
+    events = []
+    at = T_PRE
+    state = {"cap": run["cap"], "tone": 0.0 if run["tone"] else None, "code": run["code"]}
+    for index, item in enumerate(run["steps"]):
+        lines = []
+        if index == 0 and run["tone"]:
+            lines.append(PREFIX.format(vinj=f"{vinj:.6g}", lag=f"{LOCK_LAG_DEG:.6g}"))
+        if item["cap"] is not None and item["cap"] != state["cap"]:
+            lines.append(f"alter vstep dc = {item['cap']}")
+            state["cap"] = item["cap"]
+        if item["tone"] is not None and item["tone"] != state["tone"]:
+            lines.append(TONE_STEP.format(offset=f"{item['tone']:.6g}", at=f"{at:.9g}"))
+            state["tone"] = item["tone"]
+        if item["code"] is not None and item["code"] != state["code"]:
+            lines.append(f"alter vb5 dc = {vdd if item['code'] & 32 else 0}")
+            lines.append(f"alter vb3 dc = {vdd if item['code'] & 8 else 0}")
+            state["code"] = item["code"]
+        if item["det_off"]:
+            lines.append("alter ibd dc = 0")
+        if item["acq"]:
+            lines.append(f"alter vacq dc = {vdd}")
         if run["tone"]:
-            at_change.append(TONE_STEP.format(detune=f"{run['tone']:.6g}"))
-        at_change.append('echo "f_inj = $&finj" >> params.txt')
-    if run["cap"]:
-        at_change.append(f"alter vstep dc = {run['cap']}")
-    if run["code40"]:
-        at_change.append("alter vb3 dc = 0")
-    if run["acq"]:
-        at_change.append(f"alter vacq dc = {vdd}")
+            lines.append(f'echo "f_inj_{item["name"]} = $&finj" >> params.txt')
+        if lines:
+            events.append((at, lines))
+        at += item["hold"]
+    stops = "\n".join(f"stop when time = {time:.9g}" for time, _ in events)
+    text = "\n".join("\n".join(lines) + "\nresume" for _, lines in events)
     return PAIR.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-                       t_pre=f"{T_PRE:.6g}", t_change=f"{T_CHANGE:.6g}", t_end=f"{T_END:.6g}",
-                       t_max=f"{T_MAX:.6g}", ibd="0" if run["idle"] == "det" else "20u",
-                       ibr="0" if run["idle"] == "ref" else "20u", vb3=f"{vdd}" if run["code40"] else "0",
-                       vb5="0" if run.get("code0") else f"{vdd}",
-                       at_pre="\n".join(at_pre), at_change="\n".join(at_change), kicks=kicks())
+                       t_pre=f"{T_PRE:.6g}", t_end=f"{at:.9g}", t_max=f"{T_MAX:.6g}",
+                       vb5=f"{vdd}" if run["code"] & 32 else "0", cap=run["cap"], stops=stops, events=text,
+                       kicks=kicks())
 
 
 def run_deck(folder, deck):
@@ -340,37 +383,44 @@ def run_deck(folder, deck):
     return folder
 
 
-def measure_free(folder, name, which, stop=None):
-    """Free-running frequency of one oscillator over FREE_WINDOW before stop (the run's end)."""
-    _, waves, detector, reference = read(folder)
-    time = waves["time"]
-    stop = time[-1] if stop is None else stop
-    wave = detector if which == "det" else reference
-    return wm.frequency(time, wave, stop - FREE_WINDOW, stop, count=wm.MIN_CYCLES * 6, what=f"{name} {which}")
-
-
 def read(folder):
     params = wm.read_params(os.path.join(folder, "params.txt"))
     waves = wm.read_wrdata(os.path.join(folder, "waves.txt"))
     return (params, waves, wm.differential(waves, "v(tdp)", "v(tdn)"), wm.differential(waves, "v(trp)", "v(trn)"))
 
 
-def measure_locked(folder, name):
-    """Residual, and each oscillator's lag behind its own injection, over the run's last window."""
+def measure_run(folder, name, run):
+    """Each window of one pair run: name -> a free-running frequency (Hz), or the locked figures."""
     params, waves, detector, reference = read(folder)
     time = waves["time"]
-    stop = time[-1]
-    f_inj = wm.need(params, "f_inj")
+    spans, end = windows(run)
+    if time[-1] < end - T_MAX:
+        raise adler.ModelError(f"{name}: the run ends at {time[-1]:.4g} s, before its last window ends at {end:.4g} s")
+    out = {}
+    for item in run["steps"]:
+        start, stop = spans[item["name"]]
+        what = f"{name} {item['name']}"
+        if item["kind"] == "locked":
+            out[item["name"]] = measure_locked(time, waves, detector, reference, params, item["name"], start, stop)
+        else:
+            wave = detector if item["kind"] == "det" else reference
+            out[item["name"]] = wm.frequency(time, wave, start, stop, count=WINDOWS[item["kind"]][1], what=what)
+    return out
+
+
+def measure_locked(time, waves, detector, reference, params, name, start, stop):
+    """Residual, and each oscillator's lag behind its own injection, over one window."""
+    f_inj = wm.need(params, f"f_inj_{name}")
     tone_d = wm.differential(waves, "v(sinjp)", "v(sinjn)")
     tone_r = wm.differential(waves, "v(sinjqp)", "v(sinjqn)")
     out = {"f_inj": f_inj, "f_pre": wm.need(params, "f_pre")}
-    out["res"] = wm.residual_deg(time, detector, reference, f_inj, stop - WINDOW, stop)
+    out["res"] = wm.residual_deg(time, detector, reference, f_inj, start, stop)
     # Lag behind the tone: the residual's measure with the tone a quarter ahead reads lag less 90
-    out["lag_det"] = wm.residual_deg(time, detector, tone_d, f_inj, stop - WINDOW, stop) + 90.0
-    out["lag_ref"] = wm.residual_deg(time, reference, tone_r, f_inj, stop - WINDOW, stop) + 90.0
+    out["lag_det"] = wm.residual_deg(time, detector, tone_d, f_inj, start, stop) + 90.0
+    out["lag_ref"] = wm.residual_deg(time, reference, tone_r, f_inj, start, stop) + 90.0
     # Locked: each oscillator's frequency over the window is the tone's
     for which, wave in (("detector", detector), ("reference", reference)):
-        f_osc = wm.frequency(time, wave, stop - WINDOW, stop, what=f"{name} {which}")
+        f_osc = wm.frequency(time, wave, start, stop, what=f"{name} {which}")
         if abs(f_osc / f_inj - 1) > 2e-4:
             raise adler.ModelError(f"{name}: {which} at {f_osc / 1e6:.2f} MHz, tone at {f_inj / 1e6:.2f} MHz: not locked")
     return out
@@ -417,34 +467,40 @@ def block_runs(folder, env, jobs, runs):
     return folders
 
 
-def fit(folders):
-    """Model parameters and the transistors' phase points from the block runs."""
-    free0 = {"f_det": measure_free(folders["free_0"], "free_0", "det"),
-             "f_ref": measure_free(folders["free_ref"], "free_ref", "ref")}
-    f_det_500 = measure_free(folders["free_500"], "free_500", "det")
-    f_ref_40 = measure_free(folders["free_ref"], "free_ref", "ref", stop=T_CHANGE)
-    k = (free0["f_det"] - f_det_500) / FREE_AF
+def fit(folders, runs=None):
+    """Model parameters and the transistors' phase points from the block runs' folders."""
+    runs = runs or pair_runs(acq="acq" in folders)
+    measured = {}
+    for name, run in runs.items():
+        if name not in folders:
+            raise adler.ModelError(f"no folder for the block run {name}")
+        measured.update(measure_run(folders[name], name, run))
+    free0 = {"f_det": measured["free_0"], "f_ref": measured["ref_32"]}
+    k = (free0["f_det"] - measured[f"free_{FREE_AF}"]) / FREE_AF
     if not k > 0:
         raise adler.ModelError(f"+{FREE_AF} aF did not lower the detector's frequency (K {k:.4g} Hz/aF)")
-    f_lsb = (free0["f_ref"] - f_ref_40) / (FREE_CODE - 32)
+    f_lsb = (free0["f_ref"] - measured[f"ref_{FREE_CODE}"]) / (FREE_CODE - 32)
     if not f_lsb > 0:
         raise adler.ModelError(f"code {FREE_CODE} did not lower the reference's frequency ({f_lsb:.4g} Hz a code)")
 
-    locked = {name: measure_locked(folders[name], name) for name in folders if name.startswith(("slope", "acq", "cap"))}
+    locked = {name: value for name, value in measured.items() if isinstance(value, dict)}
     f_tone = locked["cap_p0"]["f_inj"]
     for name, run in locked.items():
         if abs(run["f_pre"] - locked["cap_p0"]["f_pre"]) > 1.0:
             raise adler.ModelError(f"{name}: its prefix read {run['f_pre']:.6g} Hz, cap_p0's {locked['cap_p0']['f_pre']:.6g}")
 
-    def lock_range(lo, hi, delta, which, f_free):
-        step = wrap(locked[hi][f"lag_{which}"] - locked[lo][f"lag_{which}"])
-        return adler.fit_lock_range(step, delta, f_tone - f_free)
+    # Each tone as the deck wrote it: the steps are SLOPE_HZ to within the deck's printed digits
+    def lock_range(lo, hi, which, f_free):
+        step_deg = wrap(locked[hi][f"lag_{which}"] - locked[lo][f"lag_{which}"])
+        delta = (locked[hi]["f_inj"] - locked[lo]["f_inj"]) / 2
+        middle = (locked[hi]["f_inj"] + locked[lo]["f_inj"]) / 2
+        return adler.fit_lock_range(step_deg, delta, middle - f_free)
 
-    fl_det = lock_range("slope_lo", "slope_hi", SLOPE_HZ, "det", free0["f_det"])
-    fl_ref = lock_range("slope_lo", "slope_hi", SLOPE_HZ, "ref", free0["f_ref"])
+    fl_det = lock_range("slope_lo", "slope_hi", "det", free0["f_det"])
+    fl_ref = lock_range("slope_lo", "slope_hi", "ref", free0["f_ref"])
     if "acq_lo" in locked:
-        fl_det_acq = lock_range("acq_lo", "acq_hi", ACQ_SLOPE_HZ, "det", free0["f_det"])
-        fl_ref_acq = lock_range("acq_lo", "acq_hi", ACQ_SLOPE_HZ, "ref", free0["f_ref"])
+        fl_det_acq = lock_range("acq_lo", "acq_hi", "det", free0["f_det"])
+        fl_ref_acq = lock_range("acq_lo", "acq_hi", "ref", free0["f_ref"])
     else:
         # Not run: the comparison in sense mode does not use them; the card needs a value
         fl_det_acq, fl_ref_acq = fl_det, fl_ref
@@ -467,14 +523,14 @@ def fit(folders):
     return params, f_lsb, points, locked
 
 
-def fit_and_points(folder, acq, caps=CAPS_AF, jobs=None):
+def fit_and_points(folder, acq, jobs=None):
     """Block runs at the signoff corner and the fit: (model_params dict, transistor points by aF)."""
     env = environment()
-    runs = pair_runs(acq, caps)
+    runs = pair_runs(acq)
     folders = block_runs(os.path.join(folder, "blocks"), env, jobs or len(runs) + 1, runs)
-    params, f_lsb, points, _ = fit(folders)
+    params, f_lsb, points, _ = fit(folders, runs)
     result = {"corner": env["SIGNOFF_CORNER"], "params": params, "f_lsb_hz": f_lsb, "code": 32}
-    # Without the acquisition runs the card's acquisition ranges are the sense ranges (see fit)
+    # Without the acquisition run the card's acquisition ranges are the sense ranges (see fit)
     with open(os.path.join(folder, "model_params.json"), "w") as handle:
         json.dump(result, handle, indent=1, sort_keys=True)
     return result, points
@@ -483,10 +539,10 @@ def fit_and_points(folder, acq, caps=CAPS_AF, jobs=None):
 def fit_parameters(folder, jobs=None):
     """The model's parameters at the signoff corner, acquisition ranges included, for the records.
 
-    Runs only the block runs the parameters need (the capacitance steps but the centre left out);
-    writes folder/model_params.json and returns {"corner", "params", "f_lsb_hz", "code"}.
+    Runs the bench's block runs and the acquisition-mode run; writes folder/model_params.json and
+    returns {"corner", "params", "f_lsb_hz", "code"}.
     """
-    return fit_and_points(folder, acq=True, caps=(0,), jobs=jobs)[0]
+    return fit_and_points(folder, acq=True, jobs=jobs)[0]
 
 
 def compare(folder, params, points):
