@@ -93,15 +93,20 @@ sim: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Build from source, test, then sign off every configuration, side by side
+# Build from source, test, then sign off every configuration, side by side: the whole circuit on
+# every core, the drawn core's few runs on one beside it. Each run's CPU time goes in its log's
+# last line (build/check/NAME.time)
+CORES ?= $(shell nproc)
 check: all test
 	@mkdir -p build/check
 	@runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config, log in build/check/$$name.log"; \
-	  signoff run $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  case $$name in captrim) cores=$(CORES);; *) cores=1;; esac; \
+	  echo "signoff run $$config -j $$cores, log in build/check/$$name.log"; \
+	  /usr/bin/time -f "$$name: %U s user, %S s system, %e s wall" -o build/check/$$name.time \
+	    signoff run $$config -j $$cores > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	status=0; \
 	for run in $$runs; do \
@@ -109,6 +114,8 @@ check: all test
 	  echo "== signoff run signoff/$${run#*:}.toml"; \
 	  cat build/check/$${run#*:}.log; \
 	done; \
+	echo "CPU time of each configuration's run:"; \
+	for run in $$runs; do tail -1 build/check/$${run#*:}.time; done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
