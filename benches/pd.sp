@@ -50,72 +50,61 @@ XDOR ior ior 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 set num_threads=1
 save vpd_p vpd_n vph_p vph_n pa_p pa_n xpa.tail dp dn rp rn i(vadp) i(vadn) i(varp) i(varn)
 
-* Settle 40 ns (about 8 time constants with the preamp's inputs), average 16 periods
+* The switch quads' sources (sa, sb) take their DC only through the
+* switches, so the output common mode settles from the operating point with
+* a time constant near 70 ns toward a level set by the lag (down at 0 and
+* 10 deg, up at 30 deg). Each run that reads levels starts at the operating
+* point and reads them 30 to 57 ns in: one long run stepping the lag would
+* carry one level's common mode into the next, by several mV
 let tper = 1 / 8.2e9
-let tb = 40e-9
-let te = tb + 16 * tper
+let tw = 16 * tper
 
-* Detector 10 deg behind the quadrature point
-alterparam lag=10
-reset
-tran 2p $&te 0 2p
-let vd = v(vpd_p) - v(vpd_n)
-let vphd = v(vph_p) - v(vph_n)
-meas tran vlag avg vd from=$&tb to=$&te
-meas tran vphlag avg vphd from=$&tb to=$&te
-set vlagv = "$&vlag"
-set vphlagv = "$&vphlag"
-
-* 10 deg ahead
-alterparam lag=-10
-reset
-tran 2p $&te 0 2p
-let vd = v(vpd_p) - v(vpd_n)
-let vphd = v(vph_p) - v(vph_n)
-meas tran vlead avg vd from=$&tb to=$&te
-meas tran vphlead avg vphd from=$&tb to=$&te
-set vleadv = "$&vlead"
-set vphleadv = "$&vphlead"
-
-* Phase step from 10 deg behind to 10 deg ahead: settling time constant
+* 10 deg behind to 30 ns, then 10 deg ahead to 60 ns: gain over the last 16
+* periods of each level, settling time constant from the step
 alterparam lag=10
 alterparam lag2=-10
 alterparam tstep=30n
 reset
-tran 2p 60n 0 2p
+let ta = 30e-9 - tw
+let te = 60e-9
+let tb = te - tw
+tran 2p $&te 0 2p
 let vd = v(vpd_p) - v(vpd_n)
+let vphd = v(vph_p) - v(vph_n)
+meas tran vlag avg vd from=$&ta to=30n
+meas tran vphlag avg vphd from=$&ta to=30n
+meas tran vlead avg vd from=$&tb to=$&te
+meas tran vphlead avg vphd from=$&tb to=$&te
 meas tran vs1 avg vd from=28n to=30n
 meas tran vs2 avg vd from=58n to=60n
 let v63 = vs1 + 0.632 * (vs2 - vs1)
 meas tran t63 when vd=$&v63 fall=1 from=30n
 let tau = (t63 - 30e-9) * 1e9
+set vlagv = "$&vlag"
+set vphlagv = "$&vphlag"
+set vleadv = "$&vlead"
+set vphleadv = "$&vphlead"
 set tauv = "$&tau"
-alterparam lag2=0
-alterparam tstep=1
 
 * Ends of the range that +-500 aF and an off-centre tone give: 30 deg behind
-* and ahead. Follower gain per side over the half range in which that side
+* to 34 ns, then 30 deg ahead, held 21 ns (7 time constants) before its 16
+* periods. Follower gain per side over the half range in which that side
 * falls (its tail nearest triode), and the preamp's input pairs' drain-source
 alterparam lag=30
+alterparam lag2=-30
+alterparam tstep=34n
 reset
+let ta = 34e-9 - tw
+let tb = 55e-9
+let te = tb + tw
 tran 2p $&te 0 2p
-meas tran b_pp avg v(vpd_p) from=$&tb to=$&te
-meas tran b_pn avg v(vpd_n) from=$&tb to=$&te
-meas tran b_hp avg v(vph_p) from=$&tb to=$&te
-meas tran b_hn avg v(vph_n) from=$&tb to=$&te
-meas tran b_ap avg v(pa_p) from=$&tb to=$&te
-meas tran b_an avg v(pa_n) from=$&tb to=$&te
-meas tran b_t avg v(xpa.tail) from=$&tb to=$&te
-set bppv = "$&b_pp"
-set bpnv = "$&b_pn"
-set bhpv = "$&b_hp"
-set bhnv = "$&b_hn"
-set bpav = "$&b_ap"
-set bnav = "$&b_an"
-set btv = "$&b_t"
-alterparam lag=-30
-reset
-tran 2p $&te 0 2p
+meas tran b_pp avg v(vpd_p) from=$&ta to=34n
+meas tran b_pn avg v(vpd_n) from=$&ta to=34n
+meas tran b_hp avg v(vph_p) from=$&ta to=34n
+meas tran b_hn avg v(vph_n) from=$&ta to=34n
+meas tran b_ap avg v(pa_p) from=$&ta to=34n
+meas tran b_an avg v(pa_n) from=$&ta to=34n
+meas tran b_t avg v(xpa.tail) from=$&ta to=34n
 meas tran f_pp avg v(vpd_p) from=$&tb to=$&te
 meas tran f_pn avg v(vpd_n) from=$&tb to=$&te
 meas tran f_hp avg v(vph_p) from=$&tb to=$&te
@@ -123,6 +112,13 @@ meas tran f_hn avg v(vph_n) from=$&tb to=$&te
 meas tran f_ap avg v(pa_p) from=$&tb to=$&te
 meas tran f_an avg v(pa_n) from=$&tb to=$&te
 meas tran f_t avg v(xpa.tail) from=$&tb to=$&te
+set bppv = "$&b_pp"
+set bpnv = "$&b_pn"
+set bhpv = "$&b_hp"
+set bhnv = "$&b_hn"
+set bpav = "$&b_ap"
+set bnav = "$&b_an"
+set btv = "$&b_t"
 set fppv = "$&f_pp"
 set fpnv = "$&f_pn"
 set fhpv = "$&f_hp"
@@ -130,13 +126,16 @@ set fhnv = "$&f_hn"
 set fpav = "$&f_ap"
 set fnav = "$&f_an"
 set ftv = "$&f_t"
+alterparam lag2=0
+alterparam tstep=1
 
-* At quadrature: offset and levels
+* At quadrature: offset and levels, 16 periods from 33 ns
 alterparam lag=0
 reset
+let tb = 33e-9
+let te = tb + tw
 tran 2p $&te 0 2p
 let vd = v(vpd_p) - v(vpd_n)
-let vphd = v(vph_p) - v(vph_n)
 meas tran vquad avg vd from=$&tb to=$&te
 meas tran avcm_p avg v(vpd_p) from=$&tb to=$&te
 meas tran avcm_n avg v(vpd_n) from=$&tb to=$&te
