@@ -12,10 +12,13 @@ Vdd VDD 0 {vdd}
 * leads by 90 deg; lag is the detector's phase behind that quadrature point,
 * stepping to lag2 at tstep
 Vlag lagd 0 PWL(0 {lag} {tstep} {lag} {tstep+10p} {lag2})
-Bdp sdp 0 V={vdd} + amp*sin(2*pi*fosc*time - pi/180*v(lagd))
-Bdn sdn 0 V={vdd} - amp*sin(2*pi*fosc*time - pi/180*v(lagd))
-Vrp srp 0 SIN({vdd} {amp} {fosc} 0 0 90)
-Vrn srn 0 SIN({vdd} {amp} {fosc} 0 0 270)
+* Swing rises over the first 1 ns, so that the operating point holds every
+* coupling capacitor at its bias (not at a tank's peak)
+Venv env 0 PWL(0 0 1n 1)
+Bdp sdp 0 V={vdd} + amp*v(env)*sin(2*pi*fosc*time - pi/180*v(lagd))
+Bdn sdn 0 V={vdd} - amp*v(env)*sin(2*pi*fosc*time - pi/180*v(lagd))
+Brp srp 0 V={vdd} + amp*v(env)*cos(2*pi*fosc*time)
+Brn srn 0 V={vdd} - amp*v(env)*cos(2*pi*fosc*time)
 Rdp sdp dpx 50
 Rdn sdn dnx 50
 Rrp srp rpx 50
