@@ -59,6 +59,9 @@ save vpd_p vpd_n vph_p vph_n pa_p pa_n xpa.tail dp dn rp rn i(vadp) i(vadn) i(va
 * 10 deg, up at 30 deg). Each run that reads levels starts at the operating
 * point and reads them 30 to 57 ns in: one long run stepping the lag would
 * carry one level's common mode into the next, by several mV
+
+* 2.5 ps steps, 49 a period: Kpd within 0.1 % and levels within 0.15 mV of
+* 2 ps
 let tper = 1 / 8.2e9
 let tw = 16 * tper
 
@@ -71,7 +74,7 @@ reset
 let ta = 30e-9 - tw
 let te = 60e-9
 let tb = te - tw
-tran 2p $&te 0 2p
+tran 2.5p $&te 0 2.5p
 let vd = v(vpd_p) - v(vpd_n)
 let vphd = v(vph_p) - v(vph_n)
 meas tran vlag avg vd from=$&ta to=30n
@@ -100,7 +103,7 @@ reset
 let ta = 34e-9 - tw
 let tb = 55e-9
 let te = tb + tw
-tran 2p $&te 0 2p
+tran 2.5p $&te 0 2.5p
 meas tran b_pp avg v(vpd_p) from=$&ta to=34n
 meas tran b_pn avg v(vpd_n) from=$&ta to=34n
 meas tran b_hp avg v(vph_p) from=$&ta to=34n
@@ -137,7 +140,7 @@ alterparam lag=0
 reset
 let tb = 33e-9
 let te = tb + tw
-tran 2p $&te 0 2p
+tran 2.5p $&te 0 2.5p
 let vd = v(vpd_p) - v(vpd_n)
 meas tran vquad avg vd from=$&tb to=$&te
 meas tran avcm_p avg v(vpd_p) from=$&tb to=$&te
