@@ -57,7 +57,7 @@ save vpd_p vpd_n vph_p vph_n pa_p pa_n xpa.tail dp dn rp rn i(vadp) i(vadn) i(va
 * switches, so the output common mode settles from the operating point with
 * a time constant near 70 ns toward a level set by the lag (down at 0 and
 * 10 deg, up at 30 deg). Each run that reads levels starts at the operating
-* point and reads them 30 to 57 ns in: one long run stepping the lag would
+* point and reads them 30 to 60 ns in: one long run stepping the lag would
 * carry one level's common mode into the next, by several mV
 
 * 2.5 ps steps, 49 a period: Kpd within 0.1 % and levels within 0.15 mV of
@@ -93,15 +93,16 @@ set vphleadv = "$&vphlead"
 set tauv = "$&tau"
 
 * Ends of the range that +-500 aF and an off-centre tone give: 30 deg behind
-* to 34 ns, then 30 deg ahead, held 21 ns (7 time constants) before its 16
-* periods. Follower gain per side over the half range in which that side
-* falls (its tail nearest triode), and the preamp's input pairs' drain-source
+* to 34 ns, then 30 deg ahead, held 24 ns (7 time constants at slow) before
+* its 16 periods. Follower gain per side over the half range in which that
+* side falls (its tail nearest triode), and the preamp's input pairs'
+* drain-source
 alterparam lag=30
 alterparam lag2=-30
 alterparam tstep=34n
 reset
 let ta = 34e-9 - tw
-let tb = 55e-9
+let tb = 58e-9
 let te = tb + tw
 tran 2.5p $&te 0 2.5p
 meas tran b_pp avg v(vpd_p) from=$&ta to=34n
