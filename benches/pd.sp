@@ -60,8 +60,8 @@ save vpd_p vpd_n vph_p vph_n pa_p pa_n xpa.tail dp dn rp rn i(vadp) i(vadn) i(va
 * point and reads them 30 to 60 ns in: one long run stepping the lag would
 * carry one level's common mode into the next, by several mV
 
-* 2.5 ps steps, 49 a period: Kpd within 0.1 % and levels within 0.15 mV of
-* 2 ps
+* 3 ps steps, 41 a period: Kpd 0.1 to 0.25 % under 2 ps, levels within
+* 0.3 mV
 let tper = 1 / 8.2e9
 let tw = 16 * tper
 
@@ -74,7 +74,7 @@ reset
 let ta = 30e-9 - tw
 let te = 60e-9
 let tb = te - tw
-tran 2.5p $&te 0 2.5p
+tran 3p $&te 0 3p
 let vd = v(vpd_p) - v(vpd_n)
 let vphd = v(vph_p) - v(vph_n)
 meas tran vlag avg vd from=$&ta to=30n
@@ -104,7 +104,7 @@ reset
 let ta = 34e-9 - tw
 let tb = 58e-9
 let te = tb + tw
-tran 2.5p $&te 0 2.5p
+tran 3p $&te 0 3p
 meas tran b_pp avg v(vpd_p) from=$&ta to=34n
 meas tran b_pn avg v(vpd_n) from=$&ta to=34n
 meas tran b_hp avg v(vph_p) from=$&ta to=34n
@@ -141,7 +141,7 @@ alterparam lag=0
 reset
 let tb = 33e-9
 let te = tb + tw
-tran 2.5p $&te 0 2.5p
+tran 3p $&te 0 3p
 let vd = v(vpd_p) - v(vpd_n)
 meas tran vquad avg vd from=$&tb to=$&te
 meas tran avcm_p avg v(vpd_p) from=$&tb to=$&te
