@@ -247,3 +247,15 @@ at tt took 117 CPU s in place of 155 (and 56 s at 4 ps trapezoidal), and the swi
 read 1.461 V in place of 1.425 V: its acquisition-mode peak depends on the oscillators' state when ACQ switches,
 so another seeded start moves it by 36 mV. The bench keeps its trrandom kicks, so its figure stays comparable,
 and the spread of that peak under the start-up noise is not yet recorded.
+
+## Multiplier bench read before its common mode settled
+Cutting the multiplier bench to three transients showed that the switch quads' sources take their DC only
+through the switches, so the output common mode settles from the operating point with a time constant near
+70 ns, toward a level that depends on the lag. The bench reads its levels and its offset 30 to 60 ns in, as the
+six-transient deck read them at 40 ns: the settled common mode lies 8 to 10 mV away, and one mismatch sample's
+offset drifts from -1.506 to -1.606 mV between 40 and 160 ns. One transient stepping through every lag was
+tried first and failed, because each level inherited the previous level's common mode (17 figures at tt moved
+past their bounds). The reference drive also started at its peak, so the operating point held the coupling
+capacitors 0.275 V off their bias; every source now rises over the first 1 ns. Reading settled values would take
+about 350 ns a run; the multiplier is to be redesigned as a Gilbert cell with its DC through the switches, and
+the bench's settling is set again then.
