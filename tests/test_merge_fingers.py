@@ -106,3 +106,12 @@ def test_coupling_share_picks_the_smaller_net():
     assert moved == 0 and 'C1 A B 2f' in out
     out, moved = merge_fingers.ground_couplings(list(reversed(lines[:3])) + ['.ends'], share=0.03)
     assert moved == 0
+
+
+def test_couplings_of_a_switch_node_are_kept():
+    # S5 hangs from the tank through a MIM: its couplings set the bank's step and stay
+    lines = ['X1 TDP S5 cap_cmim l=1.15u w=1.34u', 'C1 S5 G5 0.1f', 'C2 S5 VSS 100f', 'C3 G5 VSS 100f',
+             'C4 G5 G4 0.1f', 'C5 G4 VSS 100f', '.ends']
+    out, moved = merge_fingers.ground_couplings(lines, share=0.03)
+    assert moved == 1
+    assert 'C1 S5 G5 0.1f' in out and 'C4 G5 G4 0.1f' not in out

@@ -115,34 +115,34 @@ have no process corner and stand under tt; the flow's slack rows are its own slo
 pair in those runs is the extraction, as the source column says.
 
 <!-- specification table: written by scripts/datasheet_table.py -->
-Values from the `.ci/run` in a fresh clone of commit e35c6f6 (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold inj_net's schematic; spec/values.csv of each).
+Values from the `.ci/run` in a fresh clone of commit 15ce43b (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold inj_net's schematic; spec/values.csv of each).
 
 | Figure | Row | tt | slow | cold | fast | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Trim range above mid-code | trim_range_up | 2.505 | 2.689 | 2.686 | 2.35 | % | extracted pair (trim bench) |
-| Trim range below mid-code | trim_range_down | 2.288 | 2.408 | 2.41 | 2.145 | % | extracted pair (trim bench) |
-| Largest trim step, every code and offset cell | trim_step | 336.6 |  |  |  | aF | extracted pair (bank bench) |
+| Trim range above mid-code | trim_range_up | 2.494 | 2.676 | 2.673 | 2.339 | % | extracted pair (trim bench) |
+| Trim range below mid-code | trim_range_down | 2.276 | 2.4 | 2.399 | 2.132 | % | extracted pair (trim bench) |
+| Largest trim step, every code and offset cell | trim_step | 343.6 |  |  |  | aF | extracted pair (bank bench) |
 | Coupling between the two tanks | tank_coupling | 0 |  |  |  | aF | extracted pair |
-| Residual after the whole search, 0 and 5 fF | residual | -0.145 to 2.061 (2 values) | -0.128 to 0.567 (2 values) | -0.075 to 0.263 (2 values) | -0.235 to 1.718 (2 values) | deg | extracted pair, other blocks schematic |
-| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.145 to 2.061 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
-| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -2.958 to 2.27 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
-| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -1146 to 335.5 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
-| Sensitivity, sense bench | sensitivity | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
-| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Residual after the whole search, 0 and 5 fF | residual | -0.178 to 2.257 (2 values) | -0.129 to 0.716 (2 values) | -0.106 to 0.337 (2 values) | -0.231 to 1.722 (2 values) | deg | extracted pair, other blocks schematic |
+| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.178 to 2.257 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -3.022 to 2.434 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -678 to 522.7 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
+| Sensitivity, sense bench | sensitivity | 0.0344 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.0344 |  |  |  | deg/aF | extracted pair, other blocks schematic |
 | Sensitivity after the search, 5 fF | main_sensitivity | 0.03379 |  |  |  | deg/aF | extracted pair, other blocks schematic |
 | Output per attofarad off chip (reported) | main_output | 130.4 |  |  |  | uV/aF | extracted pair, other blocks schematic |
 | Supply current | supply_current | 3.892 |  |  |  | mA | extracted pair, other blocks schematic |
-| Tank swing after start-up from rest | swing |  | 728.2 |  |  | mVpp | extracted pair, other blocks schematic |
-| Largest device voltage of the pair | device_voltage |  |  |  | 1.424 | V | extracted pair, other blocks schematic |
+| Tank swing after start-up from rest | swing |  | 738.4 |  |  | mVpp | extracted pair, other blocks schematic |
+| Largest device voltage of the pair | device_voltage |  |  |  | 1.425 | V | extracted pair, other blocks schematic |
 | Reference start-up ratio | bias_startup | 1 | 1 | 1 | 1 |  | schematic |
 | Reference loop gain | bias_loop | 0.484 | 0.4976 | 0.4955 | 0.4743 |  | schematic |
 | Comparator offset, 3 sigma of 8 samples | comp_offset | -2.01 to 2.365 (2 values) |  |  |  | mV | schematic |
 | Smallest input resolved in one 5 ns cycle | comp_resolve | 200 | 200 | 100 | 100 | uV | schematic |
-| Multiplier gain | pd_gain | 0.2307 | 0.2138 | 0.206 | 0.2377 | V/rad | schematic |
-| Multiplier offset, 3 sigma of 8 samples | pd_offset | -2.094 to 1.838 (2 values) |  |  |  | mV | schematic |
-| Output follower gain | follower_gain | 0.854 | 0.849 | 0.8553 | 0.8601 | V/V | schematic |
-| Model against transistors over +-500 aF | model_agreement | 0.692 |  |  |  | deg | model, fitted to the extracted pair |
-| Sense lock range the model takes | model_lock_range | 29.45 |  |  |  | MHz | extracted pair (model bench) |
+| Multiplier gain | pd_gain | 0.2303 | 0.2132 | 0.2055 | 0.2374 | V/rad | schematic |
+| Multiplier offset, 3 sigma of 8 samples | pd_offset | -2.09 to 1.841 (2 values) |  |  |  | mV | schematic |
+| Output follower gain | follower_gain | 0.8539 | 0.8486 | 0.8553 | 0.86 | V/V | schematic |
+| Model against transistors over +-500 aF | model_agreement | 0.745 |  |  |  | deg | model, fitted to the extracted pair |
+| Sense lock range the model takes | model_lock_range | 29.36 |  |  |  | MHz | extracted pair (model bench) |
 | Logic bench failures | logic_bench | 0 |  |  |  |  | RTL |
 | Outputs unknown after reset | logic_reset | 0 |  |  |  |  | RTL |
 | Slack at slow, 5 % derate | flow_slack_slow | 0.293 |  |  |  | ns | routed netlist |
