@@ -426,3 +426,33 @@ cores, ``doc/run_times.md``). Each finding was run before it was fixed.
      - None: the plan keeps inj_net outside the drawn core. The three rows stand in ``signoff/pending``
        with their figures on the extracted ilo_pair.
      - ``trim_range_up/schematic`` and the others, which signoff passes on the same runs.
+
+Sixth review
+------------
+
+The plan was read again once the specification stood, against a fresh-clone CI run of be70de4, the benches'
+decks and the datasheet. The first finding is the cost of CI itself, which every later change pays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R45
+     - serious
+     - ``.ci/run`` took 362 CPU minutes (46.9 min wall on 8 cores): on a 2-core machine at least 181 minutes
+       against CI's 120, so no change would land. ``make sim`` started ten searches, about 25 minutes on 8
+       cores, before a new user saw one figure.
+     - The extraction as simulated joins each group of parallel MIM units into one MIM of the same area and
+       half-perimeter and moves couplings under 3 % of both nets' wire to ground, keeping those of the tanks and
+       switch nodes. The model bench steps one locked run through its changes (445 CPU s in place of 1232), the
+       multiplier bench reads three transients in place of six, the trim and swing benches take seeded kicks
+       that end after start-up (trim at 4 ps trapezoidal). ``make check`` runs the drawn core's configuration on
+       one core beside the whole circuit's. ``make sim`` runs one search at tt with 5 fF and plots it. One
+       search still costs about 10 CPU minutes against 5 (``run_cost`` in ``signoff/pending``, three attempts
+       in ``doc/run_times.md``), so the allocation gives the searches 145 of the 200 minutes.
+     - ``doc/run_times.md``: the fresh-clone ``.ci/run`` (CPU and wall), each group against its allocation.

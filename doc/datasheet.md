@@ -160,30 +160,34 @@ and `vph` (V). Each phase obeys d(phi)/dt = 2 pi (f_tone - f_free) - 2 pi f_L si
 Kpd sin(res) through the output's time constant. It is continuous-time only.
 
 The model bench (`model/model_bench.py`, bench `model` of `signoff/captrim.toml`) fits it at the run's corner
-from steady-state transistor runs at code 32, side by side: K from the detector free-running at 0 and +500 aF
-beside the reference running at code 0, about 200 MHz away; f_L from the locked phase slope at the centre (the tone stepped +-3 MHz); Kpd and
-the output's time constant from the multiplier with its loads alone. It then compares the model with the
-transistors' phase against capacitance change at -500, -250, 0, +250 and +500 aF.
+from steady-state transistor runs at code 32, side by side. K comes from the detector free-running at 0 and at
++500 aF, beside the reference running at code 0 about 200 MHz away; the two runs share every time, and then hold
+the detector off and set the reference to code 32 or 40 for its shift per code. One locked run, with the tone at
+the detector's free-running frequency, steps the detector by -500, -250, 0, +250 and +500 aF and then the tone by
++3 and -3 MHz, each change settled 32 ns (about six Adler time constants) before a 3 ns window: the phase
+changes for the comparison, and f_L from the locked phase slope at the centre. Kpd and the output's time
+constant come from the multiplier with its loads alone. Each pair run starts from one 30 fC pulse into each
+tank, and the bias comes from 20 uA bench sources standing for beta_ref's legs.
 
-The model bench at tt in CI (the figures are the same in `doc/linearity.md`, which runs it at every corner):
+The model bench at tt in CI (fresh-clone run of MODEL_RUN; `doc/linearity.md` holds the earlier form of the
+bench at every corner, commit b1ebab6):
 
 | Parameter | tt | Run |
 |---|---|---|
-| Detector free-running frequency f0_det, 95 ns from rest | 8128.8 MHz | model bench, free_0 |
-| Reference free-running frequency f0_ref, code 32 | 8126.9 MHz | model bench, free_ref |
-| K, detector's shift per attofarad | 18.13 kHz/aF | model bench, free_0 and free_500 |
-| f_L, detector / reference, sense mode | 29.45 / 29.48 MHz | model bench, slope runs |
-| Reference's shift per code | 6.00 MHz | model bench, free_ref |
-| Kpd at VPH, differential | 0.198 V/rad | model bench, multiplier run |
-| Largest difference, model against transistors, -500 to +500 aF | 0.69 deg | model bench (model_agreement, at most 1 deg) |
+| Detector free-running frequency f0_det, 10 to 22 ns from the start kick | F0DET MHz | model bench, free runs |
+| Reference free-running frequency f0_ref, code 32 | F0REF MHz | model bench, free runs |
+| K, detector's shift per attofarad | KVAL kHz/aF | model bench, free runs at 0 and +500 aF |
+| f_L, detector / reference, sense mode | FLDET / FLREF MHz | model bench, locked run, tone steps |
+| Reference's shift per code | FLSB MHz | model bench, free runs at code 32 and 40 |
+| Kpd at VPH, differential | KPD V/rad | model bench, multiplier run |
+| Largest difference, model against transistors, -500 to +500 aF | ERRMAX deg | model bench (model_agreement, at most 1 deg) |
 
-The model's slope at the centre is about 2 % steeper than the transistors' (0.0353 against 0.0345 deg/aF):
+The model's slope at the centre is about 2 % steeper than the transistors' (SLOPE against SENS deg/aF):
 the transistors' locked phase responds to a capacitance step slightly less than to a tone step of the same
-frequency, which the first-order Adler model does not hold. The free-running frequencies are read 35 ns after
-each run's change and 95 ns from rest; the oscillators' frequency still drifts by about 0.4 MHz in 65 ns then
-(slow nodes of the bank and bias), and in trial runs of the bench with other start-up kicks the detector read up
-to 10 MHz apart at 95 ns. Runs that are compared share one start, so this cancels in K and in the phase changes; the absolute
-frequencies are good to about 10 MHz.
+frequency, which the first-order Adler model does not hold. Both oscillators' free-running frequency creeps up by
+about 0.3 MHz over the 100 ns after start-up (a 40 to 50 ns time constant, not traced), and the free windows are
+read early. The two free runs share one start, so this cancels in K and the shift per code; the absolute
+frequencies are good to a few MHz.
 
 ![Phase against capacitance, transistors and model](datasheet_phase.png)
 

@@ -1,33 +1,116 @@
 # Run times
 
-Every ngspice run uses one thread. CPU time is user plus system time of the whole `signoff sim` call, which
-includes signoff's own start (about 1 s). Peak memory is the largest single process of the call, so about 100 MB
-is signoff itself.
+Every ngspice run uses one thread. CPU time is user plus system time (`/usr/bin/time`). A whole `.ci/run` must
+stay within 200 CPU minutes and 30 minutes wall on 8 cores, so that a 2-core machine lands it in about 100 of
+CI's 120 minutes.
+
+## CI allocation
+
+`make check` runs `signoff run signoff/captrim.toml -j 8` and, beside it, `signoff run signoff/ilo_pair.toml -j 1`,
+and prints each one's CPU time; `.ci/run` prints the build's and the whole check's. Within a configuration,
+`scripts/run_groups.py build/signoff/NAME` adds up each bench's runs, a run's time being the span from its first
+file to its last. On a loaded machine those spans add to more than the CPU time (each run waits for a core part
+of the time), so each group's CPU below is the configuration's CPU shared out in proportion to the spans.
+
+| Group | Allocation (CPU min) | CI run of 15ce43b (CPU min) | Runs |
+|---|---|---|---|
+| Searches | 145 | 149.8 | 16: 4 corners at 0 and 5 fF, 8 mismatch samples at tt |
+| Model bench and its planted fault | 15 | 10.7 | the bench at tt, and again with inj_net's sense cmim at 2 um |
+| Other benches, both configurations | 25 | 20.9 | trim at 4 corners in each configuration, bank, swing, vdev, bias, pd and comp (4 corners and 8 samples each), sense, logic bench, flow, the other two faults |
+| Installs, build, layout, extraction, tests, DRC, LVS | 5 | 0.6 | `make all`, `make test` and the drawn core's checks |
+| Configurations still to come | 5 | | inj_net and beta_ref drawn |
+| Margin | 5 | | |
+| Whole `.ci/run` | 200 | 181.9 | 27.4 min wall on 8 cores |
+
+The searches take more than the 80 minutes first planned (16 at 5), because one search costs about 10 CPU minutes alone
+(below); the other groups were cut to make room. In that run the spans of the 16 searches added to 235 minutes
+against 10 682 CPU seconds for the whole captrim run: the 8 cores held about 10 runs at a time (the model bench runs
+its blocks side by side), and a search ran 10.7 to 20.9 minutes wall.
+
+## One search
+
+`run_cost` asks for one extracted search at slow with 5 fF within 5 CPU minutes, run alone. Measured with
+`/usr/bin/time -v signoff sim signoff/captrim.toml search --corner slow --samples 0 -j 1 --at csb=5e-15`:
+
+| Attempt | CPU (s) | Load beside it | Result |
+|---|---|---|---|
+| Before: fingers joined, every other element of Magic's extraction kept (1508 capacitors, 544 MIMs) | 791 | 2 to 6 other runs | residual 0.567 deg, sensitivity 0.02636 deg/aF, 69.998 uV/aF |
+| 1. The extraction as simulated: each group of parallel MIM units one MIM with the units' area and half-perimeter (544 into 114), couplings under 3 % of both nets' wire moved to ground (706 of 1332) | 673; 547 | about 8 runs; alone | residual 0.716 deg, sensitivity 0.02634 deg/aF, 69.938 uV/aF; the bank's largest step moved from 336.6 to 343.6 aF, so the couplings of the switch nodes are kept (below) |
+| 1, as kept: couplings of the tanks and of the switch nodes kept (400 moved to ground) | 605 | alone | every search and sense figure within the bounds of the step comparison (below) |
+| 2. Start-up kicks that end once the oscillators run, in place of trrandom over the whole run | no gain | | 40 ns of the deck took 45.5 s with trrandom and 47.3 s without any kick: at 4 ps trapezoidal the breakpoints do not hold the step (3.9 ps on average) |
+| 3. A 30 fC start kick at 5 or 10 ns, to shorten the 64 ns prefix | no gain | | the oscillators start only once the bias has come up, near 30 ns at slow, whatever the kick; the swing is full at 46 ns and the frequency settles by 54 ns at slow, 10 ns later at cold |
+
+Where the CPU goes (ngspice `rusage everything` and `perf` on the first 20 ns of the deck): loading the devices
+takes about 70 % (the PSP transistors' evaluation 50 to 55 %, its `pow`, `log` and `exp` 15 %), factoring the
+matrix 10 %, the co-simulated logic 0.1 %. The 4 ps step sets the timepoints (3.9 ps on average) and each
+takes 2.2 to 2.5 Newton iterations, so the cost follows the simulated time and the 353 transistors: 212 in the
+pair and its banks, 60 in the logic's kit buffers, 37 in the comparator, 21 in the multiplier and 23 in the
+rest. Removing the logic's buffers in a trial saved about 10 %, the multiplier 13 %, the comparator 13 %; each is
+in the chip. A search at slow with 5 fF simulates 426 ns, of which the search itself (reset release to DONE) is
+265 ns, so reaching 300 s needs a cheaper transistor model or fewer transistors in the chip. `run_cost` stays in
+`signoff/pending` with 605 s.
+
+Comparison runs of the extraction as simulated against the extraction before (search at tt and slow with 5 fF,
+sense at tt; bounds as for the maximum step below: residual within 0.5 deg, sensitivity and lock range within
+2 %, swing within 5 %):
+
+| Run | Figure | Before | After | Change |
+|---|---|---|---|---|
+| search, tt, 5 fF | code | 47 | 47 | +0 |
+| search, tt, 5 fF | setting_lsb | 47.75 | 47.75 | +0 |
+| search, tt, 5 fF | residual_deg | 2.061 | 2.056 | -0.005 deg |
+| search, tt, 5 fF | sens_deg_per_af | 0.03379 | 0.03378 | -0.03 % |
+| search, tt, 5 fF | vout_uv_per_af | 130.44 | 130.36 | -0.06 % |
+| search, tt, 5 fF | idd_ma | 3.892 | 3.892 | +0.00 % |
+| search, tt, 5 fF | f_det_mhz | 8046.9 | 8046.9 | +0.00 % |
+| search, tt, 5 fF | f_ref_mhz | 8136.8 | 8136.8 | +0.00 % |
+| search, tt, 5 fF | offset_pre_ppm | 11166 | 11163 | -0.03 % |
+| search, tt, 5 fF | code_error_lsb | 0.1 | 0.1 | +0 |
+| search, slow, 5 fF | code | 46 | 46 | +0 |
+| search, slow, 5 fF | setting_lsb | 46.25 | 46.25 | +0 |
+| search, slow, 5 fF | residual_deg | 0.567 | 0.566 | -0.001 deg |
+| search, slow, 5 fF | sens_deg_per_af | 0.02636 | 0.02635 | -0.04 % |
+| search, slow, 5 fF | vout_uv_per_af | 69.998 | 69.932 | -0.09 % |
+| search, slow, 5 fF | idd_ma | 3.304 | 3.304 | +0.00 % |
+| search, slow, 5 fF | f_det_mhz | 7790.6 | 7790.5 | -0.00 % |
+| search, slow, 5 fF | f_ref_mhz | 7872.5 | 7872.5 | +0.00 % |
+| search, slow, 5 fF | offset_pre_ppm | 10519 | 10519 | +0.00 % |
+| search, slow, 5 fF | code_error_lsb | -0.03 | -0.03 | +0 |
+| sense, tt | code | 35 | 35 | +0 |
+| sense, tt | residual_zero_deg | 0.433 | 0.431 | -0.002 deg |
+| sense, tt | sens_deg_per_af | 0.03444 | 0.03439 | -0.15 % |
+| sense, tt | k_khz_per_af | 21.36 | 20.92 | -2.06 % |
+| sense, tt | f_lock_mhz | 36.078 | 35.384 | -1.92 % |
+| sense, tt | swing_mvpp | 1101.7 | 1102.7 | +0.09 % |
+| sense, tt | f_det_mhz | 8117.8 | 8117.4 | -0.00 % |
+
+Every figure is within its bound. The sense bench's K and its lock range, taken across its step while the bias still settles (below, "Prefix and windows"), moved by 2.1 and 1.9 %; the model bench's steady-state K and f_L are the ones the model takes. The bank bench on the same netlist gives 336.56 aF and a DNL of 8.47 aF, against 336.55 and 8.46 before. Before: runs of commit 484055c, its extraction with the fingers joined only; after: runs of commit a4d0836.
 
 ## Cost of each run
 
-Measured by `make run-cost` (`scripts/run_cost.py`), four runs at a time on 8 cores, with the 200 MHz search and
-the bank with its gate resistors and pull-down cascodes. The searches shared the machine with three to seven
-other runs (the mismatch record, then a whole `signoff run`), so their CPU times may read high. Before the bank's
-mend the same target, run alone, gave 349, 379 and 306 s for the three searches, 164 s for sense, 200 s for swing
-and 70 to 80 s for lock, trim and vdev.
+Each bench at one corner, `/usr/bin/time -f "%U %S %e" signoff sim signoff/captrim.toml BENCH --corner C -j 1`,
+on the extraction as simulated, measured while this work ran other runs beside it (the load column), so the CPU
+times read up to about 15 % high except where alone.
 
-| Bench | Corner | Parameters | CPU (s) | Peak memory (MB) | Command |
+| Bench | Corner | Runs in CI | CPU a run (s) | Load beside it | Change in this work |
 |---|---|---|---|---|---|
-| search | slow | 5 fF | 453 | 302 | `signoff sim signoff/captrim.toml search --corner slow --samples 0 -j 1 --at csb=5e-15` |
-| search | tt | 5 fF | 476 | 303 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=5e-15` |
-| search | tt | 0 fF | 421 | 261 | `signoff sim signoff/captrim.toml search --corner tt --samples 0 -j 1 --at csb=0` |
-| sense | tt | 70 ns prefix | 247 | 113 | `signoff sim signoff/captrim.toml sense --corner tt --samples 0 -j 1` |
-| swing | tt | | 247 | 113 | `signoff sim signoff/captrim.toml swing --corner tt --samples 0 -j 1` |
-| lock | tt | | 101 | 101 | `signoff sim signoff/captrim.toml lock --corner tt --samples 0 -j 1` |
-| trim | tt | | 101 | 101 | `signoff sim signoff/captrim.toml trim --corner tt --samples 0 -j 1` |
-| vdev | tt | code stepped | 97 | 101 | `signoff sim signoff/captrim.toml vdev --corner tt --samples 0 -j 1` |
-| pd | tt | | 69 | 213 | `signoff sim signoff/captrim.toml pd --corner tt --samples 0 -j 1` |
-| comp | tt | | 14 | 101 | `signoff sim signoff/captrim.toml comp --corner tt --samples 0 -j 1` |
-| bias | tt | | 1 | 101 | `signoff sim signoff/captrim.toml bias --corner tt --samples 0 -j 1` |
-| bank | tt | | 3 | 101 | `signoff sim signoff/captrim.toml bank --corner tt --samples 0 -j 1` |
-| logic | | | about 3 s wall | | `make logic-bench` |
-| flow | slow and fast | | 98 to 108 s wall, 2 cores | | `make flow` |
+| search | slow, 5 fF | 16 | 547 | alone | the extraction as simulated |
+| search | tt, 5 fF | | 626 | 3 to 8 runs | |
+| model | tt | 1, and 1 for its fault | 445 | 1 to 2 runs | one locked run steps through every change; 1232 s before |
+| sense | tt | 1 | 289 to 306 | 3 to 8 runs | |
+| swing | slow | 1 | 252 | 3 runs | seeded 60 ns kicks in place of trrandom; 330 s before |
+| trim | tt, fast | 4 in each configuration | 56, 51 | 3 runs | seeded 20 ns kicks, trapezoidal at 4 ps; 150 s before |
+| vdev | fast | 1 | 152 | 3 runs | |
+| pd | tt | 12 (4 corners, 8 samples) | 37 to 41 | little | three transients in place of six, 3 ps; 91 to 108 s before |
+| comp | every corner, 8 samples | 12 | 17 | 4 runs | |
+| bank | tt | 1 | 5 | | |
+| bias | every corner | 4 | 1 | | |
+| logic | | 1 | about 8 s wall | | |
+| flow | slow and fast | 1 | about 100 s wall, 2 cores | | |
+
+The lock bench holds no row, so `signoff run` does not run it (4 corners, 600 CPU s).
+
+### Earlier, on the schematics
 
 `signoff sim` exits with 1 on the 0 fF search, because the sensitivity rows cannot read a run without steps. The
 run itself printed every figure of its own, and `run_cost.py` judges a run by that line.
@@ -172,20 +255,23 @@ corners 257 s, its layout fault 7 s) runs beside it.
 
 ## Model bench
 
-The model bench (`model/model_bench.py`) runs eleven pair runs of 95 ns and the multiplier's run side by side,
-one thread each. One pair run (cap_p250 at tt) took 250 CPU seconds alone with trrandom kicks, whose 10 ps
-breakpoints held the average step to 2 ps, and 120 CPU seconds with the kicks a seeded PWL ending at 20 ns
-(`/usr/bin/time -v ngspice -b run.sp` on the bench's deck, alone on 8 cores). The whole bench at tt then took
-2.6 minutes wall and 18.9 CPU minutes (`time signoff sim signoff/captrim.toml model --corner tt --samples 0`,
-alone). The planted inj_net fault reruns it once. In the fresh-clone CI run of e35c6f6 the bench ran beside the
-searches and the captrim spec group took 1880 s against 1511 s before it, and the fault's rerun 196 s after
-everything else: `.ci/run` took 35.2 minutes, five over its 30-minute aim. The next run, of 84f17f1 with the
-same design, took 47.3 minutes with every group slower in proportion; its cause was not traced.
+The model bench (`model/model_bench.py`) first ran eleven pair runs of 95 ns and the multiplier's run side by
+side, one thread each: 18.9 CPU minutes at tt, and the planted inj_net fault reran it, about 38 minutes for the
+two. It now runs four: the detector free-running at 0 and at +500 aF (38 ns each; the two share every time, so the
+bias's slow drift cancels in K), one locked run of 261 ns that steps the capacitance through -500, -250, 0, +250 and
++500 aF and then the tone by +3 and -3 MHz, each change settled 32 ns (about six Adler time constants) before a
+3 ns window, and the multiplier's run (90 ns at 2 ps). Each pair run starts from one 30 fC pulse into each tank,
+the detector a quarter period after the reference, and reaches full swing in about 4 ns, so the first window
+opens at 10 ns. At tt it took 445 CPU seconds (5.5 minutes wall, the locked run being the longest), against
+1232 s for the old bench on the same machine: K 18.138 against 18.127 kHz/aF, f_L 29.362 against 29.447 MHz,
+the largest difference from the model 0.750 against 0.692 deg, every transistor phase point within 0.026 deg. The
+planted fault still gives f_L 21.2 MHz. The early forms of the bench are in `doc/failures.md`.
 
 ## Whole runs
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of 15ce43b: the extraction as simulated (couplings of the switch nodes then still grounded), the cheaper model, multiplier, trim and swing benches; both configurations side by side (captrim -j 8, 10 682 CPU s; ilo_pair -j 1, 193 CPU s) | 27.4 min | 181.9 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of 84f17f1 (e35c6f6 with docs and two script tidies), alone on 8 cores; the same values.csv of both configurations as e35c6f6's, but slower throughout (captrim spec group 2588 s, faults 187 s; ilo_pair spec group 379 s, DRC 20 s against 12): not traced | 47.3 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | `.ci/run` in a fresh clone of e35c6f6, with the model bench and its planted fault, alone on 8 cores (captrim spec group 1880 s, faults 196 s; ilo_pair spec group 294 s) | 35.2 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | `.ci/run` in a fresh clone of c2c0b6a, the same design with the records remade, alone on 8 cores (captrim spec group 1511 s, ilo_pair 231 s); the same table as ffa0c43's | 25.5 min | 196 min | `time bash .ci/run` with HOME unset and CI=true |
