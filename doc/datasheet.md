@@ -35,7 +35,7 @@ Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below
 
 | | Typical | Source |
 |---|---|---|
-| Tone | the detector's free-running frequency, 8.13 GHz at tt (8128.8 MHz in the model bench, 8136.6 MHz in the search bench's prefix); found by the tone scan | extracted, model and search benches |
+| Tone | the detector's free-running frequency, 8.13 GHz at tt (8128.4 MHz in the model bench, 8136.6 MHz in the search bench's prefix); found by the tone scan | extracted, model and search benches |
 | Sense lock range f_L | 29.4 MHz | extracted, model bench |
 | Pull of the sensing capacitor K | 18.1 kHz/aF | extracted, model bench |
 | Sensitivity | 0.034 deg/aF | extracted, sense and model benches |
@@ -169,20 +169,20 @@ changes for the comparison, and f_L from the locked phase slope at the centre. K
 constant come from the multiplier with its loads alone. Each pair run starts from one 30 fC pulse into each
 tank, and the bias comes from 20 uA bench sources standing for beta_ref's legs.
 
-The model bench at tt in CI (fresh-clone run of MODEL_RUN; `doc/linearity.md` holds the earlier form of the
+The model bench at tt in CI (fresh-clone run of 15ce43b; `doc/linearity.md` holds the earlier form of the
 bench at every corner, commit b1ebab6):
 
 | Parameter | tt | Run |
 |---|---|---|
-| Detector free-running frequency f0_det, 10 to 22 ns from the start kick | F0DET MHz | model bench, free runs |
-| Reference free-running frequency f0_ref, code 32 | F0REF MHz | model bench, free runs |
-| K, detector's shift per attofarad | KVAL kHz/aF | model bench, free runs at 0 and +500 aF |
-| f_L, detector / reference, sense mode | FLDET / FLREF MHz | model bench, locked run, tone steps |
-| Reference's shift per code | FLSB MHz | model bench, free runs at code 32 and 40 |
-| Kpd at VPH, differential | KPD V/rad | model bench, multiplier run |
-| Largest difference, model against transistors, -500 to +500 aF | ERRMAX deg | model bench (model_agreement, at most 1 deg) |
+| Detector free-running frequency f0_det, 10 to 22 ns from the start kick | 8128.4 MHz | model bench, free runs |
+| Reference free-running frequency f0_ref, code 32 | 8126.6 MHz | model bench, free runs |
+| K, detector's shift per attofarad | 18.13 kHz/aF | model bench, free runs at 0 and +500 aF |
+| f_L, detector / reference, sense mode | 29.36 / 29.49 MHz | model bench, locked run, tone steps |
+| Reference's shift per code | 5.98 MHz | model bench, free runs at code 32 and 40 |
+| Kpd at VPH, differential | 0.198 V/rad | model bench, multiplier run |
+| Largest difference, model against transistors, -500 to +500 aF | 0.75 deg | model bench (model_agreement, at most 1 deg) |
 
-The model's slope at the centre is about 2 % steeper than the transistors' (SLOPE against SENS deg/aF):
+The model's slope at the centre is about 2 % steeper than the transistors' (0.0354 against 0.0345 deg/aF):
 the transistors' locked phase responds to a capacitance step slightly less than to a tone step of the same
 frequency, which the first-order Adler model does not hold. Both oscillators' free-running frequency creeps up by
 about 0.3 MHz over the 100 ns after start-up (a 40 to 50 ns time constant, not traced), and the free windows are
