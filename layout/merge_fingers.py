@@ -19,9 +19,9 @@ between the same two nets (a bank bit's 16 units) become one MIM whose width and
 the units' total area and perimeter, so the kit's area and fringe terms give the same
 capacitance and its mismatch draw scales with the total area as the units' sum does. A
 coupling capacitor smaller than COUPLING_SHARE of the wire capacitance of either net it joins
-moves to ground on both nets. Couplings that touch a tank, or a node that a MIM joins to a tank
-(a bank block's switch node), are kept whatever their size: moving even those under 1 % to ground
-raised the bank's largest step from 336.6 to 343.6 aF and its DNL from 8.5 to 15.6 aF.
+moves to ground on both nets. Couplings that touch a tank, and couplings between two switch nodes
+(nodes that a MIM joins to a tank), are kept whatever their size: moving even those under 1 % to
+ground raised the bank's largest step from 336.6 to 343.6 aF and its DNL from 8.5 to 15.6 aF.
 
     python3 layout/merge_fingers.py IN.spice OUT.spice
 """
@@ -156,7 +156,7 @@ def ground_couplings(lines, share=COUPLING_SHARE):
     moved = collections.Counter()
     drop = set()
     for index, first, second, value in caps:
-        if 'VSS' in (first, second) or first in kept or second in kept:
+        if 'VSS' in (first, second) or first in TANKS or second in TANKS or (first in kept and second in kept):
             continue
         if value < share * min(wire[first], wire[second]):
             moved[first] += value

@@ -108,10 +108,11 @@ def test_coupling_share_picks_the_smaller_net():
     assert moved == 0
 
 
-def test_couplings_of_a_switch_node_are_kept():
-    # S5 hangs from the tank through a MIM: its couplings set the bank's step and stay
-    lines = ['X1 TDP S5 cap_cmim l=1.15u w=1.34u', 'C1 S5 G5 0.1f', 'C2 S5 VSS 100f', 'C3 G5 VSS 100f',
-             'C4 G5 G4 0.1f', 'C5 G4 VSS 100f', '.ends']
+def test_couplings_between_switch_nodes_are_kept():
+    # S5 and S4 hang from the tank through MIMs: their coupling sets the bank's step and stays;
+    # a switch node's coupling to a gate line moves to ground like any other
+    lines = ['X1 TDP S5 cap_cmim l=1.15u w=1.34u', 'X2 TDP S4 cap_cmim l=1.15u w=1.34u', 'C1 S5 G5 0.1f',
+             'C2 S5 VSS 100f', 'C3 G5 VSS 100f', 'C4 S5 S4 0.1f', 'C5 S4 VSS 100f', '.ends']
     out, moved = merge_fingers.ground_couplings(lines, share=0.03)
     assert moved == 1
-    assert 'C1 S5 G5 0.1f' in out and 'C4 G5 G4 0.1f' not in out
+    assert 'C4 S5 S4 0.1f' in out and 'C1 S5 G5 0.1f' not in out
