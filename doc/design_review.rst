@@ -449,7 +449,7 @@ decks and the datasheet. The first finding is the cost of CI itself, which every
        cores, before a new user saw one figure.
      - The extraction as simulated joins each group of parallel MIM units into one MIM of the same area and
        half-perimeter and moves couplings under 3 % of both nets' wire to ground, keeping those of the tanks and
-       switch nodes. The model bench steps one locked run through its changes (445 CPU s in place of 1232), the
+       those between two switch nodes, which set the bank's step. The model bench steps one locked run through its changes (445 CPU s in place of 1232), the
        multiplier bench reads three transients in place of six, the trim and swing benches take seeded kicks
        that end after start-up (trim at 4 ps trapezoidal). ``make check`` runs the drawn core's configuration on
        one core beside the whole circuit's. ``make sim`` runs one search at tt with 5 fF and plots it. One

@@ -259,3 +259,12 @@ past their bounds). The reference drive also started at its peak, so the operati
 capacitors 0.275 V off their bias; every source now rises over the first 1 ns. Reading settled values would take
 about 350 ns a run; the multiplier is to be redesigned as a Gilbert cell with its DC through the switches, and
 the bench's settling is set again then.
+
+## Small couplings moved to ground changed the bank's step
+The first reduction of the simulated extraction moved every coupling under 3 % of both nets' wire to ground,
+except the tanks'. The searches and the sense bench stayed within their bounds, but the bank bench's largest
+step rose from 336.6 to 343.6 aF and its DNL from 8.5 to 15.6 aF, and at 1 % the same. The couplings between
+two switch nodes carry the bank's differential charge from one block to the next, so grounding them changes
+each bit's weight. Those are now kept (the bank reads 336.6 aF and 8.5 aF again), while a switch node's
+couplings to the gate lines and other nets still move to ground. Keeping every coupling of a switch node also
+restored the bank but cost the search about 10 % more CPU.

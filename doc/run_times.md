@@ -35,8 +35,9 @@ its blocks side by side), and a search ran 10.7 to 20.9 minutes wall.
 | Attempt | CPU (s) | Load beside it | Result |
 |---|---|---|---|
 | Before: fingers joined, every other element of Magic's extraction kept (1508 capacitors, 544 MIMs) | 791 | 2 to 6 other runs | residual 0.567 deg, sensitivity 0.02636 deg/aF, 69.998 uV/aF |
-| 1. The extraction as simulated: each group of parallel MIM units one MIM with the units' area and half-perimeter (544 into 114), couplings under 3 % of both nets' wire moved to ground (706 of 1332) | 673; 547 | about 8 runs; alone | residual 0.716 deg, sensitivity 0.02634 deg/aF, 69.938 uV/aF; the bank's largest step moved from 336.6 to 343.6 aF, so the couplings of the switch nodes are kept (below) |
-| 1, as kept: couplings of the tanks and of the switch nodes kept (400 moved to ground) | 605 | alone | every search and sense figure within the bounds of the step comparison (below) |
+| 1. The extraction as simulated: each group of parallel MIM units one MIM with the units' area and half-perimeter (544 into 114), couplings under 3 % of both nets' wire moved to ground (706 of 1332) | 673; 547 | about 8 runs; alone | residual 0.716 deg, sensitivity 0.02634 deg/aF, 69.938 uV/aF; the bank's largest step moved from 336.6 to 343.6 aF and its DNL from 8.5 to 15.6 aF |
+| 1, second form: every coupling of a switch node kept (400 moved to ground) | 605 | alone | the bank as before (336.56 aF, DNL 8.47 aF); the CI run of 2ecfdc3 took 206.1 CPU minutes and 30.5 minutes wall, both over |
+| 1, as kept: only couplings between two switch nodes kept beside the tanks' (656 moved to ground) | SLOWKEPT | 3 other runs | the bank 336.64 aF, DNL 8.55 aF; every search and sense figure within the bounds of the step comparison (below) |
 | 2. Start-up kicks that end once the oscillators run, in place of trrandom over the whole run | no gain | | 40 ns of the deck took 45.5 s with trrandom and 47.3 s without any kick: at 4 ps trapezoidal the breakpoints do not hold the step (3.9 ps on average) |
 | 3. A 30 fC start kick at 5 or 10 ns, to shorten the 64 ns prefix | no gain | | the oscillators start only once the bias has come up, near 30 ns at slow, whatever the kick; the swing is full at 46 ns and the frequency settles by 54 ns at slow, 10 ns later at cold |
 
