@@ -37,7 +37,7 @@ its blocks side by side), and a search ran 10.7 to 20.9 minutes wall.
 | Before: fingers joined, every other element of Magic's extraction kept (1508 capacitors, 544 MIMs) | 791 | 2 to 6 other runs | residual 0.567 deg, sensitivity 0.02636 deg/aF, 69.998 uV/aF |
 | 1. The extraction as simulated: each group of parallel MIM units one MIM with the units' area and half-perimeter (544 into 114), couplings under 3 % of both nets' wire moved to ground (706 of 1332) | 673; 547 | about 8 runs; alone | residual 0.716 deg, sensitivity 0.02634 deg/aF, 69.938 uV/aF; the bank's largest step moved from 336.6 to 343.6 aF and its DNL from 8.5 to 15.6 aF |
 | 1, second form: every coupling of a switch node kept (400 moved to ground) | 605 | alone | the bank as before (336.56 aF, DNL 8.47 aF); the CI run of 2ecfdc3 took 206.1 CPU minutes and 30.5 minutes wall, both over |
-| 1, as kept: only couplings between two switch nodes kept beside the tanks' (656 moved to ground) | SLOWKEPT | 3 other runs | the bank 336.64 aF, DNL 8.55 aF; every search and sense figure within the bounds of the step comparison (below) |
+| 1, as kept: only couplings between two switch nodes kept beside the tanks' (656 moved to ground) | 534 | 3 other runs | the bank 336.64 aF, DNL 8.55 aF; every search and sense figure within the bounds of the step comparison (below) |
 | 2. Start-up kicks that end once the oscillators run, in place of trrandom over the whole run | no gain | | 40 ns of the deck took 45.5 s with trrandom and 47.3 s without any kick: at 4 ps trapezoidal the breakpoints do not hold the step (3.9 ps on average) |
 | 3. A 30 fC start kick at 5 or 10 ns, to shorten the 64 ns prefix | no gain | | the oscillators start only once the bias has come up, near 30 ns at slow, whatever the kick; the swing is full at 46 ns and the frequency settles by 54 ns at slow, 10 ns later at cold |
 
@@ -59,9 +59,9 @@ sense at tt; bounds as for the maximum step below: residual within 0.5 deg, sens
 |---|---|---|---|---|
 | search, tt, 5 fF | code | 47 | 47 | +0 |
 | search, tt, 5 fF | setting_lsb | 47.75 | 47.75 | +0 |
-| search, tt, 5 fF | residual_deg | 2.061 | 2.056 | -0.005 deg |
+| search, tt, 5 fF | residual_deg | 2.061 | 2.057 | -0.004 deg |
 | search, tt, 5 fF | sens_deg_per_af | 0.03379 | 0.03378 | -0.03 % |
-| search, tt, 5 fF | vout_uv_per_af | 130.44 | 130.36 | -0.06 % |
+| search, tt, 5 fF | vout_uv_per_af | 130.44 | 130.37 | -0.05 % |
 | search, tt, 5 fF | idd_ma | 3.892 | 3.892 | +0.00 % |
 | search, tt, 5 fF | f_det_mhz | 8046.9 | 8046.9 | +0.00 % |
 | search, tt, 5 fF | f_ref_mhz | 8136.8 | 8136.8 | +0.00 % |
@@ -69,23 +69,23 @@ sense at tt; bounds as for the maximum step below: residual within 0.5 deg, sens
 | search, tt, 5 fF | code_error_lsb | 0.1 | 0.1 | +0 |
 | search, slow, 5 fF | code | 46 | 46 | +0 |
 | search, slow, 5 fF | setting_lsb | 46.25 | 46.25 | +0 |
-| search, slow, 5 fF | residual_deg | 0.567 | 0.566 | -0.001 deg |
+| search, slow, 5 fF | residual_deg | 0.567 | 0.565 | -0.002 deg |
 | search, slow, 5 fF | sens_deg_per_af | 0.02636 | 0.02635 | -0.04 % |
-| search, slow, 5 fF | vout_uv_per_af | 69.998 | 69.932 | -0.09 % |
+| search, slow, 5 fF | vout_uv_per_af | 69.998 | 69.933 | -0.09 % |
 | search, slow, 5 fF | idd_ma | 3.304 | 3.304 | +0.00 % |
 | search, slow, 5 fF | f_det_mhz | 7790.6 | 7790.5 | -0.00 % |
 | search, slow, 5 fF | f_ref_mhz | 7872.5 | 7872.5 | +0.00 % |
 | search, slow, 5 fF | offset_pre_ppm | 10519 | 10519 | +0.00 % |
 | search, slow, 5 fF | code_error_lsb | -0.03 | -0.03 | +0 |
 | sense, tt | code | 35 | 35 | +0 |
-| sense, tt | residual_zero_deg | 0.433 | 0.431 | -0.002 deg |
-| sense, tt | sens_deg_per_af | 0.03444 | 0.03439 | -0.15 % |
-| sense, tt | k_khz_per_af | 21.36 | 20.92 | -2.06 % |
-| sense, tt | f_lock_mhz | 36.078 | 35.384 | -1.92 % |
-| sense, tt | swing_mvpp | 1101.7 | 1102.7 | +0.09 % |
-| sense, tt | f_det_mhz | 8117.8 | 8117.4 | -0.00 % |
+| sense, tt | residual_zero_deg | 0.433 | 0.436 | +0.003 deg |
+| sense, tt | sens_deg_per_af | 0.03444 | 0.03444 | +0.00 % |
+| sense, tt | k_khz_per_af | 21.36 | 21.42 | +0.28 % |
+| sense, tt | f_lock_mhz | 36.078 | 36.178 | +0.28 % |
+| sense, tt | swing_mvpp | 1101.7 | 1099.2 | -0.23 % |
+| sense, tt | f_det_mhz | 8117.8 | 8117.8 | +0.00 % |
 
-Every figure is within its bound. The sense bench's K and its lock range, taken across its step while the bias still settles (below, "Prefix and windows"), moved by 2.1 and 1.9 %; the model bench's steady-state K and f_L are the ones the model takes. The bank bench on the same netlist gives 336.56 aF and a DNL of 8.47 aF, against 336.55 and 8.46 before. Before: runs of commit 484055c, its extraction with the fingers joined only; after: runs of commit a4d0836.
+Every figure is within its bound, most within 0.1 %. The bank bench on the same netlist gives 336.64 aF and a DNL of 8.55 aF, against 336.55 and 8.46 before. Before: runs of commit 484055c, its extraction with the fingers joined only; after: runs of commit 0b3c1f8.
 
 ## Cost of each run
 
