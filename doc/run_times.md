@@ -85,7 +85,7 @@ sense at tt; bounds as for the maximum step below: residual within 0.5 deg, sens
 | sense, tt | swing_mvpp | 1101.7 | 1099.2 | -0.23 % |
 | sense, tt | f_det_mhz | 8117.8 | 8117.8 | +0.00 % |
 
-Every figure is within its bound, most within 0.1 %. The bank bench on the same netlist gives 336.64 aF and a DNL of 8.55 aF, against 336.55 and 8.46 before. Before: runs of commit 484055c, its extraction with the fingers joined only; after: runs of commit 0b3c1f8.
+Every figure is within its bound, most within 0.1 %. The bank bench on the same netlist gives 336.64 aF and a DNL of 8.55 aF, against 336.55 and 8.46 before. Before: runs of commit 484055c, its extraction with the fingers joined only; after: runs of commit 63ad1f8.
 
 ## Cost of each run
 
