@@ -35,7 +35,7 @@ Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below
 
 | | Typical | Source |
 |---|---|---|
-| Tone | the detector's free-running frequency, 8.13 GHz at tt (8128.4 MHz in the model bench, 8136.6 MHz in the search bench's prefix); found by the tone scan | extracted, model and search benches |
+| Tone | the detector's free-running frequency, 8.13 GHz at tt (8128.5 MHz in the model bench, 8136.6 MHz in the search bench's prefix); found by the tone scan | extracted, model and search benches |
 | Sense lock range f_L | 29.4 MHz | extracted, model bench |
 | Pull of the sensing capacitor K | 18.1 kHz/aF | extracted, model bench |
 | Sensitivity | 0.034 deg/aF | extracted, sense and model benches |
@@ -92,13 +92,13 @@ VPH is the multiplier's filtered output through two source followers (about 0.85
 
 | Figure | tt | slow | cold | fast | Source |
 |---|---|---|---|---|---|
-| VPH common mode at zero residual, V | 0.346 | 0.310 | 0.247 | 0.390 | schematic, pd bench |
-| VPH per side over +-30 deg, V | 0.278 to 0.378 | 0.243 to 0.334 | 0.200 to 0.289 | 0.323 to 0.427 | schematic, pd bench |
-| Multiplier gain at the filter, V/rad | 0.231 | 0.214 | 0.206 | 0.238 | schematic, pd bench |
+| VPH common mode at zero residual, V | 0.347 | 0.311 | 0.248 | 0.391 | schematic, pd bench |
+| VPH per side over +-30 deg, V | 0.278 to 0.378 | 0.243 to 0.334 | 0.199 to 0.289 | 0.322 to 0.427 | schematic, pd bench |
+| Multiplier gain at the filter, V/rad | 0.230 | 0.213 | 0.206 | 0.237 | schematic, pd bench |
 | Gain at VPH, differential, V/rad | 0.198 | | | | schematic, model bench's multiplier run |
 | Output per attofarad at VPH, uV/aF | 130 | | | | extracted, search bench, 5 fF |
 
-The pd bench figures come from the pd bench of `signoff/captrim.toml` in the fresh-clone CI run of e35c6f6 (tanks from 50 ohm sources at 1.1 Vpp
+The pd bench figures come from the pd bench of `signoff/captrim.toml` in the fresh-clone CI run of c88e5de (tanks from 50 ohm sources at 1.1 Vpp
 differential). The differential range over +-30 deg of residual is about +-0.1 V at tt. The sign: the detector
 lagging (added capacitance) makes VPH_P - VPH_N positive.
 
@@ -115,25 +115,25 @@ have no process corner and stand under tt; the flow's slack rows are its own slo
 pair in those runs is the extraction, as the source column says.
 
 <!-- specification table: written by scripts/datasheet_table.py -->
-Values from the `.ci/run` in a fresh clone of commit 15ce43b (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold inj_net's schematic; spec/values.csv of each).
+Values from the `.ci/run` in a fresh clone of commit c88e5de (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold inj_net's schematic; spec/values.csv of each).
 
 | Figure | Row | tt | slow | cold | fast | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | Trim range above mid-code | trim_range_up | 2.494 | 2.676 | 2.673 | 2.339 | % | extracted pair (trim bench) |
-| Trim range below mid-code | trim_range_down | 2.276 | 2.4 | 2.399 | 2.132 | % | extracted pair (trim bench) |
-| Largest trim step, every code and offset cell | trim_step | 343.6 |  |  |  | aF | extracted pair (bank bench) |
+| Trim range below mid-code | trim_range_down | 2.277 | 2.401 | 2.4 | 2.133 | % | extracted pair (trim bench) |
+| Largest trim step, every code and offset cell | trim_step | 336.6 |  |  |  | aF | extracted pair (bank bench) |
 | Coupling between the two tanks | tank_coupling | 0 |  |  |  | aF | extracted pair |
-| Residual after the whole search, 0 and 5 fF | residual | -0.178 to 2.257 (2 values) | -0.129 to 0.716 (2 values) | -0.106 to 0.337 (2 values) | -0.231 to 1.722 (2 values) | deg | extracted pair, other blocks schematic |
-| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.178 to 2.257 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
-| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -3.022 to 2.434 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
-| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -678 to 522.7 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
-| Sensitivity, sense bench | sensitivity | 0.0344 |  |  |  | deg/aF | extracted pair, other blocks schematic |
-| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.0344 |  |  |  | deg/aF | extracted pair, other blocks schematic |
-| Sensitivity after the search, 5 fF | main_sensitivity | 0.03379 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Residual after the whole search, 0 and 5 fF | residual | -0.169 to 2.057 (2 values) | -0.127 to 0.565 (2 values) | -0.083 to 0.196 (2 values) | -0.234 to 1.712 (2 values) | deg | extracted pair, other blocks schematic |
+| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.169 to 2.057 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -3.026 to 2.417 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -678.2 to 520.9 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
+| Sensitivity, sense bench | sensitivity | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity after the search, 5 fF | main_sensitivity | 0.03378 |  |  |  | deg/aF | extracted pair, other blocks schematic |
 | Output per attofarad off chip (reported) | main_output | 130.4 |  |  |  | uV/aF | extracted pair, other blocks schematic |
 | Supply current | supply_current | 3.892 |  |  |  | mA | extracted pair, other blocks schematic |
 | Tank swing after start-up from rest | swing |  | 738.4 |  |  | mVpp | extracted pair, other blocks schematic |
-| Largest device voltage of the pair | device_voltage |  |  |  | 1.425 | V | extracted pair, other blocks schematic |
+| Largest device voltage of the pair | device_voltage |  |  |  | 1.423 | V | extracted pair, other blocks schematic |
 | Reference start-up ratio | bias_startup | 1 | 1 | 1 | 1 |  | schematic |
 | Reference loop gain | bias_loop | 0.484 | 0.4976 | 0.4955 | 0.4743 |  | schematic |
 | Comparator offset, 3 sigma of 8 samples | comp_offset | -2.01 to 2.365 (2 values) |  |  |  | mV | schematic |
@@ -141,8 +141,8 @@ Values from the `.ci/run` in a fresh clone of commit 15ce43b (its `signoff run` 
 | Multiplier gain | pd_gain | 0.2303 | 0.2132 | 0.2055 | 0.2374 | V/rad | schematic |
 | Multiplier offset, 3 sigma of 8 samples | pd_offset | -2.09 to 1.841 (2 values) |  |  |  | mV | schematic |
 | Output follower gain | follower_gain | 0.8539 | 0.8486 | 0.8553 | 0.86 | V/V | schematic |
-| Model against transistors over +-500 aF | model_agreement | 0.745 |  |  |  | deg | model, fitted to the extracted pair |
-| Sense lock range the model takes | model_lock_range | 29.36 |  |  |  | MHz | extracted pair (model bench) |
+| Model against transistors over +-500 aF | model_agreement | 0.748 |  |  |  | deg | model, fitted to the extracted pair |
+| Sense lock range the model takes | model_lock_range | 29.37 |  |  |  | MHz | extracted pair (model bench) |
 | Logic bench failures | logic_bench | 0 |  |  |  |  | RTL |
 | Outputs unknown after reset | logic_reset | 0 |  |  |  |  | RTL |
 | Slack at slow, 5 % derate | flow_slack_slow | 0.293 |  |  |  | ns | routed netlist |
@@ -169,16 +169,16 @@ changes for the comparison, and f_L from the locked phase slope at the centre. K
 constant come from the multiplier with its loads alone. Each pair run starts from one 30 fC pulse into each
 tank, and the bias comes from 20 uA bench sources standing for beta_ref's legs.
 
-The model bench at tt in CI (fresh-clone run of 15ce43b; `doc/linearity.md` holds the earlier form of the
+The model bench at tt in CI (fresh-clone run of c88e5de; `doc/linearity.md` holds the earlier form of the
 bench at every corner, commit b1ebab6):
 
 | Parameter | tt | Run |
 |---|---|---|
-| Detector free-running frequency f0_det, 10 to 22 ns from the start kick | 8128.4 MHz | model bench, free runs |
-| Reference free-running frequency f0_ref, code 32 | 8126.6 MHz | model bench, free runs |
-| K, detector's shift per attofarad | 18.13 kHz/aF | model bench, free runs at 0 and +500 aF |
-| f_L, detector / reference, sense mode | 29.36 / 29.49 MHz | model bench, locked run, tone steps |
-| Reference's shift per code | 5.98 MHz | model bench, free runs at code 32 and 40 |
+| Detector free-running frequency f0_det, 10 to 22 ns from the start kick | 8128.5 MHz | model bench, free runs |
+| Reference free-running frequency f0_ref, code 32 | 8126.7 MHz | model bench, free runs |
+| K, detector's shift per attofarad | 18.14 kHz/aF | model bench, free runs at 0 and +500 aF |
+| f_L, detector / reference, sense mode | 29.37 / 29.49 MHz | model bench, locked run, tone steps |
+| Reference's shift per code | 5.99 MHz | model bench, free runs at code 32 and 40 |
 | Kpd at VPH, differential | 0.198 V/rad | model bench, multiplier run |
 | Largest difference, model against transistors, -500 to +500 aF | 0.75 deg | model bench (model_agreement, at most 1 deg) |
 

@@ -12,20 +12,21 @@ and prints each one's CPU time; `.ci/run` prints the build's and the whole check
 file to its last. On a loaded machine those spans add to more than the CPU time (each run waits for a core part
 of the time), so each group's CPU below is the configuration's CPU shared out in proportion to the spans.
 
-| Group | Allocation (CPU min) | CI run of 15ce43b (CPU min) | Runs |
+| Group | Allocation (CPU min) | CI run of c88e5de (CPU min) | Runs |
 |---|---|---|---|
-| Searches | 145 | 149.8 | 16: 4 corners at 0 and 5 fF, 8 mismatch samples at tt |
-| Model bench and its planted fault | 15 | 10.7 | the bench at tt, and again with inj_net's sense cmim at 2 um |
-| Other benches, both configurations | 25 | 20.9 | trim at 4 corners in each configuration, bank, swing, vdev, bias, pd and comp (4 corners and 8 samples each), sense, logic bench, flow, the other two faults |
-| Installs, build, layout, extraction, tests, DRC, LVS | 5 | 0.6 | `make all`, `make test` and the drawn core's checks |
+| Searches | 145 | 147.9 | 16: 4 corners at 0 and 5 fF, 8 mismatch samples at tt |
+| Model bench and its planted fault | 15 | 11.2 | the bench at tt, and again with inj_net's sense cmim at 2 um |
+| Other benches, both configurations | 25 | 21.7 | trim at 4 corners in each configuration, bank, swing, vdev, bias, pd and comp (4 corners and 8 samples each), sense, logic bench, flow, the other two faults |
+| Installs, build, layout, extraction, tests, DRC, LVS | 5 | 0.7 | `make all`, `make test` and the drawn core's checks |
 | Configurations still to come | 5 | | inj_net and beta_ref drawn |
 | Margin | 5 | | |
-| Whole `.ci/run` | 200 | 181.9 | 27.4 min wall on 8 cores |
+| Whole `.ci/run` | 200 | 181.2 | 27.3 min wall on 8 cores; captrim 10 637 CPU s, ilo_pair 194 CPU s |
 
 The searches take more than the 80 minutes first planned (16 at 5), because one search costs about 10 CPU minutes alone
-(below); the other groups were cut to make room. In that run the spans of the 16 searches added to 235 minutes
-against 10 682 CPU seconds for the whole captrim run: the 8 cores held about 10 runs at a time (the model bench runs
-its blocks side by side), and a search ran 10.7 to 20.9 minutes wall.
+(below); the other groups were cut to make room. The searches hold 2.9 minutes over their allocation, inside the
+margin. In that run the spans of the 16 searches added to 232 minutes against 10 637 CPU seconds for the whole
+captrim run: the 8 cores held about 10 runs at a time (the model bench runs its blocks side by side), so a search
+ran 10 to 21 minutes wall. On 2 cores the same work is about 91 minutes of CPU a core, within CI's 120.
 
 ## One search
 
@@ -272,6 +273,8 @@ planted fault still gives f_L 21.2 MHz. The early forms of the bench are in `doc
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of c88e5de: the extraction as kept (couplings between switch nodes kept), with every change above | 27.3 min | 181.2 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
+| `.ci/run` in a fresh clone of 2ecfdc3: every coupling of a switch node kept, so each search cost about 10 % more | 30.5 min | 206.1 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of 15ce43b: the extraction as simulated (couplings of the switch nodes then still grounded), the cheaper model, multiplier, trim and swing benches; both configurations side by side (captrim -j 8, 10 682 CPU s; ilo_pair -j 1, 193 CPU s) | 27.4 min | 181.9 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of 84f17f1 (e35c6f6 with docs and two script tidies), alone on 8 cores; the same values.csv of both configurations as e35c6f6's, but slower throughout (captrim spec group 2588 s, faults 187 s; ilo_pair spec group 379 s, DRC 20 s against 12): not traced | 47.3 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
 | `.ci/run` in a fresh clone of e35c6f6, with the model bench and its planted fault, alone on 8 cores (captrim spec group 1880 s, faults 196 s; ilo_pair spec group 294 s) | 35.2 min | not measured | `CI=true HOME=$(mktemp -d) bash .ci/run` |
