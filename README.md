@@ -35,10 +35,11 @@ INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
 
 The oscillator pair with both banks (ilo_pair) is drawn and extracted; every other analog block is still a
 schematic of transistors, and the search logic runs in co-simulation. Every part of the specification is built.
-In the last fresh-clone CI run (commit e35c6f6) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all
-25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
+In the last fresh-clone CI run (commit c88e5de, 181.2 CPU minutes and 27.3 minutes wall on 8 cores,
+`doc/run_times.md`) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all 25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
 SIGNOFF OPEN, so the IP as a whole is not signed off. Its three open rows and two project items (the lock range
-at fast, and the run cost of a search) stand in `signoff/pending` with their reasons.
+at fast, and the run cost of a search: about 10 CPU minutes at slow against 5) stand in `signoff/pending` with
+their reasons.
 
 ![ilo_pair layout](doc/ilo_pair_layout.png)
 
@@ -51,7 +52,7 @@ Magic's extraction of it (capacitance only) with each device's fingers joined, e
 joined and couplings under 3 % of a net moved to ground (`layout/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
-that `.ci/run` made in a fresh clone of commit e35c6f6 (the run of 84f17f1 wrote the same values), unless its row
+that `.ci/run` made in a fresh clone of commit c88e5de, unless its row
 names a record made outside CI; the datasheet
 (`doc/datasheet.md`) gives every row at every corner from the same run.
 "Extracted" means the run held the extracted ilo_pair, with the other blocks as schematics; "schematic" means a
@@ -60,25 +61,25 @@ block that is not drawn. "Worst" is the worst value over the corners and samples
 | Figure | Worst | Limit | Corners | Source |
 |---|---|---|---|---|
 | ilo_pair DRC (kit's KLayout deck) / LVS (Magic and netgen) | 0 errors / matched | 0 / match | none | layout |
-| Trim range above / below mid-code (`signoff/ilo_pair.toml`) | 2.35 / 2.14 % | at least 2 % | every corner (worst at fast) | extracted; open while inj_net is undrawn |
+| Trim range above / below mid-code (`signoff/ilo_pair.toml`) | 2.34 / 2.13 % | at least 2 % | every corner (worst at fast) | extracted; open while inj_net is undrawn |
 | Differential coupling between the two tanks | 0 aF | within +-20 aF | tt | extracted; open while inj_net is undrawn |
 | Largest trim step, every code and both offset cells | 336.6 aF (DNL 8.5 aF) | at most 350 aF | tt | extracted |
 | Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 2.06 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | extracted |
-| Residual under mismatch, 8 samples at 0 fF | -2.96 deg | within +-10 deg | tt | extracted |
-| Offset before trim under mismatch (reported) | -1146 to 336 ppm | none | tt | extracted |
+| Residual under mismatch, 8 samples at 0 fF | -3.03 deg | within +-10 deg | tt | extracted |
+| Offset before trim under mismatch (reported) | -678 to 521 ppm | none | tt | extracted |
 | Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0344 deg/aF | at least 0.02 (stretch 0.03) | tt | extracted |
 | Sensitivity after the search at 5 fF | 0.0338 deg/aF | at least 0.02 | tt | extracted |
 | Output per attofarad off chip (reported) | 130 uV/aF | none | tt | extracted |
 | Supply current | 3.89 mA | at most 8 mA | tt | extracted |
-| Tank swing after start-up from rest | 728 mVpp | at least 300 mVpp | slow | extracted |
-| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.424 V | at most 1.5 V | fast | extracted |
+| Tank swing after start-up from rest | 738 mVpp | at least 300 mVpp | slow | extracted |
+| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.423 V | at most 1.5 V | fast | extracted |
 | Reference start-up ratio / loop gain | 1.000 / 0.498 | 0.95 to 1.05 / at most 0.9 | every corner | schematic |
 | Comparator offset, 3 sigma of 8 samples | 2.36 mV | at most 2.5 mV | tt | schematic |
 | Smallest input resolved in one 5 ns cycle | 200 uV | at most 500 uV | every corner | schematic |
 | Multiplier gain | 0.206 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
 | Multiplier offset, 3 sigma of 8 samples | -2.09 to +1.84 mV | at most 2.5 mV | tt | schematic |
 | Output follower gain, multiplier output to VPH over +-30 deg | 0.849 | at least 0.8 | every corner (worst slow) | schematic |
-| Model against transistors, phase over -500 to +500 aF | 0.69 deg | at most 1 deg | tt (0.88 at fast, `doc/linearity.md`) | model, fitted to the extracted pair |
+| Model against transistors, phase over -500 to +500 aF | 0.75 deg | at most 1 deg | tt (0.88 at fast, `doc/linearity.md`) | model, fitted to the extracted pair |
 | Sense lock range the model takes, locked phase slope at the centre | 29.4 MHz | 28 to 45 MHz (project row) | tt (26.9 at fast, `doc/linearity.md`) | extracted pair, model bench |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | none | RTL |
 | Slack at slow / fast at 200 MHz, 5 % derate | 0.293 / 0.099 ns | at least 0 | flow corners | routed netlist |
@@ -90,7 +91,7 @@ signoff holds each row to that schematic; the figures above are the extracted il
 (one trim unit wired to the detector's tank, `tests/faults/layout_unit_on_detector.patch`) is caught by LVS, and
 the three planted faults of `signoff/captrim.toml` by their rows: the reference's start-up device on the wrong
 node (`bias_startup`), the search keeping a bit on the wrong comparator sense (`logic_bench`), and inj_net's
-sense coupling cmim typed 2 um (`model_lock_range`: the model's f_L falls to 21.5 MHz at tt).
+sense coupling cmim typed 2 um (`model_lock_range`: the model's f_L falls to 21.2 MHz at tt).
 
 The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends within 0.02 LSB of a
 matched pair measured free-running after the search (`code_error_lsb`) at every corner; at 5 fF within 0.11 LSB.
@@ -102,7 +103,8 @@ adds 18 fF a side for the inductor's own capacitance and its leads, an estimate.
 40 % above the floorplan's estimate, and each tank line couples about 40 % less to the plates under it, which is why
 Cu and Cx were refitted on the extraction (`doc/failures.md`); the trim bench prints both figures for every bit.
 
-The records outside CI were remade on the extraction. The corner crossings (`doc/crossings.md`, commit cf08ef0)
+The records outside CI were remade on the extraction before its small couplings were moved to ground (every
+search and sense figure moved less than 0.1 % with that, `doc/run_times.md`). The corner crossings (`doc/crossings.md`, commit cf08ef0)
 meet every binding row at the three crossed corners that the record adds; there the largest step reaches 373 aF
 with slow capacitors on fast MOS (the row names tt, where it is 337 aF). The sense bench's lock range
 (`doc/lock_range.md`, 8872bbf, 120 ns prefix) is 33.6 MHz at tt, 39.5 at slow, 43.5 at cold and 25.4 at fast, so
@@ -126,7 +128,7 @@ mismatch draws the residual's mean +- 3 sigma is -4.9 to +5.0 deg at tt and the 
 mostly bias flicker pushing the two oscillators apart (`doc/noise.md`).
 
 The datasheet, written as a user guide with its curves, is `doc/datasheet.md`. The whole `.ci/run` and its run
-times are in `doc/run_times.md`.
+times, with each group's CPU against its allocation, are in `doc/run_times.md`.
 
 ## Use
 
@@ -169,7 +171,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | rtl/, tb/, flow/ | Search logic, its benches and its flow |
 | benches/ | ngspice decks, one per figure group; their waveform measurement, post scripts, start-up kicks, the search's settling plot and the noise estimate |
 | model/ | The Verilog-A Adler pair model (`ilo_pair.va`, OpenVAF), its equations and fit, the model bench, and the model's search, tone scan and draws |
-| scripts/ | The datasheet's plots and table, the benches' run costs, and the writer that copies a record's table into its doc |
+| scripts/ | The datasheet's plots and table, the benches' run costs, each CI group's run time (`run_groups.py`), and the writer that copies a record's table into its doc |
 | records/ | Record configurations for `signoff sim` outside CI: crossed corners and stretch rows |
 | signoff/ | Configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
 | tests/ | Tests of the measurement, post, kick, floorplan, extraction-joiner, model, datasheet, noise and record-doc scripts, with their cases; planted faults (`tests/faults/`) |
