@@ -50,7 +50,7 @@ pair and its banks, 60 in the logic's kit buffers, 37 in the comparator, 21 in t
 rest. Removing the logic's buffers in a trial saved about 10 %, the multiplier 13 %, the comparator 13 %; each is
 in the chip. A search at slow with 5 fF simulates 426 ns, of which the search itself (reset release to DONE) is
 265 ns, so reaching 300 s needs a cheaper transistor model or fewer transistors in the chip. `run_cost` stays in
-`signoff/pending` with 605 s.
+`signoff/pending` with 534 s, measured beside three other runs (the final form was not measured alone).
 
 Comparison runs of the extraction as simulated against the extraction before (search at tt and slow with 5 fF,
 sense at tt; bounds as for the maximum step below: residual within 0.5 deg, sensitivity and lock range within
