@@ -72,9 +72,10 @@ Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below
 2. Set the tone at the detector's free-running frequency in sense mode with the sensor's baseline fitted. The
    frequency moves with process, supply and temperature (8136.6 MHz at tt on the extraction; doc/tone_cases.md
    shows that on a fast die the typical tone leaves neither oscillator locked). Where it is not known, scan:
-3. Tone scan. Start well below the expected frequency (300 MHz). At each tone step of at most 30 MHz, pulse
-   RST_N low and release it, wait for DONE, then watch VPH: it is DC while the tone is inside the common sense
-   lock range and beats outside it. Find the span of tones with VPH DC, set the tone at its centre, and search
+3. Tone scan. Start well below the expected frequency (300 MHz). At each tone step of at most 10 MHz (the
+   narrowest span with VPH DC, 16.4 MHz at tt with 5 fF, must not be jumped), pulse RST_N low and release it,
+   wait for DONE, then watch VPH: it is DC while the tone is inside the common sense lock range and beats
+   outside it. Find the span of tones with VPH DC, set the tone at its centre, and search
    once more. `make tone-scan` runs this procedure on the model at every corner (doc/tone_scan.md, commit
    b1ebab6): with no baseline the span is 53 to 66 MHz wide and centred within 0.5 MHz of the detector at every
    corner, and the search at its centre ends within 1.7 deg; with 5 fF the span is 16 MHz wide at tt (tones
