@@ -273,6 +273,7 @@ planted fault still gives f_L 21.2 MHz. The early forms of the bench are in `doc
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
+| `.ci/run` in a fresh clone of c4edc90 (c88e5de with docs only), alone on 8 cores: SIGNOFF PASS for captrim, and its residual, sensitivity, output per aF and supply current at tt with 5 fF equal c88e5de's; slower throughout (captrim 26 414 CPU s, spec group 3349 s, faults 548 s; ilo_pair 502 CPU s against 194). The pd bench at tt then took 68.6 s alone against 37 to 41 s, so this machine ran about 1.7 times slower a core, 2.5 times under the whole run's load; over the 200 CPU minutes and 30 minutes wall on this machine | 66.2 min | 449.9 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of c88e5de: the extraction as kept (couplings between switch nodes kept), with every change above | 27.3 min | 181.2 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of 2ecfdc3: every coupling of a switch node kept, so each search cost about 10 % more | 30.5 min | 206.1 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of 15ce43b: the extraction as simulated (couplings of the switch nodes then still grounded), the cheaper model, multiplier, trim and swing benches; both configurations side by side (captrim -j 8, 10 682 CPU s; ilo_pair -j 1, 193 CPU s) | 27.4 min | 181.9 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
