@@ -14,10 +14,20 @@ Vsup VDD 0 {vdd}
 Vss VSS 0 0
 Vipa VDD vdd_pa 0
 
-* Bias as beta_ref gives it: 20 uA out of a PMOS mirror
-Iref pd VSS 20u
-XMPD pd pd VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 m=1
-XMPM IB pd VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 m=1
+* Bias from beta_ref, as in the top: its preamp leg into the preamp through a 0 V ammeter,
+* its other legs into the mirror diodes of the blocks they feed in the top
+Xbias VDD VSS iod ior ipd ib_m isf1 isf2 beta_ref
+Vipb ib_m IB 0
+* osc_core's tail reference diodes
+XDOD iod iod VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XDOR ior ior VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* gilbert_pd's reference diode
+XDPD ipd ipd VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* sf_out's tail diodes
+XDS1 isf1 isf1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XDS2 isf2 isf2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* The reference's wanted state, for the operating point only
+.nodeset v(xbias.vn)=0.35 v(xbias.vp)=0.7
 
 * Strobe and reset through kit buffers, 40 ps edges at the sources
 Vstb sstb VSS PULSE(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
@@ -66,7 +76,7 @@ Racc acc VSS 1e12
 .csparam tstop={tstop}
 
 .control
-save CMP acc pa_p pa_n i(Vipa) xsa.op xsa.on
+save CMP acc pa_p pa_n i(Vipa) i(Vipb) xsa.op xsa.on
 let vhalf = 0.5*vdd
 tran 10p $&tstop 0 50p
 
@@ -128,11 +138,15 @@ let t2 = tstop - tper
 let t1 = t2 - 4*tper
 meas tran ipa_a avg i(Vipa) from=$&t1 to=$&t2
 let idd = ipa_a*1e6
+* The bias the preamp receives from beta_ref, over the same cycles
+meas tran ipb_a avg i(Vipb) from=$&t1 to=$&t2
+let ibias_ua = ipb_a*1e6
 
 echo "offset_mv = $&offset_mv"
 echo "resolve_uv = $&resolve"
 echo "gain = $&gain"
 echo "idd_ua = $&idd"
+echo "ibias_ua = $&ibias_ua"
 * Undecided time at +-100 uV, from the strobe source's edge
 let tslow = max(tdec[6], tdec[7])*1e9
 echo "decide_ns = $&tslow"

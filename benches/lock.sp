@@ -9,10 +9,23 @@ WAKELOCK-CAPTRIM oscillator pair locked, sensing steps
 .param tlock=50n
 .param tstep=40n
 
-* Supply; bias from bench sources standing for beta_ref's outputs
+* Supply
 Vdd VDD 0 {vdd}
-Ibd VDD ibd 20u
-Ibr VDD ibr 20u
+
+* Bias from beta_ref, as in the top: its two oscillator legs into the pair through 0 V
+* ammeters, its other legs into the mirror diodes of the blocks they feed in the top
+Xbias VDD 0 ibd_m ibr_m ipd ipa isf1 isf2 beta_ref
+Vibd ibd_m ibd 0
+Vibr ibr_m ibr 0
+* gilbert_pd's reference diode
+XDPD ipd ipd 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* preamp's reference diode
+XDPA ipa ipa 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* sf_out's tail diodes
+XDS1 isf1 isf1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XDS2 isf2 isf2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* The reference's wanted state, for the operating point only
+.nodeset v(xbias.vn)=0.35 v(xbias.vp)=0.7
 
 * Oscillator pair with its inductors and injection networks
 Xilo VDD 0 tdp tdn trp trn acq b0 b1 b2 b3 b4 b5 half quarter ibd ibr
@@ -73,7 +86,7 @@ option numdgt=12
 if trap > 0
   option method=trap
 end
-save v(tdp) v(tdn) v(trp) v(trn)
+save v(tdp) v(tdn) v(trp) v(trn) i(Vibd) i(Vibr)
 
 * Free-running prefix, then lock, +500 aF and -500 aF
 let tzero = tpre + tlock
@@ -87,6 +100,13 @@ let tfrom = tpre - 6n
 meas tran tfirst when v(tdp)=v(tdn) rise=1 from=$&tfrom to=$&tpre
 meas tran tlast when v(tdp)=v(tdn) rise=31 from=$&tfrom to=$&tpre
 let finj = 30 / (tlast - tfirst)
+* The bias each oscillator receives from beta_ref, over the same prefix window
+meas tran ibd_a avg i(Vibd) from=$&tfrom to=$&tpre
+meas tran ibr_a avg i(Vibr) from=$&tfrom to=$&tpre
+let ibias_det_ua = 1e6 * ibd_a
+let ibias_ref_ua = 1e6 * ibr_a
+echo "ibias_det_ua = $&ibias_det_ua"
+echo "ibias_ref_ua = $&ibias_ref_ua"
 alter vinjp sin = [ 0 $&vinj $&finj $&tpre 0 0 ]
 alter vinjn sin = [ 0 $&vinj $&finj $&tpre 0 180 ]
 alter vinjqp sin = [ 0 $&vinj $&finj $&tpre 0 90 ]

@@ -20,9 +20,20 @@ Lsup vpkg VDD 1n
 Cdec VDD vdec 1n
 Rdec vdec 0 0.1
 
-* Bias: stands for beta_ref's PMOS mirror outputs, 20 uA each from VDD
-Iibd VDD IBD 20u
-Iibr VDD IBR 20u
+* Bias from beta_ref, as in the top: its two oscillator legs into the pair through 0 V
+* ammeters, its other legs into the mirror diodes of the blocks they feed in the top
+Xbias VDD 0 ibd_m ibr_m ipd ipa isf1 isf2 beta_ref
+Vibd ibd_m IBD 0
+Vibr ibr_m IBR 0
+* gilbert_pd's reference diode
+XDPD ipd ipd 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* preamp's reference diode
+XDPA ipa ipa 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* sf_out's tail diodes
+XDS1 isf1 isf1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XDS2 isf2 isf2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* The reference's wanted state, for the operating point only
+.nodeset v(xbias.vn)=0.35 v(xbias.vp)=0.7
 
 * Injection pads held at 0 V through 50 ohm
 Vinjp sinjp 0 0
@@ -72,7 +83,7 @@ Xir INJQ_P INJQ_N GRSP GRSN GRAP GRAN VBR 0 inj_net
 
 .control
 * meas echoes each result: only the figures below are printed
-save v(TDP) v(TDN) v(TRP) v(TRN)
+save v(TDP) v(TDN) v(TRP) v(TRN) i(Vibd) i(Vibr)
 * Trapezoidal at 4 ps, as the whole-circuit benches: the range is a ratio of frequencies, and
 * the step's frequency error, common to every code, moves it by 0.2 % against gear at 2 ps
 option method=trap
@@ -87,6 +98,11 @@ meas tran ra1 when vref=0 rise=1 from=$&ta to=$&t1 > /dev/null
 meas tran ra2 when vref=0 rise=25 from=$&ta to=$&t1 > /dev/null
 meas tran vpp32 pp vref from=$&ta to=$&t1 > /dev/null
 let f32 = 24 / (ra2 - ra1)
+* The bias each oscillator receives from beta_ref, over the same window
+meas tran ibd_a avg i(Vibd) from=$&ta to=$&t1 > /dev/null
+meas tran ibr_a avg i(Vibr) from=$&ta to=$&t1 > /dev/null
+let ibias_det_ua = 1e6 * ibd_a
+let ibias_ref_ua = 1e6 * ibr_a
 
 * Code 0
 let ta = t1 + tset
@@ -118,6 +134,6 @@ let range_dn_pct = 100 * (f32 - f63) / f32
 let acq_shift_mhz = (facq - f32) / 1e6
 let fdet_mhz = fdet / 1e6
 let swing_mvpp = 1000 * vpp32
-print f32_mhz range_up_pct range_dn_pct acq_shift_mhz fdet_mhz swing_mvpp
+print f32_mhz range_up_pct range_dn_pct acq_shift_mhz fdet_mhz swing_mvpp ibias_det_ua ibias_ref_ua
 .endc
 .end

@@ -31,9 +31,20 @@ Lsup vpkg VDD 1n
 Cdec VDD vdec 1n
 Rdec vdec 0 0.1
 
-* Bias: stands for beta_ref's PMOS mirror outputs, 20 uA each from VDD
-Iibd VDD ibd 20u
-Iibr VDD ibr 20u
+* Bias from beta_ref, as in the top: its two oscillator legs into the pair through 0 V
+* ammeters, its other legs into the mirror diodes of the blocks they feed in the top
+Xbias VDD 0 ibd_m ibr_m ipd ipa isf1 isf2 beta_ref
+Vibd ibd_m ibd 0
+Vibr ibr_m ibr 0
+* gilbert_pd's reference diode
+XDPD ipd ipd 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* preamp's reference diode
+XDPA ipa ipa 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* sf_out's tail diodes
+XDS1 isf1 isf1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XDS2 isf2 isf2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* The reference's wanted state, for the operating point only
+.nodeset v(xbias.vn)=0.35 v(xbias.vp)=0.7
 
 * Injection tone, off until the prefix has measured the detector
 Vinjp sinjp 0 SIN(0 0 8.2e9 0 0 0)
@@ -94,7 +105,7 @@ define span3(va, vb, vc) hi2(hi2(va, vb), vc) - lo2(lo2(va, vb), vc)
 
 * Every terminal of the cores and of the banks' devices, by the extracted core's flat names
 * (xilo.xod_tail for the schematic's xilo.xod.tail; the banks' inner nets are labelled in the layout)
-save v(VDD) v(acq) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bh) v(bq)
+save i(Vibd) i(Vibr) v(VDD) v(acq) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(bh) v(bq)
 foreach osc d r
   save v(t{$osc}p) v(t{$osc}n) v(g{$osc}sp) v(g{$osc}sn) v(g{$osc}ap) v(g{$osc}an) v(vb{$osc}) v(ib{$osc})
   save v(xilo.xo{$osc}_tail) v(xilo.xo{$osc}_ss) v(xilo.xo{$osc}_sa) v(xilo.xo{$osc}_xa)
@@ -205,6 +216,11 @@ let vdev_acq_v = vacq
 let vdev_max_v = hi2(vsense, vacq)
 let vdev_junction_v = vjmax
 let finj_mhz = finj / 1e6
-print vdev_max_v vdev_sense_v vdev_acq_v vdev_junction_v finj_mhz
+* The bias each oscillator receives from beta_ref, over the free-running prefix's last 4 ns
+meas tran ibd_a avg i(Vibd) from=$&tfrom to=$&tpre > /dev/null
+meas tran ibr_a avg i(Vibr) from=$&tfrom to=$&tpre > /dev/null
+let ibias_det_ua = 1e6 * ibd_a
+let ibias_ref_ua = 1e6 * ibr_a
+print vdev_max_v vdev_sense_v vdev_acq_v vdev_junction_v finj_mhz ibias_det_ua ibias_ref_ua
 .endc
 .end
