@@ -456,7 +456,7 @@ decks and the datasheet. The first finding is the cost of CI itself, which every
        search still costs about 10 CPU minutes against 5 (``run_cost`` in ``signoff/pending``, three attempts
        in ``doc/run_times.md``), so the allocation gives the searches 145 of the 200 minutes.
      - ``doc/run_times.md``: the fresh-clone ``.ci/run`` (CPU and wall), each group against its allocation.
-   * - R46
+   * - R57
      - minor
      - The datasheet's tone scan allowed 30 MHz steps, which can jump the 16.4 MHz span with VPH DC (tt, 5 fF).
      - Steps of at most 10 MHz.
