@@ -30,18 +30,18 @@ C {lab_pin.sym} 0 570 0 0 {name=l9 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 0 630 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {mirror gate decoupling} 45 590 0 0 0.2 0.2 {}
 T {gain stage} 600 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=1u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=1u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {100 um2 a side: 0.55 mV offset sigma (Avt 3.9 mV um); gm/Id 19 near weak inversion} 645 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M2 l=1u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {200 um2 a side: the comparator's offset measured 0.75 mV sigma over 24 samples at 100 um2, 0.57 at 200; gm/Id near weak inversion} 645 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M2 l=1u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l15 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 300 0 0 {name=l16 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 330 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 300 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {input 0.8 pF a side: the offset row, not the filter, sets the area} 645 290 0 0 0.2 0.2 {}
+T {input about 1.6 pF a side: the offset row, not the filter, sets the area (pd t63 34.3 against 32.8 ns)} 645 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RLP w=6u l=98u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 630 0 0 {name=l20 sig_type=std_logic lab=OUTP}

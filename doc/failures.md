@@ -268,3 +268,14 @@ two switch nodes carry the bank's differential charge from one block to the next
 each bit's weight. Those are now kept (the bank reads 336.6 aF and 8.5 aF again), while a switch node's
 couplings to the gate lines and other nets still move to ground. Keeping every coupling of a switch node also
 restored the bank but cost the search about 10 % more CPU.
+
+## Comparator offset at the row's edge
+Once the comparator bench took its bias from beta_ref (in place of a 20 uA source into a PMOS mirror), the added
+devices moved the mismatch draws, and comp_offset read 2.79 mV at 3 sigma of its 8 samples against 2.5 mV. It had
+read 2.36 mV on the earlier draws. Over 24 samples at tt the comparator read 2.20 to 2.28 mV: it had no margin, so
+passing on a set of 8 draws was chance. The preamplifier's input pair dominates. Doubling the latch's pair (64/1 um)
+gave 1.89 to 1.97 mV, but the latch then resolved only 500 uV. Doubling the preamplifier's pair to 200/1 um a side
+gave 1.69 to 1.73 mV over 24 samples and resolves 100 uV, so that is the fix (`signoff sim signoff/captrim.toml comp
+--corner tt --samples 24` on each form). Its gate, about 1.6 pF a side, slows the multiplier's output: the pd
+bench's t63 is 34.3 against 32.8 ns, pd_gain 0.204 V/rad at cold against 0.206, the model bench at tt agrees within
+0.748 deg, and the search at tt with 5 fF ends at code 47 with 2.10 deg (2.06 before).
