@@ -442,6 +442,19 @@ decks and the datasheet. The first finding is the cost of CI itself, which every
      - Failing case
      - Fix
      - Covered by
+   * - R41
+     - serious
+     - The trim, device-voltage, lock and comparator benches biased their blocks from ideal 20 uA sources,
+       where beta_ref gives 20.5/18.7/14.4/23.5 uA at tt/slow/cold/fast: ``device_voltage`` was judged at fast
+       with 15 % less tail current than the chip has.
+     - Each of the four benches instantiates beta_ref as the top does, feeds its block's legs through 0 V
+       ammeters, loads the other legs with the mirror diodes of the blocks they feed, and prints the bias it
+       receives. On the new mismatch draws the comparator's offset left its row, so the preamplifier's pair
+       went to 200/1 um a side (``doc/failures.md``). The model bench still takes 20 uA sources
+       (``model_bench_bias`` in ``signoff/pending``).
+     - The fresh-clone ``.ci/run`` of eb3cba0: ``trim_range_up`` and ``trim_range_down`` (2.31 and 2.11 % at
+       fast, 23.5 uA), ``device_voltage`` (1.432 V at fast), ``comp_offset`` (-2.20 to 2.30 mV) and
+       ``comp_resolve`` at every corner.
    * - R45
      - serious
      - ``.ci/run`` took 362 CPU minutes (46.9 min wall on 8 cores): on a 2-core machine at least 181 minutes

@@ -35,8 +35,9 @@ INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
 
 The oscillator pair with both banks (ilo_pair) is drawn and extracted; every other analog block is still a
 schematic of transistors, and the search logic runs in co-simulation. Every part of the specification is built.
-In the last fresh-clone CI run (commit c88e5de, 181.2 CPU minutes and 27.3 minutes wall on 8 cores,
-`doc/run_times.md`) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all 25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
+In the last fresh-clone CI run (commit eb3cba0, 492.0 CPU minutes and 71.0 minutes wall on 8 cores, over the
+200 and 30 aimed at; on the same machine the docs-only c4edc90 took 449.9 and 66.2 against c88e5de's 181.2 and
+27.3 on an earlier one, `doc/run_times.md`) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all 25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
 SIGNOFF OPEN, so the IP as a whole is not signed off. Its three open rows and two project items (the lock range
 at fast, and the run cost of a search: about 10 CPU minutes at slow against 5) stand in `signoff/pending` with
 their reasons.
@@ -52,7 +53,7 @@ Magic's extraction of it (capacitance only) with each device's fingers joined, e
 joined and couplings under 3 % of a net moved to ground (`layout/merge_fingers.py`).
 
 Every figure below comes from the `signoff run signoff/captrim.toml` and `signoff run signoff/ilo_pair.toml`
-that `.ci/run` made in a fresh clone of commit c88e5de, unless its row
+that `.ci/run` made in a fresh clone of commit eb3cba0, unless its row
 names a record made outside CI; the datasheet
 (`doc/datasheet.md`) gives every row at every corner from the same run.
 "Extracted" means the run held the extracted ilo_pair, with the other blocks as schematics; "schematic" means a
@@ -61,24 +62,24 @@ block that is not drawn. "Worst" is the worst value over the corners and samples
 | Figure | Worst | Limit | Corners | Source |
 |---|---|---|---|---|
 | ilo_pair DRC (kit's KLayout deck) / LVS (Magic and netgen) | 0 errors / matched | 0 / match | none | layout |
-| Trim range above / below mid-code (`signoff/ilo_pair.toml`) | 2.34 / 2.13 % | at least 2 % | every corner (worst at fast) | extracted; open while inj_net is undrawn |
-| Differential coupling between the two tanks | 0 aF | within +-20 aF | tt | extracted; open while inj_net is undrawn |
+| Trim range above / below mid-code (`signoff/ilo_pair.toml`) | 2.31 / 2.11 % | at least 2 % | every corner (worst at fast) | extracted; open while inj_net and beta_ref are undrawn |
+| Differential coupling between the two tanks | 0 aF | within +-20 aF | tt | extracted; open while inj_net and beta_ref are undrawn |
 | Largest trim step, every code and both offset cells | 336.6 aF (DNL 8.5 aF) | at most 350 aF | tt | extracted |
-| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 2.06 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | extracted |
-| Residual under mismatch, 8 samples at 0 fF | -3.03 deg | within +-10 deg | tt | extracted |
-| Offset before trim under mismatch (reported) | -678 to 521 ppm | none | tt | extracted |
-| Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0344 deg/aF | at least 0.02 (stretch 0.03) | tt | extracted |
-| Sensitivity after the search at 5 fF | 0.0338 deg/aF | at least 0.02 | tt | extracted |
-| Output per attofarad off chip (reported) | 130 uV/aF | none | tt | extracted |
-| Supply current | 3.89 mA | at most 8 mA | tt | extracted |
-| Tank swing after start-up from rest | 738 mVpp | at least 300 mVpp | slow | extracted |
-| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.423 V | at most 1.5 V | fast | extracted |
+| Residual after the whole search, 0 and 5 fF (`search.residual_deg`) | 2.10 deg (tt, 5 fF) | within +-10 deg | tt, slow, cold, fast | extracted |
+| Residual under mismatch, 8 samples at 0 fF | -4.11 deg | within +-10 deg | tt | extracted |
+| Offset before trim under mismatch (reported) | -670 to 535 ppm | none | tt | extracted |
+| Sensitivity, sense bench (`sense.sens_deg_per_af`) | 0.0347 deg/aF | at least 0.02 (stretch 0.03) | tt | extracted |
+| Sensitivity after the search at 5 fF | 0.0340 deg/aF | at least 0.02 | tt | extracted |
+| Output per attofarad off chip (reported) | 128 uV/aF | none | tt | extracted |
+| Supply current | 3.87 mA | at most 8 mA | tt | extracted |
+| Tank swing after start-up from rest | 740 mVpp | at least 300 mVpp | slow | extracted |
+| Device voltage (drain-source, gate-source, gate-drain), code stepped in both modes | 1.432 V | at most 1.5 V | fast | extracted |
 | Reference start-up ratio / loop gain | 1.000 / 0.498 | 0.95 to 1.05 / at most 0.9 | every corner | schematic |
-| Comparator offset, 3 sigma of 8 samples | 2.36 mV | at most 2.5 mV | tt | schematic |
+| Comparator offset, 3 sigma of 8 samples | 2.30 mV | at most 2.5 mV | tt | schematic |
 | Smallest input resolved in one 5 ns cycle | 200 uV | at most 500 uV | every corner | schematic |
-| Multiplier gain | 0.206 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
-| Multiplier offset, 3 sigma of 8 samples | -2.09 to +1.84 mV | at most 2.5 mV | tt | schematic |
-| Output follower gain, multiplier output to VPH over +-30 deg | 0.849 | at least 0.8 | every corner (worst slow) | schematic |
+| Multiplier gain | 0.204 V/rad | at least 0.2 V/rad | every corner (worst cold) | schematic |
+| Multiplier offset, 3 sigma of 8 samples | -2.12 to +1.86 mV | at most 2.5 mV | tt | schematic |
+| Output follower gain, multiplier output to VPH over +-30 deg | 0.846 | at least 0.8 | every corner (worst slow) | schematic |
 | Model against transistors, phase over -500 to +500 aF | 0.75 deg | at most 1 deg | tt (0.88 at fast, `doc/linearity.md`) | model, fitted to the extracted pair |
 | Sense lock range the model takes, locked phase slope at the centre | 29.4 MHz | 28 to 45 MHz (project row) | tt (26.9 at fast, `doc/linearity.md`) | extracted pair, model bench |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | none | RTL |
@@ -86,16 +87,17 @@ block that is not drawn. "Worst" is the worst value over the corners and samples
 | Routing and DRC violations | 0 | 0 | none | routed layout |
 
 The three rows of `signoff/ilo_pair.toml` stand open: that configuration lists inj_net, which its trim bench holds
-for the injection gates' bias, as a schematic cell with no layout (the plan keeps it outside the drawn core), so
-signoff holds each row to that schematic; the figures above are the extracted ilo_pair's. The planted layout fault
+for the injection gates' bias, and beta_ref, from which that bench takes the pair's bias as the top does, as
+schematic cells with no layout (the plan keeps both outside the drawn core), so signoff holds each row to their
+schematics; the figures above are the extracted ilo_pair's. The planted layout fault
 (one trim unit wired to the detector's tank, `tests/faults/layout_unit_on_detector.patch`) is caught by LVS, and
 the three planted faults of `signoff/captrim.toml` by their rows: the reference's start-up device on the wrong
 node (`bias_startup`), the search keeping a bit on the wrong comparator sense (`logic_bench`), and inj_net's
 sense coupling cmim typed 2 um (`model_lock_range`: the model's f_L falls to 21.2 MHz at tt).
 
-The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends within 0.02 LSB of a
-matched pair measured free-running after the search (`code_error_lsb`) at every corner; at 5 fF within 0.11 LSB.
-The sense bench gives a sensitivity of 0.0344 deg/aF at tt at code 35. The multiplier's output common mode still
+The search ends with DONE 262 ns after RST_N is released in every run. At 0 fF it ends within 0.01 LSB of a
+matched pair measured free-running after the search (`code_error_lsb`) at every corner; at 5 fF within 0.09 LSB.
+The sense bench gives a sensitivity of 0.0347 deg/aF at tt at code 35. The multiplier's output common mode still
 settles through its 100 kohm loads in about 100 ns after power-up, during the search's prefix.
 
 On the extraction each tank node holds 57.8 fF of wire, 16 fF of it in the oscillator core; `netlist/ind_diff.spice`

@@ -39,7 +39,7 @@ Typical figures at tt (1.2 V, 27 C), each from the run named in the tables below
 | Sense lock range f_L | 29.4 MHz | extracted, model bench |
 | Pull of the sensing capacitor K | 18.1 kHz/aF | extracted, model bench |
 | Sensitivity | 0.034 deg/aF | extracted, sense and model benches |
-| Output per attofarad at VPH | 130 uV/aF | extracted, search bench at 5 fF |
+| Output per attofarad at VPH | 128 uV/aF | extracted, search bench at 5 fF |
 | Residual after the search | within +-2.1 deg (every corner, 0 and 5 fF) | extracted, search bench |
 | Supply current | 3.9 mA | extracted, search bench |
 | Search time, RST_N released to DONE | 262 ns (53 cycles of a 200 MHz clock) | RTL, search bench |
@@ -93,13 +93,13 @@ VPH is the multiplier's filtered output through two source followers (about 0.85
 
 | Figure | tt | slow | cold | fast | Source |
 |---|---|---|---|---|---|
-| VPH common mode at zero residual, V | 0.347 | 0.311 | 0.248 | 0.391 | schematic, pd bench |
-| VPH per side over +-30 deg, V | 0.278 to 0.378 | 0.243 to 0.334 | 0.199 to 0.289 | 0.322 to 0.427 | schematic, pd bench |
-| Multiplier gain at the filter, V/rad | 0.230 | 0.213 | 0.206 | 0.237 | schematic, pd bench |
-| Gain at VPH, differential, V/rad | 0.198 | | | | schematic, model bench's multiplier run |
-| Output per attofarad at VPH, uV/aF | 130 | | | | extracted, search bench, 5 fF |
+| VPH common mode at zero residual, V | 0.345 | 0.309 | 0.246 | 0.390 | schematic, pd bench |
+| VPH per side over +-30 deg, V | 0.262 to 0.363 | 0.230 to 0.320 | 0.194 to 0.281 | 0.303 to 0.411 | schematic, pd bench |
+| Multiplier gain at the filter, V/rad | 0.230 | 0.211 | 0.204 | 0.237 | schematic, pd bench |
+| Gain at VPH, differential, V/rad | 0.197 | | | | schematic, model bench's multiplier run |
+| Output per attofarad at VPH, uV/aF | 128 | | | | extracted, search bench, 5 fF |
 
-The pd bench figures come from the pd bench of `signoff/captrim.toml` in the fresh-clone CI run of c88e5de (tanks from 50 ohm sources at 1.1 Vpp
+The pd bench figures come from the pd bench of `signoff/captrim.toml` in the fresh-clone CI run of eb3cba0 (tanks from 50 ohm sources at 1.1 Vpp
 differential). The differential range over +-30 deg of residual is about +-0.1 V at tt. The sign: the detector
 lagging (added capacitance) makes VPH_P - VPH_N positive.
 
@@ -116,32 +116,32 @@ have no process corner and stand under tt; the flow's slack rows are its own slo
 pair in those runs is the extraction, as the source column says.
 
 <!-- specification table: written by scripts/datasheet_table.py -->
-Values from the `.ci/run` in a fresh clone of commit c88e5de (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold inj_net's schematic; spec/values.csv of each).
+Values from the `.ci/run` in a fresh clone of commit eb3cba0 (its `signoff run` of `signoff/captrim.toml`, SIGNOFF PASS, and of `signoff/ilo_pair.toml`, SIGNOFF OPEN on its three rows that hold the schematics of inj_net and beta_ref; spec/values.csv of each).
 
 | Figure | Row | tt | slow | cold | fast | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Trim range above mid-code | trim_range_up | 2.494 | 2.676 | 2.673 | 2.339 | % | extracted pair (trim bench) |
-| Trim range below mid-code | trim_range_down | 2.277 | 2.401 | 2.4 | 2.133 | % | extracted pair (trim bench) |
+| Trim range above mid-code | trim_range_up | 2.49 | 2.684 | 2.704 | 2.311 | % | extracted pair (trim bench) |
+| Trim range below mid-code | trim_range_down | 2.274 | 2.402 | 2.395 | 2.107 | % | extracted pair (trim bench) |
 | Largest trim step, every code and offset cell | trim_step | 336.6 |  |  |  | aF | extracted pair (bank bench) |
 | Coupling between the two tanks | tank_coupling | 0 |  |  |  | aF | extracted pair |
-| Residual after the whole search, 0 and 5 fF | residual | -0.169 to 2.057 (2 values) | -0.127 to 0.565 (2 values) | -0.083 to 0.196 (2 values) | -0.234 to 1.712 (2 values) | deg | extracted pair, other blocks schematic |
-| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.169 to 2.057 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
-| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -3.026 to 2.417 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
-| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -678.2 to 520.9 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
-| Sensitivity, sense bench | sensitivity | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
-| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.03444 |  |  |  | deg/aF | extracted pair, other blocks schematic |
-| Sensitivity after the search, 5 fF | main_sensitivity | 0.03378 |  |  |  | deg/aF | extracted pair, other blocks schematic |
-| Output per attofarad off chip (reported) | main_output | 130.4 |  |  |  | uV/aF | extracted pair, other blocks schematic |
-| Supply current | supply_current | 3.892 |  |  |  | mA | extracted pair, other blocks schematic |
-| Tank swing after start-up from rest | swing |  | 738.4 |  |  | mVpp | extracted pair, other blocks schematic |
-| Largest device voltage of the pair | device_voltage |  |  |  | 1.423 | V | extracted pair, other blocks schematic |
+| Residual after the whole search, 0 and 5 fF | residual | -0.155 to 2.1 (2 values) | -0.121 to 0.558 (2 values) | -0.063 to 0.168 (2 values) | -0.176 to 1.759 (2 values) | deg | extracted pair, other blocks schematic |
+| Residual after the whole search at tt, 0 and 5 fF | residual_tt | -0.155 to 2.1 (2 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Residual under mismatch, 8 samples, 0 fF | residual_mismatch | -4.105 to 2.47 (8 values) |  |  |  | deg | extracted pair, other blocks schematic |
+| Offset between the tanks before trim, mismatch (reported) | offset_before_trim | -669.7 to 535.3 (8 values) |  |  |  | ppm | extracted pair, other blocks schematic |
+| Sensitivity, sense bench | sensitivity | 0.03467 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity, sense bench (stretch row) | sensitivity_stretch | 0.03467 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Sensitivity after the search, 5 fF | main_sensitivity | 0.03404 |  |  |  | deg/aF | extracted pair, other blocks schematic |
+| Output per attofarad off chip (reported) | main_output | 127.8 |  |  |  | uV/aF | extracted pair, other blocks schematic |
+| Supply current | supply_current | 3.868 |  |  |  | mA | extracted pair, other blocks schematic |
+| Tank swing after start-up from rest | swing |  | 739.9 |  |  | mVpp | extracted pair, other blocks schematic |
+| Largest device voltage of the pair | device_voltage |  |  |  | 1.432 | V | extracted pair, other blocks schematic |
 | Reference start-up ratio | bias_startup | 1 | 1 | 1 | 1 |  | schematic |
 | Reference loop gain | bias_loop | 0.484 | 0.4976 | 0.4955 | 0.4743 |  | schematic |
-| Comparator offset, 3 sigma of 8 samples | comp_offset | -2.01 to 2.365 (2 values) |  |  |  | mV | schematic |
-| Smallest input resolved in one 5 ns cycle | comp_resolve | 200 | 200 | 100 | 100 | uV | schematic |
-| Multiplier gain | pd_gain | 0.2303 | 0.2132 | 0.2055 | 0.2374 | V/rad | schematic |
-| Multiplier offset, 3 sigma of 8 samples | pd_offset | -2.09 to 1.841 (2 values) |  |  |  | mV | schematic |
-| Output follower gain | follower_gain | 0.8539 | 0.8486 | 0.8553 | 0.86 | V/V | schematic |
+| Comparator offset, 3 sigma of 8 samples | comp_offset | -2.197 to 2.3 (2 values) |  |  |  | mV | schematic |
+| Smallest input resolved in one 5 ns cycle | comp_resolve | 100 | 200 | 200 | 100 | uV | schematic |
+| Multiplier gain | pd_gain | 0.2299 | 0.2109 | 0.2041 | 0.2375 | V/rad | schematic |
+| Multiplier offset, 3 sigma of 8 samples | pd_offset | -2.118 to 1.864 (2 values) |  |  |  | mV | schematic |
+| Output follower gain | follower_gain | 0.8518 | 0.8458 | 0.8538 | 0.8586 | V/V | schematic |
 | Model against transistors over +-500 aF | model_agreement | 0.748 |  |  |  | deg | model, fitted to the extracted pair |
 | Sense lock range the model takes | model_lock_range | 29.37 |  |  |  | MHz | extracted pair (model bench) |
 | Logic bench failures | logic_bench | 0 |  |  |  |  | RTL |
@@ -170,7 +170,7 @@ changes for the comparison, and f_L from the locked phase slope at the centre. K
 constant come from the multiplier with its loads alone. Each pair run starts from one 30 fC pulse into each
 tank, and the bias comes from 20 uA bench sources standing for beta_ref's legs.
 
-The model bench at tt in CI (fresh-clone run of c88e5de; `doc/linearity.md` holds the earlier form of the
+The model bench at tt in CI (fresh-clone run of eb3cba0; `doc/linearity.md` holds the earlier form of the
 bench at every corner, commit b1ebab6):
 
 | Parameter | tt | Run |
@@ -180,7 +180,7 @@ bench at every corner, commit b1ebab6):
 | K, detector's shift per attofarad | 18.14 kHz/aF | model bench, free runs at 0 and +500 aF |
 | f_L, detector / reference, sense mode | 29.37 / 29.49 MHz | model bench, locked run, tone steps |
 | Reference's shift per code | 5.99 MHz | model bench, free runs at code 32 and 40 |
-| Kpd at VPH, differential | 0.198 V/rad | model bench, multiplier run |
+| Kpd at VPH, differential | 0.197 V/rad | model bench, multiplier run |
 | Largest difference, model against transistors, -500 to +500 aF | 0.75 deg | model bench (model_agreement, at most 1 deg) |
 
 The model's slope at the centre is about 2 % steeper than the transistors' (0.0354 against 0.0345 deg/aF):

@@ -279,3 +279,5 @@ gave 1.69 to 1.73 mV over 24 samples and resolves 100 uV, so that is the fix (`s
 --corner tt --samples 24` on each form). Its gate, about 1.6 pF a side, slows the multiplier's output: the pd
 bench's t63 is 34.3 against 32.8 ns, pd_gain 0.204 V/rad at cold against 0.206, the model bench at tt agrees within
 0.748 deg, and the search at tt with 5 fF ends at code 47 with 2.10 deg (2.06 before).
+In the fresh-clone CI run of eb3cba0, the row's 8 draws read -2.20 to 2.30 mV: met, but with less margin than the
+24-sample figure gives, because 8 samples set the 3-sigma figure only to about +-25 %.
