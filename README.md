@@ -38,9 +38,9 @@ schematic of transistors, and the search logic runs in co-simulation. Every part
 In the last fresh-clone CI run (commit eb3cba0, 492.0 CPU minutes and 71.0 minutes wall on 8 cores, over the
 200 and 30 aimed at; on the same machine the docs-only c4edc90 took 449.9 and 66.2 against c88e5de's 181.2 and
 27.3 on an earlier one, `doc/run_times.md`) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all 25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
-SIGNOFF OPEN, so the IP as a whole is not signed off. Its three open rows and two project items (the lock range
-at fast, and the run cost of a search: about 10 CPU minutes at slow against 5) stand in `signoff/pending` with
-their reasons.
+SIGNOFF OPEN, so the IP as a whole is not signed off. Its three open rows and four project items (the lock range
+at fast; the run cost of a search, about 10 CPU minutes at slow against 5; the model bench's 20 uA bias sources;
+the comparator bench's source network) stand in `signoff/pending` with their reasons.
 
 ![ilo_pair layout](doc/ilo_pair_layout.png)
 
