@@ -474,3 +474,9 @@ decks and the datasheet. The first finding is the cost of CI itself, which every
      - The datasheet's tone scan allowed 30 MHz steps, which can jump the 16.4 MHz span with VPH DC (tt, 5 fF).
      - Steps of at most 10 MHz.
      - ``doc/tone_scan.md``, which steps 10 MHz.
+   * - R58
+     - minor
+     - The datasheet gave the CI's mismatch residual as within 3.0 deg (table: -4.105) and let the 200 model
+       draws, made before the 200/1 um preamplifier pair, bound it.
+     - Both stated as they stand.
+     - ``doc/datasheet.md``, "Residual under mismatch".

@@ -126,7 +126,9 @@ and 0.88 deg at worst (fast); the steady-state sense lock range is 29.4 MHz at t
 below the detector, a fresh search every 10 MHz, finds the span where VPH is DC at every corner and, with the
 tone at its centre, the search ends within 1.7 deg at 0 fF and 1.8 deg at 5 fF (`doc/tone_scan.md`). Over 200
 mismatch draws the residual's mean +- 3 sigma is -4.9 to +5.0 deg at tt and the worst draw 4.3 deg
-(`doc/residual_draws.md`). The noise, an estimate from .noise at tt, is 1.06 aF rms in a 1 Hz to 1 kHz band,
+(`doc/residual_draws.md`). These draws were fitted and made before the preamplifier's pair went to 200/1 um,
+which slows the multiplier's filter between trials, and have not been remade, so they do not bound the spread
+of the present circuit. The noise, an estimate from .noise at tt, is 1.06 aF rms in a 1 Hz to 1 kHz band,
 mostly bias flicker pushing the two oscillators apart (`doc/noise.md`).
 
 The datasheet, written as a user guide with its curves, is `doc/datasheet.md`. The whole `.ci/run` and its run

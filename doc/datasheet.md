@@ -232,8 +232,10 @@ Over 200 mismatch draws on the model (`make residual-draws`, doc/residual_draws.
 a multiplier offset, a comparator offset, a step error for each bank cell and a free-running offset between
 the tanks (sigmas from the CI's offset rows and records, or stated assumptions, listed in that doc), the search
 with the tone at the detector's frequency ends within 4.3 deg at tt and 4.2 deg at cold; mean +- 3 sigma is
--4.9 to +5.0 deg at tt, and no draw was left beating. On the transistors, the CI's 8 samples at tt end within
-3.0 deg (table above).
+-4.9 to +5.0 deg at tt, and no draw was left beating. These draws were fitted and made before the preamplifier's
+pair went to 200/1 um, which slows the multiplier's filter between trials, and have not been remade, so they do
+not bound the spread of the present circuit. On the transistors, the CI's 8 samples at tt end within 4.2 deg
+(table above).
 
 ## Known limits of this design
 
