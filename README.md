@@ -35,9 +35,9 @@ INJ and INJQ. Every bench uses that level (`benches/injection.inc`).
 
 The oscillator pair with both banks (ilo_pair) is drawn and extracted; every other analog block is still a
 schematic of transistors, and the search logic runs in co-simulation. Every part of the specification is built.
-In the last fresh-clone CI run (commit eb3cba0, 492.0 CPU minutes and 71.0 minutes wall on 8 cores, over the
-200 and 30 aimed at; on the same machine the docs-only c4edc90 took 449.9 and 66.2 against c88e5de's 181.2 and
-27.3 on an earlier one, `doc/run_times.md`) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all 25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
+In the fresh-clone CI run of eb3cba0, which made the figures quoted here (492.0 CPU minutes and 71.0 minutes wall
+on 8 cores; the last, of the docs-only 33af705, repeated them in 243.8 and 36.4 on another machine, still over
+the 200 and 30 aimed at, and on 2 cores about 122 minutes against CI's 120; `doc/run_times.md`) `signoff run signoff/captrim.toml` ends SIGNOFF PASS, with all 25 spec items, the lock check and the three planted faults passed; `signoff run signoff/ilo_pair.toml` ends
 SIGNOFF OPEN, so the IP as a whole is not signed off. Its three open rows and four project items (the lock range
 at fast; the run cost of a search, about 10 CPU minutes at slow against 5; the model bench's 20 uA bias sources;
 the comparator bench's source network) stand in `signoff/pending` with their reasons.

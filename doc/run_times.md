@@ -273,7 +273,7 @@ planted fault still gives f_L 21.2 MHz. The early forms of the bench are in `doc
 
 | Run | Wall | CPU | Command |
 |---|---|---|---|
-| `.ci/run` in a fresh clone of 33af705 (3365a56 with docs only), alone on 8 cores of a machine of this session (AMD EPYC, KVM): its values.csv equal eb3cba0's row for row (captrim 14 322 CPU s, spec group 1797 s, faults 342 s; ilo_pair 253 CPU s), SIGNOFF PASS for captrim, OPEN on ilo_pair's three rows; half the CPU of the runs above for the same work, still over the 200 CPU minutes and 30 minutes wall | 36.4 min | 243.8 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
+| `.ci/run` in a fresh clone of 33af705 (3365a56 with docs only), alone on 8 cores of another machine (AMD EPYC, KVM): scripts/datasheet_table.py makes the same datasheet table from its values.csv as from eb3cba0's (captrim 14 322 CPU s, spec group 1797 s, faults 342 s; ilo_pair 253 CPU s), SIGNOFF PASS for captrim, OPEN on ilo_pair's three rows; half the CPU of the runs below for the same work, still over the 200 CPU minutes and 30 minutes wall, and on 2 cores about 122 minutes of CPU a core against CI's 120 | 36.4 min | 243.8 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of 3365a56 (eb3cba0 with docs and two project rows of signoff/pending), alone on 8 cores of the same machine: the same figures as eb3cba0's (captrim 27 503 CPU s; ilo_pair 527 CPU s), SIGNOFF PASS for captrim, OPEN on ilo_pair's three rows; over the 200 CPU minutes and 30 minutes wall on this machine | 68.0 min | 468.3 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of eb3cba0: the trim, device-voltage, lock and comparator benches biased from beta_ref, the preamplifier's pair 200/1 um; alone on 8 cores of the machine that ran c4edc90 (captrim 28 852 CPU s, spec group 3674 s, faults 520 s; ilo_pair 594 CPU s, its trim bench now with beta_ref). SIGNOFF PASS for captrim, OPEN on ilo_pair's three rows as before; over the 200 CPU minutes and 30 minutes wall on this machine | 71.0 min | 492.0 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
 | `.ci/run` in a fresh clone of c4edc90 (c88e5de with docs only), alone on 8 cores: SIGNOFF PASS for captrim, and its residual, sensitivity, output per aF and supply current at tt with 5 fF equal c88e5de's; slower throughout (captrim 26 414 CPU s, spec group 3349 s, faults 548 s; ilo_pair 502 CPU s against 194). The pd bench at tt then took 68.6 s alone against 37 to 41 s, so this machine ran about 1.7 times slower a core, 2.5 times under the whole run's load; over the 200 CPU minutes and 30 minutes wall on this machine | 66.2 min | 449.9 min | `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` |
