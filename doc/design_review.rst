@@ -479,4 +479,4 @@ decks and the datasheet. The first finding is the cost of CI itself, which every
      - The datasheet gave the CI's mismatch residual as within 3.0 deg (table: -4.105) and let the 200 model
        draws, made before the 200/1 um preamplifier pair, bound it.
      - Both stated as they stand.
-     - ``doc/datasheet.md``, "Residual under mismatch".
+     - ``residual_mismatch`` in the fresh-clone ``.ci/run`` of 33af705 (-4.105 to 2.47 deg).
